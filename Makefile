@@ -1,0 +1,31 @@
+# nanotagcells: layouts from source, then tests and sign-off
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LIBRARY := $(wildcard lib/*.tcl)
+RECTIFIER_CELLS := rect8
+RECTIFIER_SOURCES := cells/rectifier/sizing.tcl cells/rectifier/rectifier.tcl cells/rectifier/build.tcl
+
+all: $(RECTIFIER_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds build/mag/%.mag: $(LIBRARY) $(RECTIFIER_SOURCES)
+	mkdir -p build/gds build/mag
+	rm -f build/mag/$*.mag build/gds/$*.gds
+	CELL=$* $(MAGIC) cells/rectifier/build.tcl </dev/null >build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
+	test -s build/gds/$*.gds
+
+test: all
+	tclsh tests/run.tcl
+
+unit:
+	tclsh tests/run.tcl -unit
+
+signoff: all
+	signoff run signoff/rectifier.toml
+
+sizing:
+	tclsh cells/rectifier/sizing.tcl
+
+clean:
+	rm -rf build
+
+.PHONY: all test unit signoff sizing clean

@@ -1,0 +1,256 @@
+# rect8 tile: charge-pump rectifier drawn from the sizes in sizing.tcl
+
+namespace eval rectifier {
+    # spacings in um
+    variable well_gap 1.5
+    variable cap_gap 1.5
+    variable ring_width 0.8
+}
+
+proc rectifier::draw {layer rect} {
+    nanotagcells::paint_box $layer {*}$rect
+}
+
+proc rectifier::um {length} {
+    return [nanotagcells::units $length]
+}
+
+proc rectifier::square {layer x y half} {
+    nanotagcells::paint_box $layer [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A 1 um wide lead from the middle of a terminal. Full-width leads on wide
+# devices would make metal1 wider than 3 um, which needs 0.28 um of space.
+proc rectifier::exit {terminal} {
+    lassign $terminal x1 - x2 -
+    set middle [expr {($x1 + $x2) / 2}]
+    return [list [expr {max($x1, $middle - 100)}] [expr {min($x2, $middle + 100)}]]
+}
+
+# vias are 0.4 um squares inside 0.6 um of metal on both sides
+proc rectifier::via {layer x y} {
+    square $layer $x $y 40
+}
+
+proc rectifier::riser {layer x from to} {
+    draw $layer [list [expr {$x - 60}] [expr {min($from, $to) - 60}] \
+        [expr {$x + 60}] [expr {max($from, $to) + 60}]]
+}
+
+proc rectifier::net_label {text layer rect {port {}}} {
+    lassign $rect x1 y1 x2 y2
+    box values $x1 $y1 $x2 $y2
+    label $text c $layer
+    if {$port ne {}} {
+        port make $port
+        port class inout
+    }
+}
+
+# Draw tile NAME from a sizing dict (sizing::cell). Writes NAME.mag and its
+# subcells to nanotagcells::magdir and returns NAME.
+proc rectifier::tile {name sizes} {
+    variable well_gap
+    variable cap_gap
+    variable ring_width
+
+    set stages [dict get $sizes stages]
+    set device [dict create device [dict get $sizes device] \
+        w [dict get $sizes w] l [dict get $sizes l] nf [dict get $sizes nf]]
+
+    # cells: diode with its gate side up (A) and down (B), pump and storage caps
+    set cell_a [nanotagcells::device [dict merge $device {side top}]]
+    set cell_b [nanotagcells::device [dict merge $device {side bottom}]]
+    set cell_pump [nanotagcells::mim_unit [dict create \
+        w [dict get $sizes pump_w] l [dict get $sizes pump_l]]]
+    set cell_store [nanotagcells::mim_unit [dict create \
+        w [dict get $sizes store_w] l [dict get $sizes store_l]]]
+
+    set term_a [nanotagcells::terminals $cell_a top]
+    set term_b [nanotagcells::terminals $cell_b bottom]
+    set pump [nanotagcells::plates $cell_pump]
+    set store [nanotagcells::plates $cell_store]
+
+    load $name
+    units internal
+    drc off
+
+    # stage pitch
+    lassign [dict get $term_a well] wax1 way1 wax2 way2
+    lassign [dict get $term_b well] wbx1 wby1 wbx2 wby2
+    set well_width [expr {max($wax2 - $wax1, $wbx2 - $wbx1)}]
+    set device_pitch [expr {$well_width + [um $well_gap]}]
+    lassign [dict get $pump outline] pox1 poy1 pox2 poy2
+    lassign [dict get $store outline] sox1 soy1 sox2 soy2
+    set pitch [expr {max(2 * $device_pitch, \
+        $pox2 - $pox1 + [um $cap_gap], $sox2 - $sox1 + [um $cap_gap])}]
+    set pitch [expr {2 * (($pitch + 1) / 2)}]
+
+    # rows, bottom up, with the ring's inner edge at y = 0
+    set store_y [expr {300 - $soy1}]
+    lassign [nanotagcells::shift [dict get $store cap] 0 $store_y] - - - store_cap_top
+    lassign [nanotagcells::shift [dict get $store outline] 0 $store_y] - - - store_top
+    set via3_y [expr {max($store_cap_top + 340, $store_top + 130)}]
+    set via2_s_y [expr {$via3_y + 160}]
+    set s_bar [list [expr {$via2_s_y + 140}] [expr {$via2_s_y + 280}]]
+    set via1_s_y [expr {([lindex $s_bar 0] + [lindex $s_bar 1]) / 2}]
+    set row_y [expr {[lindex $s_bar 1] + 300}]
+    set a_y [expr {$row_y - $way1}]
+    set b_y [expr {$row_y - $wby1}]
+    set row_top [expr {max($a_y + $way2, $b_y + $wby2)}]
+    set p_bar [list [expr {$row_top + 200}] [expr {$row_top + 340}]]
+    set via1_p_y [expr {([lindex $p_bar 0] + [lindex $p_bar 1]) / 2}]
+    set via2_p_y [expr {$via1_p_y + 200}]
+    lassign [dict get $pump cap] - pcy1 - -
+    set pump_y [expr {max($via2_p_y + 50 + 20 - $pcy1, $via2_p_y + 50 + 60 - $poy1)}]
+    set pump_top [expr {$pump_y + $poy2}]
+    set bus [list [expr {$pump_top + 200}] [expr {$pump_top + 600}]]
+
+    # columns: stage k's devices straddle its centre, its storage cap sits
+    # half a pitch to the right, between B(k) and A(k+1)
+    lassign [dict get $pump top] ptx1 - ptx2 -
+    set left [expr {max(600 + $well_width / 2 + $device_pitch / 2, 300 + ($ptx1 + $ptx2) / 2 - $pox1)}]
+    set centres {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend centres [expr {$left + ($k - 1) * $pitch}]
+    }
+
+    set s_pieces [dict create]
+    set p_pieces [dict create]
+    set joins {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        set centre [lindex $centres [expr {$k - 1}]]
+
+        # diodes
+        set a_x [expr {$centre - $device_pitch / 2 - ($wax1 + $wax2) / 2}]
+        set b_x [expr {$centre + $device_pitch / 2 - ($wbx1 + $wbx2) / 2}]
+        nanotagcells::place $cell_a xa$k $a_x $a_y
+        nanotagcells::place $cell_b xb$k $b_x $b_y
+        foreach piece [dict get $term_a extra] {
+            draw metal1 [nanotagcells::shift $piece $a_x $a_y]
+        }
+        foreach piece [dict get $term_b extra] {
+            draw metal1 [nanotagcells::shift $piece $b_x $b_y]
+        }
+        set a_down [nanotagcells::shift [dict get $term_a down] $a_x $a_y]
+        set a_up [nanotagcells::shift [dict get $term_a up] $a_x $a_y]
+        set b_down [nanotagcells::shift [dict get $term_b down] $b_x $b_y]
+        set b_up [nanotagcells::shift [dict get $term_b up] $b_x $b_y]
+        draw metal1 $a_down
+        draw metal1 $a_up
+        draw metal1 $b_down
+        draw metal1 $b_up
+
+        # pump node: A's gate side and B's source bar meet above the row
+        lassign [exit $a_down] x1 x2
+        draw metal1 [list $x1 [lindex $a_down 3] $x2 [lindex $p_bar 1]]
+        lassign [exit $b_up] x1 x2
+        draw metal1 [list $x1 [lindex $b_up 1] $x2 [lindex $p_bar 1]]
+        set bar [list [lindex $a_down 0] [lindex $p_bar 0] [lindex $b_up 2] [lindex $p_bar 1]]
+        draw metal1 $bar
+        dict set p_pieces $k $bar
+
+        # storage node below the row: B(k)'s gate side, A(k+1)'s source bar
+        lassign [exit $b_down] x1 x2
+        draw metal1 [list $x1 [lindex $s_bar 0] $x2 [lindex $b_down 1]]
+        dict lappend s_pieces $k $b_down
+        lassign [exit $a_up] x1 x2
+        draw metal1 [list $x1 [lindex $s_bar 0] $x2 [lindex $a_up 3]]
+        dict lappend s_pieces [expr {$k - 1}] $a_up
+
+        # pump capacitor, bottom plate (metal3) down to the bar
+        set pump_x [expr {$centre - ($ptx1 + $ptx2) / 2}]
+        nanotagcells::place $cell_pump xcp$k $pump_x $pump_y
+        via via1 $centre $via1_p_y
+        riser metal2 $centre $via1_p_y $via2_p_y
+        via via2 $centre $via2_p_y
+        lassign [nanotagcells::shift [dict get $pump bottom] $pump_x $pump_y] - plate_y1 - -
+        riser metal3 $centre $via2_p_y [expr {$plate_y1 - 40}]
+
+        # pump top plate up to the rf bus
+        lassign [nanotagcells::shift [dict get $pump top] $pump_x $pump_y] tx1 ty1 tx2 ty2
+        draw metal4 [list [expr {$centre - 100}] [expr {$ty2 - 80}] [expr {$centre + 100}] [lindex $bus 0]]
+
+        # storage capacitor, top plate (metal4) up to the bar
+        lassign [dict get $store top] stx1 - stx2 -
+        set store_centre [expr {$centre + $pitch / 2}]
+        set store_x [expr {$store_centre - ($stx1 + $stx2) / 2}]
+        nanotagcells::place $cell_store xcs$k $store_x $store_y
+        lassign [nanotagcells::shift [dict get $store top] $store_x $store_y] - - - top_y2
+        riser metal4 $store_centre [expr {$top_y2 - 80}] $via3_y
+        via via3 $store_centre $via3_y
+        riser metal3 $store_centre $via3_y $via2_s_y
+        via via2 $store_centre $via2_s_y
+        riser metal2 $store_centre $via2_s_y $via1_s_y
+        via via1 $store_centre $via1_s_y
+        dict lappend s_pieces $k [list [expr {$store_centre - 60}] 0 [expr {$store_centre + 60}] 0]
+
+        # storage bottom plate to the ring (vss)
+        lassign [nanotagcells::shift [dict get $store bottom] $store_x $store_y] bx1 by1 bx2 by2
+        set ring_middle [expr {-[um $ring_width] / 2}]
+        riser metal3 $store_centre 100 [expr {$by1 + 20}]
+        via via2 $store_centre 100
+        riser metal2 $store_centre 100 $ring_middle
+        via via1 $store_centre $ring_middle
+    }
+
+    # ring box from the content
+    set right [expr {[lindex $centres end] + $pitch / 2 + ($stx2 - $stx1) / 2 + ($sox2 - $stx2)}]
+    set right [expr {max($right, [lindex $centres end] + ($pox2 - $pox1) / 2)}]
+    set inner_x2 [expr {$right + 700}]
+    set inner_y2 [expr {[lindex $bus 1] + 300}]
+    set bus_rect [list 300 [lindex $bus 0] [expr {$inner_x2 - 300}] [lindex $bus 1]]
+    draw metal4 $bus_rect
+
+    # vin and vout leave across the west and east segments on metal2
+    set ring [um $ring_width]
+    dict lappend s_pieces 0 [list 160 0 260 0]
+    via via1 210 $via1_s_y
+    set vin [list [expr {-$ring}] [expr {$via1_s_y - 60}] 270 [expr {$via1_s_y + 60}]]
+    draw metal2 $vin
+    set vout_x [expr {$inner_x2 - 210}]
+    dict lappend s_pieces $stages [list [expr {$vout_x - 50}] 0 [expr {$vout_x + 50}] 0]
+    via via1 $vout_x $via1_s_y
+    set vout [list [expr {$vout_x - 60}] [expr {$via1_s_y - 60}] [expr {$inner_x2 + $ring}] [expr {$via1_s_y + 60}]]
+    draw metal2 $vout
+
+    # storage bars
+    dict for {k pieces} $s_pieces {
+        set x1 Inf; set x2 -Inf
+        foreach piece $pieces {
+            set x1 [expr {min($x1, [lindex $piece 0])}]
+            set x2 [expr {max($x2, [lindex $piece 2])}]
+        }
+        set bar [list $x1 [lindex $s_bar 0] $x2 [lindex $s_bar 1]]
+        draw metal1 $bar
+        dict set s_pieces $k $bar
+    }
+
+    # guard ring
+    set ring_cell [nanotagcells::guard_ring [dict create name ${name}_ring \
+        box [list 0 0 [expr {$inner_x2 * 0.005}] [expr {$inner_y2 * 0.005}]] \
+        type ptap width $ring_width]]
+    load $name
+    units internal
+    nanotagcells::place $ring_cell ring 0 0
+
+    # labels: ports first, then the stage nodes for benches and probes
+    set vss_patch [list 300 [expr {-$ring + 20}] 700 -20]
+    draw metal1 $vss_patch
+    net_label rf metal4 $bus_rect 1
+    net_label vin metal2 [list [expr {-$ring}] [lindex $vin 1] [expr {-$ring + 100}] [lindex $vin 3]] 2
+    net_label vout metal2 [list [expr {$inner_x2 + $ring - 100}] [lindex $vout 1] [expr {$inner_x2 + $ring}] [lindex $vout 3]] 3
+    net_label vss metal1 $vss_patch 4
+    for {set k 1} {$k <= $stages} {incr k} {
+        net_label p$k metal1 [dict get $p_pieces $k]
+        if {$k < $stages} {
+            net_label s$k metal1 [dict get $s_pieces $k]
+        }
+    }
+
+    cellname filepath $name $nanotagcells::magdir
+    select clear
+    writeall force $name
+    return $name
+}

@@ -1,0 +1,213 @@
+# magic
+# library generators: parameter checks and a valid call of each
+
+# Magic's own command line is no business of tcltest
+set argv {}
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nanotagcells
+set nanotagcells::magdir build/test/mag
+file delete -force $nanotagcells::magdir
+drc off
+
+proc diode {args} {
+    nanotagcells::device [dict merge \
+        {device sky130_fd_pr__pfet_01v8_lvt w 1.5 l 0.35 nf 2 side top} $args]
+}
+
+proc unit {args} {
+    nanotagcells::mim_unit [dict merge {w 10 l 10} $args]
+}
+
+set ring_count 0
+proc ring {args} {
+    incr ::ring_count
+    nanotagcells::guard_ring [dict merge \
+        [dict create name ring$::ring_count box {0 0 20 10} type ptap width 0.8] $args]
+}
+
+# device
+
+test device-valid {a valid call draws a pfet with its own n-well} -body {
+    set cell [diode]
+    set shapes [nanotagcells::shapes $cell]
+    list [string match sky130_fd_pr__pfet_01v8_lvt_* $cell] \
+        [dict exists $shapes pmoslvt] [dict exists $shapes nwell]
+} -result {1 1 1}
+
+test device-missing-w {a missing width names w} -body {
+    nanotagcells::device {device sky130_fd_pr__pfet_01v8_lvt l 0.35 nf 2 side top}
+} -returnCodes error -result {device: missing parameter w}
+
+test device-l-below {L just under the lvt minimum of 0.35 um} -body {
+    diode l 0.345
+} -returnCodes error -match glob -result {device: parameter l = 0.345 um is below*}
+
+test device-l-minimum {L at the minimum draws} -body {
+    string match sky130_* [diode l 0.35 w 1.0]
+} -result 1
+
+test device-w-below {W just under 0.42 um} -body {
+    diode w 0.415
+} -returnCodes error -match glob -result {device: parameter w = 0.415 um is below*}
+
+test device-w-off-grid {W off the 5 nm grid} -body {
+    diode w 1.502
+} -returnCodes error -match glob -result {device: parameter w = 1.502 um is off the*grid}
+
+test device-w-type {W that is not a number} -body {
+    diode w wide
+} -returnCodes error -match glob -result {device: parameter w must be a length*}
+
+test device-nf-zero {no fingers} -body {
+    diode nf 0
+} -returnCodes error -match glob -result {device: parameter nf = 0 is below*}
+
+test device-nf-fraction {a fractional finger count} -body {
+    diode nf 2.5
+} -returnCodes error -match glob -result {device: parameter nf must be a whole number*}
+
+test device-unknown {a device the library does not know} -body {
+    diode device nokit
+} -returnCodes error -result {device: parameter device: unknown device 'nokit'}
+
+test device-side {a side other than top or bottom} -body {
+    diode side left
+} -returnCodes error -match glob -result {device: parameter side must be one of*}
+
+test device-extra {an unknown parameter} -body {
+    diode width 2
+} -returnCodes error -result {device: unknown parameter width}
+
+# terminals
+
+test terminals-top {gate side up: the source bar lies below the drain block} -body {
+    set terminals [nanotagcells::terminals [diode side top] top]
+    lassign [dict get $terminals down] - down_y1 - -
+    lassign [dict get $terminals up] - - - up_y2
+    expr {$up_y2 < $down_y1}
+} -result 1
+
+test terminals-bottom {gate side down: the source bar lies above the drain block} -body {
+    set terminals [nanotagcells::terminals [diode side bottom] bottom]
+    lassign [dict get $terminals down] - - - down_y2
+    lassign [dict get $terminals up] - up_y1 - -
+    expr {$up_y1 > $down_y2}
+} -result 1
+
+test terminals-missing {a cell that was never written} -body {
+    nanotagcells::terminals no_such_cell top
+} -returnCodes error -match glob -result {shapes: no layout file*}
+
+# bounds picks the least and greatest corner in either order
+
+test bounds-order {unequal rectangles in both orders} -body {
+    list [nanotagcells::bounds {{0 0 10 10} {-5 2 4 20}}] \
+        [nanotagcells::bounds {{-5 2 4 20} {0 0 10 10}}]
+} -result {{-5 0 10 20} {-5 0 10 20}}
+
+test bounds-empty {no rectangles} -body {
+    nanotagcells::bounds {}
+} -returnCodes error -result {bounds: no shapes}
+
+test components-split {touching pieces merge, separate ones do not} -body {
+    lsort [nanotagcells::components {{0 0 10 10} {10 0 20 10} {30 0 40 10}}]
+} -result {{0 0 20 10} {30 0 40 10}}
+
+# mim_unit
+
+test mim-valid {a valid call draws capm under a metal4 top plate} -body {
+    set plates [nanotagcells::plates [unit]]
+    lassign [dict get $plates cap] cx1 cy1 cx2 cy2
+    lassign [dict get $plates top] tx1 ty1 tx2 ty2
+    expr {$tx1 >= $cx1 && $tx2 <= $cx2 && $ty1 >= $cy1 && $ty2 <= $cy2}
+} -result 1
+
+test mim-side {a 10 um unit has a 10 um capm side} -body {
+    lassign [dict get [nanotagcells::plates [unit]] cap] cx1 cy1 cx2 cy2
+    expr {($cy2 - $cy1) * 0.005}
+} -result 10.0
+
+test mim-w-below {W just under the kit's 2 um} -body {
+    unit w 1.995
+} -returnCodes error -match glob -result {mim_unit: parameter w = 1.995 um is below*}
+
+test mim-l-above {L just over the kit's 30 um} -body {
+    unit l 30.005
+} -returnCodes error -match glob -result {mim_unit: parameter l = 30.005 um is above*}
+
+test mim-off-grid {a side off the grid} -body {
+    unit w 10.001
+} -returnCodes error -match glob -result {*off the*grid}
+
+test mim-type {a side that is not a number} -body {
+    unit l {}
+} -returnCodes error -match glob -result {mim_unit: parameter l must be a length*}
+
+test mim-missing {a missing side} -body {
+    nanotagcells::mim_unit {w 10}
+} -returnCodes error -result {mim_unit: missing parameter l}
+
+# guard_ring
+
+test ring-valid {a valid call draws four named segments of p+ tap} -body {
+    set cell [ring]
+    set found {}
+    foreach side {north south east west} {
+        set shapes [nanotagcells::shapes ${cell}_$side]
+        lappend found [expr {[dict exists $shapes psubdiff] && [dict exists $shapes metal1]}]
+    }
+    set found
+} -result {1 1 1 1}
+
+test ring-outline {the ring's outer edge is the inner box grown by the width} -body {
+    set cell [ring box {0 0 20 10} width 1.0]
+    set rects {}
+    foreach side {north south east west} {
+        lappend rects [nanotagcells::bounds [dict get [nanotagcells::shapes ${cell}_$side] metal1]]
+    }
+    nanotagcells::bounds $rects
+} -result {-200 -200 4200 2200}
+
+test ring-width-below {a width just under 0.41 um} -body {
+    ring width 0.405
+} -returnCodes error -match glob -result {guard_ring: parameter width = 0.405 um is below*}
+
+test ring-box-off-grid {a corner off the grid} -body {
+    ring box {0 0 20.002 10}
+} -returnCodes error -match glob -result {guard_ring: parameter box = 20.002 um is off*}
+
+test ring-box-count {three numbers for a box} -body {
+    ring box {0 0 20}
+} -returnCodes error -match glob -result {guard_ring: parameter box must be four lengths*}
+
+test ring-box-order {a box with x1 > x2} -body {
+    ring box {20 0 0 10}
+} -returnCodes error -match glob -result {guard_ring: parameter box must have x1 < x2*}
+
+test ring-type {an unknown ring type} -body {
+    ring type nokit
+} -returnCodes error -match glob -result {guard_ring: parameter type must be one of*}
+
+test ring-ntap {the n+ ring is not drawn yet} -body {
+    ring type ntap
+} -returnCodes error -match glob -result {guard_ring: parameter type: the n+ ring*}
+
+test ring-missing {a missing width} -body {
+    nanotagcells::guard_ring {name lonely box {0 0 20 10} type ptap}
+} -returnCodes error -result {guard_ring: missing parameter width}
+
+test ring-name {a name that is not a word} -body {
+    ring name {two words}
+} -returnCodes error -match glob -result {guard_ring: parameter name must be a name*}
+
+test ring-exists {a second ring of the same name} -body {
+    nanotagcells::guard_ring {name twice box {0 0 20 10} type ptap width 0.8}
+    nanotagcells::guard_ring {name twice box {0 0 20 10} type ptap width 0.8}
+} -returnCodes error -match glob -result {guard_ring: parameter name: cell twice exists already}
+
+cleanupTests

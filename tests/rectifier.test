@@ -1,0 +1,86 @@
+# magic
+# rect8 tile generator: it must follow any sizing without hand edits
+
+set argv {}
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+lappend auto_path [file join $root lib]
+package require nanotagcells
+source [file join $root cells rectifier sizing.tcl]
+source [file join $root cells rectifier rectifier.tcl]
+set nanotagcells::magdir build/test/rectifier
+file delete -force $nanotagcells::magdir
+
+set base [sizing::cell rect8]
+
+proc labels {cell} {
+    set handle [open [file join $nanotagcells::magdir $cell.mag]]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach {- layer name} [regexp -all -inline -line {^rlabel (\S+) .* (\S+)$} $text] {
+        lappend found $name/$layer
+    }
+    return [lsort $found]
+}
+
+proc full_drc {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}
+
+test tile-labels {ports on metal and every inner stage node labelled} -body {
+    rectifier::tile tile_base $base
+    labels tile_base
+} -result [lsort {rf/metal4 vin/metal2 vout/metal2 vss/metal1
+    p1/metal1 p2/metal1 p3/metal1 p4/metal1 p5/metal1 p6/metal1 p7/metal1 p8/metal1
+    s1/metal1 s2/metal1 s3/metal1 s4/metal1 s5/metal1 s6/metal1 s7/metal1}]
+
+test tile-drc-narrow {few narrow fingers and unequal capacitors draw clean} -body {
+    rectifier::tile tile_narrow [dict merge $base \
+        {w 2.25 nf 2 l 0.5 pump_w 6 pump_l 8 store_w 20 store_l 12}]
+    full_drc tile_narrow
+} -result 0
+
+test tile-drc-wide {many wide fingers draw clean, with no metal1 wider than 3 um too close} -body {
+    rectifier::tile tile_wide [dict merge $base {w 4 nf 12 pump_w 12 pump_l 20}]
+    full_drc tile_wide
+} -result 0
+
+test tile-follows-sizing {larger storage capacitors widen the tile} -body {
+    rectifier::tile tile_small [dict merge $base {store_w 8 store_l 8}]
+    rectifier::tile tile_large [dict merge $base {store_w 25 store_l 25}]
+    load tile_small
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set small [expr {($x2 - $x1) * ($y2 - $y1)}]
+    load tile_large
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    expr {($x2 - $x1) * ($y2 - $y1) > $small}
+} -result 1
+
+test tile-two-stages {a two-stage tile has p1, p2, s1 and no s2} -body {
+    rectifier::tile tile_two [dict merge $base {stages 2}]
+    lsearch -all -inline -regexp [labels tile_two] {^[ps]\d}
+} -result {p1/metal1 p2/metal1 s1/metal1}
+
+test tile-missing-size {a sizing without fingers} -body {
+    rectifier::tile tile_broken [dict remove $base nf]
+} -returnCodes error -match glob -result {*nf*}
+
+test tile-bad-size {a sizing below the device minimum} -body {
+    rectifier::tile tile_short [dict merge $base {l 0.3}]
+} -returnCodes error -match glob -result {device: parameter l = 0.3 um is below*}
+
+cleanupTests

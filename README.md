@@ -1,0 +1,43 @@
+# nanotagcells
+
+nanotagcells holds the analog front end of a batteryless UHF strain-sensor tag on SKY130. The first block is the rectifier tile rect8, an eight-stage RF charge-pump rectifier-multiplier built from diode-connected pfet_01v8_lvt devices and cap_mim_m3_1 capacitors. It is drawn by our own Magic Tcl generators in `lib/` and `cells/rectifier/` and described by a hand-written netlist. The blocks still to come are rect16, rect8_nvt, the layout primitives, the chopper amplifier, the hand-over views, and later the limiter, the reference and the top-level tile.
+
+## Building and testing
+
+Both commands are run from the repository root with `PDK_ROOT` pointing at the PDK (the folder that holds `sky130A`).
+
+```
+make         # builds every layout, netlist and view from source into build/
+make test    # runs every test and every signoff configuration
+```
+
+`make test` ends with a line `N passed, N failed`. Before it, the verdict of every signoff run and the contents of `signoff/pending` are printed. CI runs `.ci/run`, which installs what it needs and then runs `make test`.
+
+## Tools
+
+| tool | version |
+|---|---|
+| Magic | 8.3.629 |
+| Netgen | 1.5.321 |
+| ngspice | 45 |
+| KLayout | 0.30.8 |
+| Tcl (tclsh, tcltest) | 8.6.16, tcltest 2.5.9 |
+| GNU Make | 4.4.1 |
+| signoff | 1.6c |
+| sky130A PDK | open_pdks 1.0.493, sky130_fd_pr afc63d29 |
+
+The versions are those reported by the tools installed on the development machine. The project also needs `signoff`, which judges what we build against the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
+
+<!-- figures -->
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `lib/` | the Magic Tcl package nanotagcells (device placement, guard ring, MiM array) |
+| `cells/rectifier/` | sizing, layout generator and netlists of the rectifier |
+| `signoff/` | our signoff configurations, the locked limits files and `pending` |
+| `tests/` | tcltest files, the test driver, known misses and fault patches |
+| `docs/` | the review table and study notes |
+
+Everything generated goes to `build/`, which git ignores.

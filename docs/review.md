@@ -1,0 +1,20 @@
+# Design review findings
+
+Every finding of the design review has a test or a run in this project that covers it. So far only the rect8 layout, its netlist, the sizing script and the rect8 drc, lvs, pex and area8 checks are built. There are no benches yet, and no rect16, rect8_nvt, primitives or chopper amplifier. Where the covering test or run needs something that is not built, its open item stands in `signoff/pending` and is printed by every `make test`.
+
+| id | finding | covered by | status |
+|---|---|---|---|
+| R1 | mismatch rows judged at tt only | the signoff report of `signoff/rectifier.toml` gives values at tt, ss_cold and ff_hot for every plain binding row | open, because there is no rect8 bench yet, so no spec row has values (`rectifier:spec:vout8`, `rectifier:spec:cp8` and the rest of the spec rows) |
+| R2 | CI could not fit its time | `.ci/run` runs `make test` under `/usr/bin/time`, which prints elapsed, user and system seconds after the count line. The CPU total and per-bench seconds go in the closing note. | open, because without benches the timing covers builds, checks and unit tests only |
+| R3 | lower bound of the short bench not proven | step-convergence run recorded in the study notes, and a bench test that starts above the steady state and must not count as rising | open, because the short bench is not written (`rectifier:spec:vout8`, `study:step_convergence`) |
+| R4 | long-run cross-check circular | `make bracket` at ss_cold, ff_hot and the lowest tt sample, with its figures in the study notes | open, because there is no bench and no long run (`study:bracket`) |
+| R5 | lvt fault could not be caught | the signoff faults check passes for lvt_retyped_vout8 and lvt_retyped_vout16 | open, because the fault needs a passing spec:vout8 to break, and rect16 is not built (`rectifier:faults:lvt_retyped_vout8`, `rectifier:faults:lvt_retyped_vout16`) |
+| R6 | wildcard pending rows hide regressions | `signoff lock` is one test of `make test`, and the driver fails when `signoff/pending` holds a wildcard row for a block with a layout (see below) | covered for the rectifier, whose rows are listed item by item |
+| R7 | Cp budget sized against rect8 | `cells/rectifier/sizing.tcl` prints the budget of 0.5 pF per tile, and the sizing study table gives cp16 at ss_cold for every candidate | open, because the cp16 study has not been run and rect16 is not built (`rectifier:spec:cp16`, `study:sizing_cp16`) |
+| R8 | long runs did not fit an issue or memory | peak memory and CPU time of `make settle` in the study notes | open, because `make settle` has not been run (`study:settle`) |
+| R9 | primitives configuration could never pass | signoff run of the primitives configuration | open, because the primitives are not built and their table is not locked yet (`primitives:*` on the locked list) |
+| R10 | chopper amplifier without DC bias or output common mode | power-up run of chopper_amp in the study notes, and the amp bench solving its own operating point | open, because the chopper amplifier is not built (`chopper:*` on the locked list, `study:chopper_powerup`) |
+
+## How R6 is checked
+
+`signoff lock` compares our copies of the locked files with the lock, and its last line must be `LOCK PASS`. A run that finds no lock to compare against (`LOCK N/A`) counts as a failure. After the signoff runs, the test driver reads `signoff/pending` and fails if any row key with a `*` covers a block that has both a configuration in `signoff/` and a folder in `cells/`. For example, `rectifier:*` fails once `signoff/rectifier.toml` and `cells/rectifier/` exist, while `chopper:*` is accepted until the chopper amplifier lands.
