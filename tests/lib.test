@@ -71,6 +71,10 @@ test device-nf-fraction {a fractional finger count} -body {
     diode nf 2.5
 } -returnCodes error -match glob -result {device: parameter nf must be a whole number*}
 
+test device-nf-above {one finger past the 64 the library draws} -body {
+    diode nf 65
+} -returnCodes error -match glob -result {device: parameter nf = 65 is above*}
+
 test device-unknown {a device the library does not know} -body {
     diode device nokit
 } -returnCodes error -result {device: parameter device: unknown device 'nokit'}
@@ -176,6 +180,10 @@ test ring-outline {the ring's outer edge is the inner box grown by the width} -b
 test ring-width-below {a width just under 0.41 um} -body {
     ring width 0.405
 } -returnCodes error -match glob -result {guard_ring: parameter width = 0.405 um is below*}
+
+test ring-width-above {a width just over 10 um} -body {
+    ring width 10.005
+} -returnCodes error -match glob -result {guard_ring: parameter width = 10.005 um is above*}
 
 test ring-box-off-grid {a corner off the grid} -body {
     ring box {0 0 20.002 10}

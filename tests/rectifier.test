@@ -70,6 +70,41 @@ test tile-follows-sizing {larger storage capacitors widen the tile} -body {
     expr {($x2 - $x1) * ($y2 - $y1) > $small}
 } -result 1
 
+test tile-follows-pump {larger pump capacitors widen the tile too} -body {
+    rectifier::tile tile_pump_small [dict merge $base {pump_w 8 pump_l 8 store_w 8 store_l 8}]
+    rectifier::tile tile_pump_large [dict merge $base {pump_w 28 pump_l 8 store_w 8 store_l 8}]
+    set widths {}
+    foreach cell {tile_pump_small tile_pump_large} {
+        load $cell
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        lappend widths [expr {$x2 - $x1}]
+    }
+    expr {[lindex $widths 1] > [lindex $widths 0]}
+} -result 1
+
+proc used_layers {cell pattern} {
+    set handle [open [file join $nanotagcells::magdir $cell.mag]]
+    set text [read $handle]
+    close $handle
+    set layers {}
+    foreach {- child} [regexp -all -inline -line {^use (\S+) } $text] {
+        if {![string match $pattern $child]} {
+            continue
+        }
+        set handle [open [file join $nanotagcells::magdir $child.mag]]
+        set text [read $handle]
+        close $handle
+        lappend layers {*}[regexp -all -inline -line {^<< (pmos\S*) >>$} $text]
+    }
+    return [lsort -unique [lmap {- layer} $layers {set layer}]]
+}
+
+test tile-device-type {the diodes follow the device type of the sizing} -body {
+    rectifier::tile tile_standard [dict merge $base {device sky130_fd_pr__pfet_01v8}]
+    list [used_layers tile_base sky130_fd_pr__pfet_*] [used_layers tile_standard sky130_fd_pr__pfet_*]
+} -result {pmoslvt pmos}
+
 test tile-two-stages {a two-stage tile has p1, p2, s1 and no s2} -body {
     rectifier::tile tile_two [dict merge $base {stages 2}]
     lsearch -all -inline -regexp [labels tile_two] {^[ps]\d}

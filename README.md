@@ -28,7 +28,9 @@ make test    # runs every test and every signoff configuration
 
 The versions are those reported by the tools installed on the development machine. The project also needs `signoff`, which judges what we build against the locked specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`.
 
-<!-- figures -->
+## Status
+
+On the first landing, `signoff run signoff/rectifier.toml` (signoff 1.6c, run by `make test` from a clean clone) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8, and so does the area row area8 at 8,980 um2 against 30,000 um2. Magic extracts 613.9 fF of wiring capacitance. Every other row waits for the benches, rect16 and rect8_nvt, and stands item by item in `signoff/pending`. The design of the tile and these figures are described in `docs/rectifier.md`.
 
 ## Layout
 

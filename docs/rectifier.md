@@ -1,0 +1,49 @@
+# Rectifier tile rect8
+
+rect8 is the eight-stage RF charge pump of "Integrated Voltage Rectifier-Multiplier", section "Implementation of voltage multipliers", drawn for SKY130. Each stage has two diode-connected pfet_01v8_lvt devices and two cap_mim_m3_1 capacitors. The pump capacitor couples rf onto the node between the two diodes, and the storage capacitor holds the stage output to vss. The ideal output is 2·N·Va, or 6.0 V for N = 8 at 375 mV (equation 1). At ss and −40 °C the diodes stay in subthreshold at this amplitude, so the useful target is the 1.2 V row of the specification.
+
+## Ports
+
+| port | direction | layer | meaning |
+|---|---|---|---|
+| rf | input | metal4 bus along the north side | RF input, referred to vss |
+| vin | input | metal2 at the west edge | DC input of stage 1, tied to vss for a lone tile |
+| vout | output | metal2 at the east edge | rectified output |
+| vss | ground | metal1 of the guard ring | substrate, storage capacitors, guard ring |
+
+The inner nodes are labelled on metal1 in the top cell as p1 to p8 (pump nodes) and s1 to s7 (storage nodes), with the same names as in `cells/rectifier/rect8.spice`. A bench reaches them as `v(xdut.p3)` and so on.
+
+## Circuit
+
+Stage k has the diodes A and B. A conducts from s(k−1) into the pump node pk, and B from pk into the storage node sk, where s0 is vin and s8 is vout. Each diode sits in its own n-well, which is tied to its gate and drain, the downstream node. This keeps the well junction reverse biased while the diode blocks and gives a small forward body bias while it conducts.
+
+| element | sizes (from `sizing.tcl`) |
+|---|---|
+| diodes | pfet_01v8_lvt, 8 fingers of 3 um, L 0.35 um (W 24 um) |
+| pump capacitor | cap_mim_m3_1, 15 x 15 um (461 fF with the kit's coefficients), top plate on rf |
+| storage capacitor | cap_mim_m3_1, 16 x 16 um (524 fF), bottom plate on vss |
+
+The sizes come from the schematic runs at ss and −40 °C in `docs/sizing-start.md`. The sizing study of the next issue searches W, fingers and capacitors against vout8, vout16 and cp16 at ss_cold. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
+
+## Layout
+
+`cells/rectifier/rectifier.tcl` draws the tile from `sizing.tcl` alone, so a change of sizes needs no edit of the layout. The pump capacitors sit along the north side with their top plates tied to the metal4 rf bus, so the bottom plates and their substrate capacitance stay off the RF input. The storage capacitors sit along the south side with their bottom plates strapped down to the ring. The 16 diodes form one row between them in stage order. Diode A of each stage has its gate contacts and the well tap's metal on the north side, diode B on the south side. A metal1 bar above the row joins A(k) and B(k) at pk, and a bar below the row joins B(k) and A(k+1) at sk, each with a via stack up to its capacitor. A p+ guard ring to vss, drawn as four named segments, surrounds the tile. vin and vout leave on metal2 across the west and east segments, so two tiles abut into rect16.
+
+Figures from `signoff run signoff/rectifier.toml` in `make test` on the first landing (signoff 1.6c):
+
+| figure | value | limit |
+|---|---|---|
+| area (bounding box) | 8,980 um2 (170.75 x 52.59 um) | 30,000 um2 (area8) |
+| wiring capacitance, all nets | 613.9 fF | |
+| DRC (KLayout deck and Magic full rules) | no violation | |
+| LVS | 32 devices and 4 ports match | |
+
+The paper's comparable eight-stage tile is 22,500 um2. Of the wiring capacitance, about 11 fF per pump node goes to vss and 21.5 fF to rf, and about 32 fF per storage node goes to vss. The rf bus has 17.7 fF to vss.
+
+## Benches (not written yet)
+
+The short bench and the admittance bench come with the next issue. The rules below come from the second review of the plan and must hold for them.
+
+- The vout search keeps one set of devices. signoff keeps a sample's mismatch across `alterparam` and `reset`, and the bench checks it by printing one device's mismatch parameter at every step of the search and failing if it changes.
+- The start profile must let every node rise from the start. A tt profile scaled by k keeps the stage steps alike, so only the last nodes gain charge (in the ss_cold schematic run of `docs/sizing-start.md`, vout rose 1.85 mV per 200 cycles while s4 rose 9 uV). The bench scales a profile whose steps grow from vin to vout, such as the steady state less a quarter-sine deficit.
+- The printed vout is the mean vout over the first compared window of the highest start that counted as rising, not the start itself. If no start rose, the bench prints 0 V.
