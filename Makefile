@@ -25,7 +25,13 @@ signoff: all
 sizing:
 	tclsh cells/rectifier/sizing.tcl
 
+# schematic run behind the starting sizes (docs/sizing-start.md), outside CI
+start:
+	mkdir -p build/start
+	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/start/.spiceinit
+	cd build/start && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/cells/rectifier/benches/start_ss_cold.sp
+
 clean:
 	rm -rf build
 
-.PHONY: all test unit signoff sizing clean
+.PHONY: all test unit signoff sizing start clean

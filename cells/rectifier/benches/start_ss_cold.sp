@@ -1,5 +1,5 @@
 rect8 start from a 1.2 V linear profile at ss, -40 C
-* ngspice -b cells/rectifier/benches/start_ss_cold.sp from the repository root, with the kit's combined spinit as .spiceinit
+* run with `make start`, which gives it the kit's combined spinit as .spiceinit
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
 .include ../rect8.spice

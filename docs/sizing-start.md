@@ -6,7 +6,7 @@ We picked the sizes from schematic runs at ss and -40 C. The rf port is driven w
 
 ## Deck
 
-`cells/rectifier/benches/start_ss_cold.sp` is the deck of the chosen run. Its key lines are:
+`cells/rectifier/benches/start_ss_cold.sp` is the deck of the chosen run, and `make start` runs it in `build/start/`. Its key lines are:
 
 ```
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
@@ -27,7 +27,7 @@ let stop = cycles*period
 tran $&step $&stop 0 $&step
 ```
 
-A pulse source with its edges on the window boundaries forces time points there, so both means cover whole cycles. The means are trapezoidal over the simulator's own time points. The deck also prints Cp and Rp from the fundamental of the rf current over window B. The other runs used copies of this deck with the netlist sizes, `freq`, `vstart` or the step changed. The deck needs the kit's combined `spinit` as `.spiceinit`, because `ngbehavior=hsa` makes ngspice pick the model bin by the width of one finger. Without it the W 24 um, nf 8 device shows a threshold of 0.500 V instead of 0.444 V at the same bias.
+A pulse source with its edges on the window boundaries forces time points there, so both means cover whole cycles. The means are trapezoidal over the simulator's own time points. The deck also prints Cp and Rp from the fundamental of the rf current over window B. As a second simulation of that measurement, a copy of the deck with a plain 446 kOhm resistor in parallel with 85 fF in place of the rectifier (400 cycles, the same 40 steps per cycle) returned 84.9 fF and 452 kOhm. Cp is within 0.2 % and has the right sign. Rp is 1.4 % high, because at a Q near 200 the in-phase current is only 0.5 % of the whole and a small phase error of the trapezoidal means shows up in it. The other runs used copies of this deck with the netlist sizes, `freq`, `vstart` or the step changed. The deck needs the kit's combined `spinit` as `.spiceinit`, because `ngbehavior=hsa` makes ngspice pick the model bin by the width of one finger. Without it the W 24 um, nf 8 device shows a threshold of 0.500 V instead of 0.444 V at the same bias.
 
 Every run used ngspice-45 with one thread. CPU time is user plus system from `/usr/bin/time` and includes about 5 s of model loading.
 
