@@ -94,16 +94,6 @@ proc driver::judgeFile {text status misses} {
     return $result
 }
 
-proc driver::tally {results} {
-    set passed 0
-    set failed 0
-    foreach result $results {
-        incr passed [dict get $result passed]
-        incr failed [dict get $result failed]
-    }
-    return [list $passed $failed]
-}
-
 # signoff verdicts
 
 # Returns whether the run passed, and its last line.

@@ -88,12 +88,6 @@ test file-10 {a listed miss in a file with no summary still fails} -body {
     counts [driver::judgeFile "==== ring-3 FAILED" 0 {ring-3 {layout not drawn yet}}]
 } -result {0 1}
 
-test tally-1 {unequal counts sum in both orders} -body {
-    set first [dict create passed 7 failed 0]
-    set second [dict create passed 2 failed 3]
-    list [driver::tally [list $first $second]] [driver::tally [list $second $first]]
-} -result {{9 3} {9 3}}
-
 # Known misses
 
 test misses-1 {comments and blank lines are skipped} -body {

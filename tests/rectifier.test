@@ -52,6 +52,11 @@ test tile-drc-narrow {few narrow fingers and unequal capacitors draw clean} -bod
     full_drc tile_narrow
 } -result 0
 
+test tile-drc-single {one finger per diode draws clean} -body {
+    rectifier::tile tile_single [dict merge $base {w 5 nf 1}]
+    full_drc tile_single
+} -result 0
+
 test tile-drc-wide {many wide fingers draw clean, with no metal1 wider than 3 um too close} -body {
     rectifier::tile tile_wide [dict merge $base {w 4 nf 12 pump_w 12 pump_l 20}]
     full_drc tile_wide
