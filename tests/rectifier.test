@@ -16,15 +16,25 @@ file delete -force $nanotagcells::magdir
 
 set base [sizing::cell rect8]
 
-proc labels {cell} {
+proc read_mag {cell} {
     set handle [open [file join $nanotagcells::magdir $cell.mag]]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+proc labels {cell} {
     set found {}
-    foreach {- layer name} [regexp -all -inline -line {^rlabel (\S+) .* (\S+)$} $text] {
+    foreach {- layer name} [regexp -all -inline -line {^rlabel (\S+) .* (\S+)$} [read_mag $cell]] {
         lappend found $name/$layer
     }
     return [lsort $found]
+}
+
+proc extent {cell} {
+    load $cell
+    select top cell
+    return [box values]
 }
 
 proc full_drc {cell} {
@@ -65,14 +75,12 @@ test tile-drc-wide {many wide fingers draw clean, with no metal1 wider than 3 um
 test tile-follows-sizing {larger storage capacitors widen the tile} -body {
     rectifier::tile tile_small [dict merge $base {store_w 8 store_l 8}]
     rectifier::tile tile_large [dict merge $base {store_w 25 store_l 25}]
-    load tile_small
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    set small [expr {($x2 - $x1) * ($y2 - $y1)}]
-    load tile_large
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    expr {($x2 - $x1) * ($y2 - $y1) > $small}
+    set areas {}
+    foreach cell {tile_small tile_large} {
+        lassign [extent $cell] x1 y1 x2 y2
+        lappend areas [expr {($x2 - $x1) * ($y2 - $y1)}]
+    }
+    expr {[lindex $areas 1] > [lindex $areas 0]}
 } -result 1
 
 test tile-follows-pump {larger pump capacitors widen the tile too} -body {
@@ -80,29 +88,21 @@ test tile-follows-pump {larger pump capacitors widen the tile too} -body {
     rectifier::tile tile_pump_large [dict merge $base {pump_w 28 pump_l 8 store_w 8 store_l 8}]
     set widths {}
     foreach cell {tile_pump_small tile_pump_large} {
-        load $cell
-        select top cell
-        lassign [box values] x1 y1 x2 y2
+        lassign [extent $cell] x1 y1 x2 y2
         lappend widths [expr {$x2 - $x1}]
     }
     expr {[lindex $widths 1] > [lindex $widths 0]}
 } -result 1
 
+# gate layers of the subcells whose names match pattern
 proc used_layers {cell pattern} {
-    set handle [open [file join $nanotagcells::magdir $cell.mag]]
-    set text [read $handle]
-    close $handle
     set layers {}
-    foreach {- child} [regexp -all -inline -line {^use (\S+) } $text] {
-        if {![string match $pattern $child]} {
-            continue
+    foreach {- child} [regexp -all -inline -line {^use (\S+) } [read_mag $cell]] {
+        if {[string match $pattern $child]} {
+            lappend layers {*}[lsearch -all -inline [dict keys [nanotagcells::shapes $child]] pmos*]
         }
-        set handle [open [file join $nanotagcells::magdir $child.mag]]
-        set text [read $handle]
-        close $handle
-        lappend layers {*}[regexp -all -inline -line {^<< (pmos\S*) >>$} $text]
     }
-    return [lsort -unique [lmap {- layer} $layers {set layer}]]
+    return [lsort -unique $layers]
 }
 
 test tile-device-type {the diodes follow the device type of the sizing} -body {

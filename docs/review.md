@@ -5,7 +5,7 @@ Every finding of the design review has a test or a run in this project that cove
 | id | finding | covered by | status |
 |---|---|---|---|
 | R1 | mismatch rows judged at tt only | the signoff report of `signoff/rectifier.toml` gives values at tt, ss_cold and ff_hot for every plain binding row | open, because there is no rect8 bench yet, so no spec row has values (`rectifier:spec:vout8`, `rectifier:spec:cp8` and the rest of the spec rows) |
-| R2 | CI could not fit its time | `.ci/run` on a clean clone under `/usr/bin/time`, with the CPU total and per-bench seconds in the closing note of each landing | open, because without benches the timing covers builds, checks and unit tests only (about 20 s of `make test` on the first landing) |
+| R2 | CI could not fit its time | `.ci/run` on a clean clone under `/usr/bin/time`, with the CPU total and per-bench seconds in the closing note of each landing | open, because without benches the timing covers builds, checks and unit tests only (`.ci/run` on a clean clone of 85a7fc6 took 19.3 s wall and 25.4 s CPU) |
 | R3 | lower bound of the short bench not proven | step-convergence run recorded in the study notes, and a bench test that starts above the steady state and must not count as rising | open, because the short bench is not written (`rectifier:spec:vout8`, `study:step_convergence`). The schematic runs of `docs/sizing-start.md` already show the hazard: a 4x finer step moved the window means by up to 19 uV, more than the 6.5 to 11.5 uV rise of the middle nodes |
 | R4 | long-run cross-check circular | `make bracket` at ss_cold, ff_hot and the lowest tt sample, with its figures in the study notes | open, because there is no bench and no long run (`study:bracket`) |
 | R5 | lvt fault could not be caught | the signoff faults check passes for lvt_retyped_vout8 and lvt_retyped_vout16 | open, because the fault needs a passing spec:vout8 to break, and rect16 is not built (`rectifier:faults:lvt_retyped_vout8`, `rectifier:faults:lvt_retyped_vout16`). The build half was run: in a clone with `tests/faults/lvt_retyped.patch` applied, `make all` redrew rect8, `signoff extract` found 128 fingers of pfet_01v8 and none of pfet_01v8_lvt, and lvs passed against the patched netlist. `tests/rectifier.test` (tile-device-type) holds the layout to the device type of the sizing |
