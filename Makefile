@@ -2,7 +2,7 @@
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LIBRARY := $(wildcard lib/*.tcl)
-RECTIFIER_CELLS := rect8
+RECTIFIER_CELLS := rect8 rect16
 RECTIFIER_SOURCES := cells/rectifier/sizing.tcl cells/rectifier/rectifier.tcl cells/rectifier/build.tcl
 
 all: $(RECTIFIER_CELLS:%=build/gds/%.gds)
@@ -12,6 +12,9 @@ build/gds/%.gds build/mag/%.mag: $(LIBRARY) $(RECTIFIER_SOURCES)
 	rm -f build/mag/$*.mag build/gds/$*.gds
 	CELL=$* $(MAGIC) cells/rectifier/build.tcl </dev/null >build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
 	test -s build/gds/$*.gds
+
+# rect16 redraws rect8 into build/mag, so the two builds must not run at once
+build/gds/rect16.gds: build/gds/rect8.gds
 
 test: all
 	tclsh tests/run.tcl

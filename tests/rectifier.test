@@ -1,5 +1,5 @@
 # magic
-# rect8 tile generator: it must follow any sizing without hand edits
+# rect8 tile and rect16 chain generators: they must follow any sizing without hand edits
 
 set argv {}
 package require tcltest
@@ -122,5 +122,70 @@ test tile-missing-size {a sizing without fingers} -body {
 test tile-bad-size {a sizing below the device minimum} -body {
     rectifier::tile tile_short [dict merge $base {l 0.3}]
 } -returnCodes error -match glob -result {device: parameter l = 0.3 um is below*}
+
+# pump plate orientation
+
+test tile-bottom-drc-small {bottom plate on rf, few narrow fingers and small capacitors} -body {
+    rectifier::tile tile_bottom_small [dict merge $base \
+        {pump_plate bottom w 1.5 nf 4 l 0.35 pump_w 10 pump_l 10 store_w 10 store_l 10}]
+    full_drc tile_bottom_small
+} -result 0
+
+test tile-bottom-drc-large {bottom plate on rf, many wide fingers and the largest capacitors} -body {
+    rectifier::tile tile_bottom_large [dict merge $base \
+        {pump_plate bottom w 5 nf 32 l 0.5 pump_w 30 pump_l 30 store_w 30 store_l 30}]
+    full_drc tile_bottom_large
+} -result 0
+
+test tile-rf-layer {rf lies on the plate that faces it, metal4 for top and metal3 for bottom} -body {
+    rectifier::tile tile_plate_top [dict merge $base {pump_plate top}]
+    rectifier::tile tile_plate_bottom [dict merge $base {pump_plate bottom}]
+    list [lsearch -inline [labels tile_plate_top] rf/*] [lsearch -inline [labels tile_plate_bottom] rf/*]
+} -result {rf/metal4 rf/metal3}
+
+test tile-bad-plate {a pump plate other than top or bottom} -body {
+    rectifier::tile tile_plate_side [dict merge $base {pump_plate side}]
+} -returnCodes error -match glob -result {*pump_plate*}
+
+test tile-missing-plate {a sizing without pump_plate} -body {
+    rectifier::tile tile_plate_missing [dict remove $base pump_plate]
+} -returnCodes error -match glob -result {*pump_plate*}
+
+# two tiles in a chain, as rect16
+
+# port labels with their numbers, in port order
+proc ports {cell} {
+    set found {}
+    foreach {- layer name number} [regexp -all -inline -line \
+            {^rlabel (\S+) .* (\S+)\nport (\d+) } [read_mag $cell]] {
+        lappend found $number $name/$layer
+    }
+    return $found
+}
+
+test chain-labels {ports rf, vin, vout and vss in order, and mid between the tiles} -body {
+    rectifier::chain pair pair_tile $base 2
+    list [ports pair] [labels pair]
+} -result [list {1 rf/metal4 2 vin/metal2 3 vout/metal2 4 vss/metal1} \
+    [lsort {rf/metal4 vin/metal2 vout/metal2 vss/metal1 mid/metal2}]]
+
+test chain-drc {the two tiles abut with their rings and rf buses joined} -body {
+    full_drc pair
+} -result 0
+
+test chain-width {abutting rings share an edge, so the pair is twice a tile wide} -body {
+    lassign [extent pair] x1 - x2 -
+    lassign [extent pair_tile] tx1 - tx2 -
+    expr {($x2 - $x1) - 2 * ($tx2 - $tx1)}
+} -result 0
+
+test chain-bottom {with the bottom plate on rf, the joined bus is metal3 and draws clean} -body {
+    rectifier::chain pair_bottom pair_bottom_tile [dict merge $base {pump_plate bottom}] 2
+    list [lsearch -inline [labels pair_bottom] rf/*] [full_drc pair_bottom]
+} -result {rf/metal3 0}
+
+test chain-one-tile {a chain of one tile} -body {
+    rectifier::chain single single_tile $base 1
+} -returnCodes error -match glob -result {*tiles*}
 
 cleanupTests

@@ -84,6 +84,21 @@ test sizing-3.3 {rect8_nvt has the same keys} -body {
     expr {[lsort [dict keys [sizing::cell rect8_nvt]]] eq [lsort [dict keys [sizing::cell rect8]]]}
 } -result 1
 
+test sizing-3.4 {rect16 is two rect8 tiles} -body {
+    set size [sizing::cell rect16]
+    list [dict get $size tile] [dict get $size tiles] [dict exists $sizing::cells [dict get $size tile]]
+} -result {rect8 2 1}
+
+test sizing-3.5 {every tile puts the top or the bottom pump plate on rf} -body {
+    set bad {}
+    dict for {name size} $sizing::cells {
+        if {![dict exists $size tile] && [dict get $size pump_plate] ni {top bottom}} {
+            lappend bad $name
+        }
+    }
+    set bad
+} -result {}
+
 # capacitance
 test sizing-4.1 {10 x 10 um MiM is 200 + 7.6 fF, hand calculation} -body {
     near [sizing::mim_cap 10 10] 207.6 0.1

@@ -1,17 +1,41 @@
-# run inside Magic: CELL=rect8 magic -dnull -noconsole -rcfile ... cells/rectifier/build.tcl
+# run inside Magic: CELL=rect8 [SIZING=file.tcl] [OUT=folder] magic -dnull -noconsole -rcfile ... cells/rectifier/build.tcl
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+
+# SIZING and OUT are taken relative to the caller's folder
+set sizing [file join $root cells rectifier sizing.tcl]
+if {[info exists env(SIZING)] && $env(SIZING) ne ""} {
+    set sizing [file normalize $env(SIZING)]
+}
+set out build
+if {[info exists env(OUT)] && $env(OUT) ne ""} {
+    set out [file normalize $env(OUT)]
+}
+
 cd $root
 lappend auto_path [file join $root lib]
 package require nanotagcells
-source [file join $root cells rectifier sizing.tcl]
+source $sizing
 source [file join $root cells rectifier rectifier.tcl]
+set nanotagcells::magdir [file join $out mag]
 
 set cell $env(CELL)
 if {[catch {
-    rectifier::tile $cell [sizing::cell $cell]
-    file mkdir build/gds
+    set sizes [sizing::cell $cell]
+    if {[dict exists $sizes tile]} {
+        set tile [dict get $sizes tile]
+        rectifier::chain $cell $tile [sizing::cell $tile] [dict get $sizes tiles]
+    } else {
+        rectifier::tile $cell $sizes
+    }
+
+    file mkdir [file join $out gds]
     load $cell
-    gds write build/gds/$cell.gds
+    gds write [file join $out gds $cell.gds]
+
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    set grid $nanotagcells::grid
+    puts [format "area_um2 = %.1f" [expr {($x2 - $x1) * $grid * ($y2 - $y1) * $grid}]]
 } message]} {
     puts stderr "build: $cell: $message"
     exit 1

@@ -1,4 +1,4 @@
-# rect8 tile: charge-pump rectifier drawn from the sizes in sizing.tcl
+# rectifier tiles (rect8) and chains of them (rect16), drawn from the sizes in sizing.tcl
 
 namespace eval rectifier {
     # spacings in um
@@ -56,6 +56,8 @@ proc rectifier::tile {name sizes} {
     variable ring_width
 
     set stages [dict get $sizes stages]
+    set pump_plate [nanotagcells::choice tile $sizes pump_plate {top bottom}]
+    set bus_layer [dict get {top metal4 bottom metal3} $pump_plate]
     set device [dict create device [dict get $sizes device] \
         w [dict get $sizes w] l [dict get $sizes l] nf [dict get $sizes nf]]
 
@@ -102,10 +104,21 @@ proc rectifier::tile {name sizes} {
     set p_bar [list [expr {$row_top + 200}] [expr {$row_top + 340}]]
     set via1_p_y [expr {([lindex $p_bar 0] + [lindex $p_bar 1]) / 2}]
     set via2_p_y [expr {$via1_p_y + 200}]
-    lassign [dict get $pump cap] - pcy1 - -
-    set pump_y [expr {max($via2_p_y + 50 + 20 - $pcy1, $via2_p_y + 50 + 60 - $poy1)}]
+    lassign [dict get $pump cap] - pcy1 - pcy2
+    if {$pump_plate eq "top"} {
+        set pump_y [expr {max($via2_p_y + 50 + 20 - $pcy1, $via2_p_y + 50 + 60 - $poy1)}]
+    } else {
+        # Metal3 that is not the bottom plate must stay 1.34 um from capm (capm.11), so
+        # the top plate's landing and the rf bus both keep that distance.
+        set via3_p_y [expr {$via2_p_y + 160}]
+        set pump_y [expr {$via3_p_y + 60 + 268 - $pcy1}]
+    }
     set pump_top [expr {$pump_y + $poy2}]
-    set bus [list [expr {$pump_top + 200}] [expr {$pump_top + 600}]]
+    set bus_y1 [expr {$pump_top + 200}]
+    if {$pump_plate eq "bottom"} {
+        set bus_y1 [expr {max($bus_y1, $pump_y + $pcy2 + 268)}]
+    }
+    set bus [list $bus_y1 [expr {$bus_y1 + 400}]]
 
     # columns: stage k's devices straddle its centre, its storage cap sits
     # half a pitch to the right, between B(k) and A(k+1)
@@ -159,18 +172,23 @@ proc rectifier::tile {name sizes} {
         draw metal1 [list $x1 [lindex $s_bar 0] $x2 [lindex $a_up 3]]
         dict lappend s_pieces [expr {$k - 1}] $a_up
 
-        # pump capacitor, bottom plate (metal3) down to the bar
+        # pump capacitor, one plate down to the bar and the other up to the rf bus
         set pump_x [expr {$centre - ($ptx1 + $ptx2) / 2}]
         nanotagcells::place $cell_pump xcp$k $pump_x $pump_y
         via via1 $centre $via1_p_y
         riser metal2 $centre $via1_p_y $via2_p_y
         via via2 $centre $via2_p_y
-        lassign [nanotagcells::shift [dict get $pump bottom] $pump_x $pump_y] - plate_y1 - -
-        riser metal3 $centre $via2_p_y [expr {$plate_y1 - 40}]
-
-        # pump top plate up to the rf bus
-        lassign [nanotagcells::shift [dict get $pump top] $pump_x $pump_y] tx1 ty1 tx2 ty2
-        draw metal4 [list [expr {$centre - 100}] [expr {$ty2 - 80}] [expr {$centre + 100}] [lindex $bus 0]]
+        lassign [nanotagcells::shift [dict get $pump bottom] $pump_x $pump_y] - by1 - by2
+        lassign [nanotagcells::shift [dict get $pump top] $pump_x $pump_y] - ty1 - ty2
+        if {$pump_plate eq "top"} {
+            riser metal3 $centre $via2_p_y [expr {$by1 - 40}]
+            draw metal4 [list [expr {$centre - 100}] [expr {$ty2 - 80}] [expr {$centre + 100}] [lindex $bus 0]]
+        } else {
+            riser metal3 $centre $via2_p_y $via3_p_y
+            via via3 $centre $via3_p_y
+            riser metal4 $centre $via3_p_y [expr {$ty1 + 20}]
+            draw metal3 [list [expr {$centre - 100}] [expr {$by2 - 80}] [expr {$centre + 100}] [lindex $bus 0]]
+        }
 
         # storage capacitor, top plate (metal4) up to the bar
         lassign [dict get $store top] stx1 - stx2 -
@@ -201,7 +219,7 @@ proc rectifier::tile {name sizes} {
     set inner_x2 [expr {$right + 700}]
     set inner_y2 [expr {[lindex $bus 1] + 300}]
     set bus_rect [list 300 [lindex $bus 0] [expr {$inner_x2 - 300}] [lindex $bus 1]]
-    draw metal4 $bus_rect
+    draw $bus_layer $bus_rect
 
     # vin and vout leave across the west and east segments on metal2
     set ring [um $ring_width]
@@ -238,7 +256,7 @@ proc rectifier::tile {name sizes} {
     # labels: ports first, then the stage nodes for benches and probes
     set vss_patch [list 300 [expr {-$ring + 20}] 700 -20]
     draw metal1 $vss_patch
-    net_label rf metal4 $bus_rect 1
+    net_label rf $bus_layer $bus_rect 1
     net_label vin metal2 [list [expr {-$ring}] [lindex $vin 1] [expr {-$ring + 100}] [lindex $vin 3]] 2
     net_label vout metal2 [list [expr {$inner_x2 + $ring - 100}] [lindex $vout 1] [expr {$inner_x2 + $ring}] [lindex $vout 3]] 3
     net_label vss metal1 $vss_patch 4
@@ -247,6 +265,76 @@ proc rectifier::tile {name sizes} {
         if {$k < $stages} {
             net_label s$k metal1 [dict get $s_pieces $k]
         }
+    }
+
+    cellname filepath $name $nanotagcells::magdir
+    select clear
+    writeall force $name
+    return $name
+}
+
+# port labels of a saved cell: name -> {layer x1 y1 x2 y2}
+proc rectifier::ports {cell} {
+    set handle [open [file join $nanotagcells::magdir $cell.mag]]
+    set text [read $handle]
+    close $handle
+    set found [dict create]
+    foreach {- layer x1 y1 x2 y2 label} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set found $label [list $layer $x1 $y1 $x2 $y2]
+    }
+    return $found
+}
+
+# Draw COUNT copies of tile TILE (drawn here from SIZES) in a row, named x1,
+# x2 and so on from the west. Each tile's ring abuts the next one's, and its
+# vout metal2 meets the next tile's vin on the shared edge. Returns NAME.
+proc rectifier::chain {name tile sizes count} {
+    set count [nanotagcells::count chain [dict create tiles $count] tiles 2]
+    tile $tile $sizes
+    set ports [ports $tile]
+    lassign [dict get $ports rf] bus_layer bus_x1 bus_y1 bus_x2 bus_y2
+    lassign [dict get $ports vss] vss_layer
+    set vin [lrange [dict get $ports vin] 1 end]
+    set vout [lrange [dict get $ports vout] 1 end]
+    set vss [lrange [dict get $ports vss] 1 end]
+
+    # The ring's inner edge is at x = 0, and vin and vout end on its outer
+    # edges. Overlapping rings would put two unaligned contact rows on one
+    # segment, which KLayout reads as oversized contacts (ct.1_b).
+    lassign $vin ring_x1
+    lassign $vout - vout_y1 vout_x2 vout_y2
+    set step [expr {$vout_x2 - $ring_x1}]
+
+    load $name
+    units internal
+    drc off
+    for {set k 1} {$k <= $count} {incr k} {
+        nanotagcells::place $tile x$k [expr {($k - 1) * $step}] 0
+    }
+
+    # one rf bus across the shared ring segments
+    set joins {}
+    for {set k 1} {$k < $count} {incr k} {
+        set join [list [expr {($k - 1) * $step + $bus_x2}] $bus_y1 [expr {$k * $step + $bus_x1}] $bus_y2]
+        draw $bus_layer $join
+        lappend joins $join
+    }
+
+    # Every label is painted over in the top cell as well, because Magic's
+    # extraction joins a label only to paint of the label's own cell.
+    set vout [nanotagcells::shift $vout [expr {($count - 1) * $step}] 0]
+    draw metal2 $vin
+    draw metal2 $vout
+    draw $vss_layer $vss
+    net_label rf $bus_layer [lindex $joins 0] 1
+    net_label vin metal2 $vin 2
+    net_label vout metal2 $vout 3
+    net_label vss $vss_layer $vss 4
+    for {set k 1} {$k < $count} {incr k} {
+        set junction [list [expr {$k * $step + 2 * $ring_x1}] $vout_y1 [expr {$k * $step}] $vout_y2]
+        draw metal2 $junction
+        net_label [expr {$count == 2 ? "mid" : "mid$k"}] metal2 $junction
     }
 
     cellname filepath $name $nanotagcells::magdir

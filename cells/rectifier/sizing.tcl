@@ -1,15 +1,18 @@
 namespace eval sizing {
-    # device and capacitor sizes, um
+    # device and capacitor sizes in um, and the pump plate on rf
     variable cells {
         rect8 {
             stages 8 device sky130_fd_pr__pfet_01v8_lvt
             w 3 nf 8 l 0.35
             pump_w 15 pump_l 15 store_w 16 store_l 16
+            pump_plate top
         }
+        rect16 {tile rect8 tiles 2}
         rect8_nvt {
             stages 8 device sky130_fd_pr__nfet_03v3_nvt
             w 3 nf 8 l 0.5
             pump_w 15 pump_l 15 store_w 16 store_l 16
+            pump_plate top
         }
     }
 

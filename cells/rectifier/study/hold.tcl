@@ -1,0 +1,602 @@
+# Soft-hold measurement of the current a rectifier tile delivers at a held output
+
+namespace eval hold {
+    # hold resistor, ohm
+    variable resistor 100e3
+
+    # run length in RF cycles
+    variable steps_per_cycle 40
+    variable skip 100
+    variable window 200
+    variable windows 3
+    variable iterations 8
+
+    # inner hold currents below this count as zero, nA
+    variable floor 0.1
+
+    # delivered current may change by this fraction between the last two windows
+    variable settle_fraction 0.01
+
+    variable reltol 1e-5
+}
+
+# Storage and pump nodes of a cell, upstream first, as the bench reaches them.
+# The last storage node is the output port vout.
+proc hold::chain {cell} {
+    switch -- $cell {
+        rect8 {
+            set storage {}
+            set pump {}
+            for {set k 1} {$k <= 8} {incr k} {
+                lappend pump xdut.p$k
+                lappend storage [expr {$k < 8 ? "xdut.s$k" : "vout"}]
+            }
+        }
+        rect16 {
+            set storage {}
+            set pump {}
+            foreach tile {x1 x2} {
+                for {set k 1} {$k <= 8} {incr k} {
+                    lappend pump xdut.${tile}_p$k
+                    if {$k < 8} {
+                        lappend storage xdut.${tile}_s$k
+                    } elseif {$tile eq "x1"} {
+                        lappend storage xdut.mid
+                    } else {
+                        lappend storage vout
+                    }
+                }
+            }
+        }
+        default {
+            error "chain: unknown cell \"$cell\", expected rect8 or rect16"
+        }
+    }
+    return [dict create storage $storage pump $pump]
+}
+
+# linear profile up to vout, pumps halfway between their neighbours
+proc hold::linear_profile {stages vout} {
+    set profile {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend profile [expr {$vout * $k / double($stages)}]
+    }
+    return $profile
+}
+
+proc hold::midpoints {profile} {
+    set below 0.0
+    set pumps {}
+    foreach level $profile {
+        lappend pumps [expr {($below + $level) / 2.0}]
+        set below $level
+    }
+    return $pumps
+}
+
+# ngspice deck of one held run. Every saved vector is interpolated onto a grid
+# of steps_per_cycle points a cycle, so window means and the fundamental use
+# points at fixed phases of the RF period.
+proc hold::deck {cell header netlist amp freq profile pumps} {
+    variable resistor
+    variable steps_per_cycle
+    variable skip
+    variable window
+    variable windows
+    variable reltol
+
+    set nodes [chain $cell]
+    set storage [dict get $nodes storage]
+    set pump [dict get $nodes pump]
+    set stages [llength $storage]
+    if {[llength $profile] != $stages || [llength $pumps] != $stages} {
+        error "deck: $cell has $stages stages, got [llength $profile] held levels and [llength $pumps] pump levels"
+    }
+    set cycles [expr {$skip + $window * $windows}]
+
+    set lines [list "$cell soft hold at $amp V, $freq Hz" \
+        ".include $header" ".include $netlist" "" \
+        "vrf rf 0 sin(0 $amp $freq)" \
+        "xdut rf 0 vout 0 $cell" ""]
+    set saves [list v(rf) i(vrf)]
+    set ics {}
+    for {set k 0} {$k < $stages} {incr k} {
+        set node [lindex $storage $k]
+        set n [expr {$k + 1}]
+        lappend lines "rhold$n $node hold$n $resistor" "vhold$n hold$n 0 [lindex $profile $k]"
+        lappend saves v($node) v(hold$n) v([lindex $pump $k])
+        lappend ics "v($node)=[lindex $profile $k]" "v([lindex $pump $k])=[lindex $pumps $k]"
+    }
+    lappend lines "" ".ic [join $ics]" ".options reltol=$reltol" ".save [join $saves]" "" \
+        ".control" \
+        "let period = 1/$freq" \
+        "let step = period/$steps_per_cycle" \
+        "let stop = $cycles*period" \
+        "tran \$&step \$&stop 0 \$&step" \
+        "linearize"
+
+    # window means, nA into each hold and V at each pump node
+    for {set w 0} {$w < $windows} {incr w} {
+        set first [expr {($skip + $w * $window) * $steps_per_cycle}]
+        set last [expr {$first + $window * $steps_per_cycle - 1}]
+        for {set k 0} {$k < $stages} {incr k} {
+            set n [expr {$k + 1}]
+            set node [lindex $storage $k]
+            lappend lines \
+                "let h_w${w}_n$n = 1e9*mean(v($node)\[$first,$last\] - v(hold$n)\[$first,$last\])/$resistor" \
+                "print h_w${w}_n$n" \
+                "let p_w${w}_n$n = mean(v([lindex $pump $k])\[$first,$last\])" \
+                "print p_w${w}_n$n"
+        }
+    }
+
+    # fundamental of the current into rf over the last window
+    set first [expr {($skip + ($windows - 1) * $window) * $steps_per_cycle}]
+    set last [expr {$first + $window * $steps_per_cycle - 1}]
+    lappend lines \
+        "let phase = 2*pi*time\[$first,$last\]/period" \
+        "let current = -i(vrf)\[$first,$last\]" \
+        "let rf_in_phase = 2*mean(current*sin(phase))" \
+        "let rf_quadrature = 2*mean(current*cos(phase))" \
+        "let rf_dc_na = 1e9*mean(current)" \
+        "print rf_in_phase" "print rf_quadrature" "print rf_dc_na" \
+        "let finished = 1" "print finished" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Values printed by the deck as "name = number". Any other line that looks
+# like an assignment, a value that is not a finite number, or a missing
+# value is an error, so a garbled run never reads as a result.
+proc hold::parse {text stages} {
+    variable windows
+    set values [dict create]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {![regexp {^([a-z_0-9]+) = (.*)$} $line -> name value]} {
+            continue
+        }
+        if {![regexp {^(h|p)_w\d+_n\d+$|^(rf_in_phase|rf_quadrature|rf_dc_na|finished)$} $name]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] \
+                || [string match -nocase *inf* $value]} {
+            error "parse: value of $name is not a number: \"$value\""
+        }
+        dict set values $name $value
+    }
+    if {![dict exists $values finished]} {
+        error "parse: the run did not finish"
+    }
+    set needed {rf_in_phase rf_quadrature rf_dc_na}
+    for {set w 0} {$w < $windows} {incr w} {
+        for {set n 1} {$n <= $stages} {incr n} {
+            lappend needed h_w${w}_n$n p_w${w}_n$n
+        }
+    }
+    foreach name $needed {
+        if {![dict exists $values $name]} {
+            error "parse: no value for $name"
+        }
+    }
+    return $values
+}
+
+# hold currents (nA) and pump means (V) of window w, upstream first
+proc hold::window_values {values prefix w stages} {
+    set result {}
+    for {set n 1} {$n <= $stages} {incr n} {
+        lappend result [dict get $values ${prefix}_w${w}_n$n]
+    }
+    return $result
+}
+
+# A held run has settled when the delivered current (into the last hold)
+# changes by less than settle_fraction between the last two windows, and
+# every inner hold current is below the floor and moves by less than it.
+proc hold::settled {before after {floor {}} {fraction {}}} {
+    if {$floor eq {}} {set floor $hold::floor}
+    if {$fraction eq {}} {set fraction $hold::settle_fraction}
+    if {[llength $before] != [llength $after] || [llength $after] < 1} {
+        error "settled: windows of unequal or no length"
+    }
+    set reasons {}
+    set delivered [lindex $after end]
+    set change [expr {abs($delivered - [lindex $before end])}]
+    if {$delivered <= 0} {
+        lappend reasons "no current delivered ([format %.3f $delivered] nA)"
+    } elseif {$change >= $fraction * abs($delivered)} {
+        lappend reasons [format "delivered current moved %.3f nA of %.3f nA" $change $delivered]
+    }
+    for {set k 0} {$k < [llength $after] - 1} {incr k} {
+        set now [lindex $after $k]
+        set drift [expr {abs($now - [lindex $before $k])}]
+        if {abs($now) >= $floor} {
+            lappend reasons [format "inner hold %d carries %.3f nA" [expr {$k + 1}] $now]
+        } elseif {$drift >= $floor} {
+            lappend reasons [format "inner hold %d moved %.3f nA" [expr {$k + 1}] $drift]
+        }
+    }
+    return $reasons
+}
+
+# Stage currents from the hold currents: stage k feeds storage node k, and
+# node k passes on what its hold does not take.
+proc hold::stage_currents {holds} {
+    set currents {}
+    set through 0.0
+    for {set k [expr {[llength $holds] - 1}]} {$k >= 0} {incr k -1} {
+        set through [expr {$through + [lindex $holds $k]}]
+        set currents [linsert $currents 0 $through]
+    }
+    return $currents
+}
+
+# New held levels. Each stage's current falls by e for every slope volts
+# added to its step, so the steps are moved until every stage carries the
+# geometric mean of the present currents, with the total (vout) kept.
+proc hold::correct {profile holds slope} {
+    set currents [stage_currents $holds]
+    set largest [tcl::mathfunc::max {*}$currents]
+    if {$largest <= 0} {
+        error "correct: no stage carries current forward"
+    }
+    set floor [expr {0.05 * $largest}]
+    set logs {}
+    foreach current $currents {
+        lappend logs [expr {log(max($current, $floor))}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$logs] / [llength $logs]}]
+
+    set result {}
+    set below 0.0
+    set level 0.0
+    foreach held $profile log $logs {
+        set step [expr {$held - $below + $slope * ($log - $mean)}]
+        set below $held
+        set level [expr {$level + $step}]
+        lappend result $level
+    }
+    # the last level is vout, held where it was
+    lset result end [lindex $profile end]
+    return $result
+}
+
+# The same with vout free against a load (ohm): the common current is
+# also vout over the load, which fixes vout.
+proc hold::correct_loaded {profile holds slope load} {
+    set currents [stage_currents $holds]
+    set largest [tcl::mathfunc::max {*}$currents]
+    if {$largest <= 0} {
+        error "correct: no stage carries current forward"
+    }
+    set floor [expr {0.05 * $largest}]
+    set logs {}
+    foreach current $currents {
+        lappend logs [expr {log(max($current, $floor) * 1e-9)}]
+    }
+    set stages [llength $profile]
+    set total [expr {[lindex $profile end] + $slope * [tcl::mathop::+ {*}$logs]}]
+
+    # vout + stages*slope*ln(vout/load) = total, increasing in vout
+    set low 1e-3
+    set high [expr {10.0 * max([lindex $profile end], 0.1)}]
+    for {set i 0} {$i < 100} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {$middle + $stages * $slope * log($middle / $load) > $total} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set vout [expr {($low + $high) / 2.0}]
+    set target [expr {log($vout / $load)}]
+
+    set result {}
+    set below 0.0
+    set level 0.0
+    foreach held $profile log $logs {
+        set level [expr {$level + $held - $below + $slope * ($log - $target)}]
+        set below $held
+        lappend result $level
+    }
+    lset result end $vout
+    return $result
+}
+
+# Aitken's estimate of where a geometric run of window means ends
+proc hold::extrapolate {means} {
+    if {[llength $means] < 3} {
+        return [lindex $means end]
+    }
+    lassign [lrange $means end-2 end] a b c
+    set first [expr {$b - $a}]
+    set second [expr {$c - $b}]
+    if {$first == 0 || $first * $second <= 0 || abs($second) >= abs($first)} {
+        return $c
+    }
+    set ratio [expr {min($second / $first, 0.9)}]
+    return [expr {$c + $second * $ratio / (1 - $ratio)}]
+}
+
+# slope of one stage at temperature temp (C): two diodes, n = 1.5
+proc hold::slope {temp} {
+    return [expr {2 * 1.5 * 8.617333e-5 * ($temp + 273.15)}]
+}
+
+proc hold::run_ngspice {deck_path log_path} {
+    set command [list ngspice -b $deck_path]
+    if {[file executable /usr/bin/time]} {
+        set command [list /usr/bin/time -f "cpu_seconds %U %S" -a -o $log_path.time {*}$command]
+    }
+    file delete -force $log_path.time
+    if {[catch {exec {*}$command >& $log_path} message]} {
+        set code [lindex $::errorCode 0]
+        if {$code eq "CHILDSTATUS" || $code eq "CHILDKILLED"} {
+            error "ngspice failed on $deck_path: $code [lrange $::errorCode 1 end]"
+        }
+        error "ngspice could not run: $message"
+    }
+    set handle [open $log_path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc hold::cpu_seconds {log_path} {
+    if {![file readable $log_path.time]} {
+        return 0.0
+    }
+    set handle [open $log_path.time]
+    set text [read $handle]
+    close $handle
+    if {[regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $text -> user system]} {
+        return [expr {$user + $system}]
+    }
+    return 0.0
+}
+
+# One measurement: iterate held runs until settled or out of rounds. With
+# load "" vout is held at the last level of the profile; with a load in ohm
+# vout is moved each round toward the point where the delivered current
+# equals vout over the load. Returns a dict with status settled, unsettled
+# or failed.
+proc hold::measure {cell amp freq profile pumps load header netlist folder temp rounds} {
+    variable windows
+    variable floor
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            return [dict create status failed reason "missing file $path"]
+        }
+    }
+    set stages [llength [dict get [chain $cell] storage]]
+    set slope [slope $temp]
+    set cpu 0.0
+    set result [dict create status unsettled]
+    set tag [expr {$load eq "" ? [lindex $profile end] : "load"}]
+
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set base [file join $folder [format "%s_%s_%s_%d" $cell [expr {round($freq / 1e6)}] $tag $round]]
+        set handle [open $base.sp w]
+        puts -nonewline $handle [deck $cell $header $netlist $amp $freq $profile $pumps]
+        close $handle
+        if {[catch {
+            set text [run_ngspice $base.sp $base.log]
+            set values [parse $text $stages]
+        } message]} {
+            return [dict create status failed reason $message rounds $round cpu_s $cpu]
+        }
+        set cpu [expr {$cpu + [cpu_seconds $base.log]}]
+
+        set last [expr {$windows - 1}]
+        set before [window_values $values h [expr {$last - 1}] $stages]
+        set after [window_values $values h $last $stages]
+        set reasons [settled $before $after]
+        set vout [lindex $profile end]
+        if {$load ne ""} {
+            set excess [expr {[lindex $after end] - 1e9 * $vout / $load}]
+            if {abs($excess) >= $floor} {
+                lappend reasons [format "vout takes %.3f nA more than the load" $excess]
+            }
+        }
+        set omega [expr {2 * acos(-1) * $freq}]
+        set in_phase [dict get $values rf_in_phase]
+        set result [dict create status [expr {[llength $reasons] ? "unsettled" : "settled"}] \
+            reasons $reasons rounds $round cpu_s $cpu vout $vout \
+            delivered_na [lindex $after end] holds $after profile $profile pumps $pumps \
+            cp_pf [expr {1e12 * [dict get $values rf_quadrature] / ($amp * $omega)}] \
+            rp_kohm [expr {$in_phase == 0 ? "Inf" : 1e-3 * $amp / $in_phase}] \
+            rf_dc_na [dict get $values rf_dc_na]]
+        if {[llength $reasons] == 0} {
+            break
+        }
+
+        # next round: pumps where their means are heading, storage corrected
+        if {$load eq ""} {
+            set next [correct $profile $after $slope]
+        } else {
+            set next [correct_loaded $profile $after $slope $load]
+        }
+        set new_pumps {}
+        set below_shift 0.0
+        for {set n 1} {$n <= $stages} {incr n} {
+            set series {}
+            for {set w 0} {$w < $windows} {incr w} {
+                lappend series [dict get $values p_w${w}_n$n]
+            }
+            set shift [expr {[lindex $next $n-1] - [lindex $profile $n-1]}]
+            lappend new_pumps [expr {[extrapolate $series] + ($below_shift + $shift) / 2.0}]
+            set below_shift $shift
+        }
+        set profile $next
+        set pumps $new_pumps
+    }
+    dict set result next_profile $profile
+    dict set result next_pumps $pumps
+    return $result
+}
+
+# A step is FREQUENCY/VOUT/ROUNDS, with VOUT a held level in V or "load"
+# for vout free against 100 MOhm. Each step starts where the one before
+# ended, scaled to its own held level.
+proc hold::parse_step {step} {
+    set parts [split $step /]
+    if {[llength $parts] != 3} {
+        error "step \"$step\" is not FREQUENCY/VOUT/ROUNDS"
+    }
+    lassign $parts freq vout rounds
+    if {![string is double -strict $freq] || $freq <= 0} {
+        error "step \"$step\": bad frequency"
+    }
+    if {$vout ne "load" && (![string is double -strict $vout] || $vout <= 0)} {
+        error "step \"$step\": vout must be a positive level or load"
+    }
+    if {![string is integer -strict $rounds] || $rounds < 1} {
+        error "step \"$step\": rounds must be a positive integer"
+    }
+    return [list $freq $vout $rounds]
+}
+
+proc hold::scale {levels factor} {
+    return [lmap level $levels {expr {$level * $factor}}]
+}
+
+proc hold::steps {cell amp steps header netlist folder temp result_folder corner} {
+    set stages [llength [dict get [chain $cell] storage]]
+    set profile [linear_profile $stages 1.2]
+    set pumps [midpoints $profile]
+    set failed 0
+    foreach step $steps {
+        lassign [parse_step $step] freq vout rounds
+        set load ""
+        if {$vout eq "load"} {
+            set load 100e6
+        } else {
+            set factor [expr {$vout / [lindex $profile end]}]
+            set profile [scale $profile $factor]
+            set pumps [scale $pumps $factor]
+        }
+        set result [measure $cell $amp $freq $profile $pumps $load $header $netlist $folder $temp $rounds]
+        dict set result cell $cell
+        dict set result corner $corner
+        dict set result amp $amp
+        dict set result freq $freq
+        dict set result mode [expr {$load eq "" ? "held" : "load"}]
+        set name [format "%s_%s_%d_%s" $cell $corner [expr {round($freq / 1e6)}] $vout]
+        file mkdir $result_folder
+        set handle [open [file join $result_folder $name.tcl] w]
+        puts $handle $result
+        close $handle
+        if {[dict get $result status] eq "failed"} {
+            puts stderr "hold: $name: [dict get $result reason]"
+            set failed 1
+            continue
+        }
+        puts [format "%s_delivered_na = %.4f" $name [dict get $result delivered_na]]
+        puts [format "%s_cp_pf = %.5f" $name [dict get $result cp_pf]]
+        set profile [dict get $result next_profile]
+        set pumps [dict get $result next_pumps]
+    }
+    return $failed
+}
+
+# Small-signal capacitance of the middle pump node to AC ground, at a DC
+# profile with every storage node on a source and rf grounded. A kit MiM
+# capacitor of the pump's size beside the cell gives the pump capacitance
+# at the corner, so the rest is what loads the node.
+proc hold::split_deck {cell header netlist freq profile pump_w pump_l} {
+    set nodes [chain $cell]
+    set storage [dict get $nodes storage]
+    set middle [lindex [dict get $nodes pump] [expr {[llength $storage] / 2 - 1}]]
+    set lines [list "$cell pump node capacitance at $freq Hz" \
+        ".include $header" ".include $netlist" "" \
+        "vrf rf 0 0" "xdut rf 0 vout 0 $cell" \
+        "iprobe 0 $middle dc 0 ac 1" \
+        "vref reference 0 dc 0 ac 1" \
+        "xreference reference 0 sky130_fd_pr__cap_mim_m3_1 w=$pump_w l=$pump_l" ""]
+    set n 0
+    foreach node $storage level $profile {
+        incr n
+        lappend lines "vhold$n $node 0 $level"
+    }
+    lappend lines "" ".control" \
+        "ac lin 1 $freq $freq" \
+        "let node_ff = 1e15*imag(1/v($middle))/(2*pi*$freq)" \
+        "let pump_ff = 1e15*imag(-i(vref))/(2*pi*$freq)" \
+        "print node_ff" "print pump_ff" \
+        "let finished = 1" "print finished" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc hold::split_values {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^(node_ff|pump_ff|finished) = (\S+)$} [string trim $line] -> name value]} {
+            if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                error "split: value of $name is not a number: \"$value\""
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name {node_ff pump_ff finished} {
+        if {![dict exists $values $name]} {
+            error "split: no value for $name"
+        }
+    }
+    return $values
+}
+
+proc hold::environment {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
+        if {![info exists ::env($name)]} {
+            puts stderr "hold: $name is not set"
+            exit 2
+        }
+    }
+}
+
+proc hold::main {arguments} {
+    set usage "usage: hold.tcl steps CELL AMPLITUDE RESULT_FOLDER STEP...\n       hold.tcl split CELL FREQUENCY VOUT PUMP_W PUMP_L RESULT"
+    set mode [lindex $arguments 0]
+    if {$mode eq "split" && [llength $arguments] == 7} {
+        environment
+        lassign [lrange $arguments 1 end] cell freq vout pump_w pump_l result_path
+        set stages [llength [dict get [chain $cell] storage]]
+        set base [file join $::env(SIGNOFF_DIR) split]
+        set handle [open $base.sp w]
+        puts -nonewline $handle [split_deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+            $freq [linear_profile $stages $vout] $pump_w $pump_l]
+        close $handle
+        if {[catch {split_values [run_ngspice $base.sp $base.log]} values]} {
+            puts stderr "hold: $values"
+            exit 1
+        }
+        file mkdir [file dirname $result_path]
+        file copy -force $::env(SIGNOFF_NETLIST) [file rootname $result_path].spice
+        set handle [open $result_path w]
+        puts $handle [dict remove $values finished]
+        close $handle
+        puts [format "node_ff = %.3f" [dict get $values node_ff]]
+        puts [format "pump_ff = %.3f" [dict get $values pump_ff]]
+        return
+    }
+    if {$mode ne "steps" || [llength $arguments] < 5} {
+        puts stderr $usage
+        exit 2
+    }
+    environment
+    lassign [lrange $arguments 1 3] cell amp result_folder
+    set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "none"}]
+    if {[catch {steps $cell $amp [lrange $arguments 4 end] $::env(SIGNOFF_HEADER) \
+            $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR) $::env(SIGNOFF_TEMP) \
+            $result_folder $corner} failed]} {
+        puts stderr "hold: $failed"
+        exit 1
+    }
+    exit $failed
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    hold::main $::argv
+}

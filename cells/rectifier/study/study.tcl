@@ -1,0 +1,655 @@
+# Sizing study of the rectifier tile on extracted layouts (make sizing-study)
+
+namespace eval study {
+    variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
+    variable folder build/study
+    variable candidates_file cells/rectifier/study/candidates.txt
+
+    # rect8 at 375 mV and rect16 at 300 mV, held at the row's 1.2 V and at
+    # 1.25 V, which leaves room for the short bench's start deficit
+    variable amplitudes {rect8 0.375 rect16 0.3}
+    variable frequencies {860e6 960e6}
+    variable held {1.2 1.25}
+    variable rounds 8
+
+    # targets in the order they rank, nA and pF
+    variable current_limit 12.0
+    variable current_aim 18.0
+    variable cp_limit 1.0
+    variable cp_aim 0.8
+    variable area_limit 30000.0
+
+    # Magic's nominal coefficients (sky130A.tech, extract style ngspice), aF/um2 and aF/um
+    variable nwell_area_af 120.0
+    variable metal3_area_af 12.37
+    variable metal3_perimeter_af 40.99
+
+    variable columns {name w nf l pump store plate}
+}
+
+# One candidate a line: name, finger width and count, L, pump and storage
+# capacitor sides (um) and the pump plate that faces rf.
+proc study::read_candidates {text} {
+    variable columns
+    set result {}
+    set names {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[llength $line] != [llength $columns]} {
+            error "candidates line $number: expected [join $columns], got \"$line\""
+        }
+        set candidate [dict create]
+        foreach key $columns value $line {
+            dict set candidate $key $value
+        }
+        dict with candidate {}
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "candidates line $number: bad name \"$name\""
+        }
+        if {$name in $names} {
+            error "candidates line $number: $name is listed twice"
+        }
+        foreach key {w l pump store} {
+            set value [dict get $candidate $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                error "candidates line $number: $key must be a positive number, got \"$value\""
+            }
+        }
+        if {![string is integer -strict $nf] || $nf < 1} {
+            error "candidates line $number: nf must be a positive integer, got \"$nf\""
+        }
+        if {$plate ni {top bottom}} {
+            error "candidates line $number: plate must be top or bottom, got \"$plate\""
+        }
+        lappend names $name
+        lappend result $candidate
+    }
+    if {[llength $result] == 0} {
+        error "candidates: none listed"
+    }
+    return $result
+}
+
+proc study::sizes {candidate} {
+    dict with candidate {}
+    return [dict create stages 8 device sky130_fd_pr__pfet_01v8_lvt \
+        w $w nf $nf l $l pump_w $pump pump_l $pump store_w $store store_l $store pump_plate $plate]
+}
+
+# sizing file of a candidate: the committed one with rect8 replaced
+proc study::sizing_text {candidate} {
+    variable root
+    return "# written by cells/rectifier/study/study.tcl for candidate [dict get $candidate name]\n\
+source [list [file join $root cells rectifier sizing.tcl]]\n\
+dict set sizing::cells rect8 [list [sizes $candidate]]\n"
+}
+
+# rect8 netlist of a sizing, in the form of the committed rect8.spice
+proc study::netlist {sizes} {
+    dict with sizes {}
+    set total [expr {$w * $nf}]
+    if {$total == round($total)} {
+        set total [expr {int(round($total))}]
+    }
+    set lines [list "* rect8 written by cells/rectifier/study/study.tcl" ".subckt rect8 rf vin vout vss"]
+    for {set k 1} {$k <= $stages} {incr k} {
+        set up [expr {$k == 1 ? "vin" : "s[expr {$k - 1}]"}]
+        set down [expr {$k == $stages ? "vout" : "s$k"}]
+        set pump p$k
+        set plates [expr {$pump_plate eq "top" ? "rf $pump" : "$pump rf"}]
+        lappend lines "" \
+            "XMA$k $pump $pump $up $pump $device W=$total L=$l nf=$nf" \
+            "XMB$k $down $down $pump $down $device W=$total L=$l nf=$nf" \
+            "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l" \
+            "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"
+    }
+    lappend lines "" ".ends rect8"
+    return [join $lines \n]\n
+}
+
+proc study::write_file {path text} {
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc study::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Runs of a candidate, one signoff sim each. At ss_cold the delivered
+# current is measured at both band edges and held levels in turn, each
+# step starting from where the one before settled. At tt and ff_hot vout
+# is left free against the 100 MOhm load, for Cp near the steady state.
+proc study::jobs {} {
+    variable amplitudes
+    variable frequencies
+    variable held
+    variable rounds
+    set result {}
+    dict for {cell amp} $amplitudes {
+        set steps {}
+        foreach vout $held {
+            foreach freq $frequencies {
+                lappend steps $freq/$vout/$rounds
+            }
+        }
+        lappend result [dict create id ${cell}_ss_cold cell $cell corner ss_cold amp $amp steps $steps]
+        foreach corner {tt ff_hot} {
+            lappend result [dict create id ${cell}_$corner cell $cell corner $corner amp $amp \
+                steps [list [lindex $frequencies 0]/load/5 [lindex $frequencies 1]/load/3]]
+        }
+    }
+    lappend result [dict create id split cell rect8 corner ss_cold split 1]
+    return $result
+}
+
+# result file of one step
+proc study::result_name {cell corner freq vout} {
+    return [format "%s_%s_%d_%s" $cell $corner [expr {round($freq / 1e6)}] $vout]
+}
+
+proc study::config_text {candidate job} {
+    variable folder
+    set name [dict get $candidate name]
+    set here $folder/$name
+    if {[dict exists $job split]} {
+        set command [list tclsh cells/rectifier/study/hold.tcl split rect8 [lindex $study::frequencies 0] \
+            [lindex $study::held 0] [dict get $candidate pump] [dict get $candidate pump] $here/results/split.tcl]
+    } else {
+        set command [list tclsh cells/rectifier/study/hold.tcl steps [dict get $job cell] \
+            [dict get $job amp] $here/results {*}[dict get $job steps]]
+    }
+    return "# written by cells/rectifier/study/study.tcl
+include = \"signoff/rectifier.limits.toml\"
+name = \"study-$name-[dict get $job id]\"
+
+\[library\]
+cells = \[\"rect8\", \"rect16\"\]
+layout = \"$here/gds/{cell}.gds\"
+schematic = \"$here/{cell}.spice\"
+
+\[\[bench\]\]
+name = \"hold\"
+cell = \"[dict get $job cell]\"
+command = \"[join $command]\"
+minutes = 180
+"
+}
+
+# Draws rect8 and rect16 of a candidate with the generator. Returns the area of rect8.
+proc study::draw {candidate} {
+    variable folder
+    variable root
+    set here $folder/[dict get $candidate name]
+    write_file $here/sizing.tcl [sizing_text $candidate]
+    write_file $here/rect8.spice [netlist [sizes $candidate]]
+    file copy -force cells/rectifier/rect16.spice $here/rect16.spice
+
+    set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
+    set area {}
+    foreach cell {rect8 rect16} {
+        set log $here/$cell.magic.log
+        set env_before [array get ::env]
+        set ::env(CELL) $cell
+        set ::env(SIZING) $here/sizing.tcl
+        set ::env(OUT) $here
+        set failed [catch {exec {*}$magic cells/rectifier/build.tcl </dev/null >& $log}]
+        unset ::env(CELL) ::env(SIZING) ::env(OUT)
+        if {$failed || ![file exists $here/gds/$cell.gds]} {
+            error "draw: $cell of [dict get $candidate name] failed, see $log"
+        }
+        if {$cell eq "rect8"} {
+            if {![regexp {area_um2 = ([0-9.]+)} [read_file $log] -> area]} {
+                error "draw: no area in $log"
+            }
+        }
+    }
+    return $area
+}
+
+# Runs {candidate job} pairs, at most parallel at once, each as a signoff
+# sim of its own configuration. Returns the ids of the pairs that failed.
+proc study::run_jobs {pairs parallel} {
+    variable folder
+    set waiting $pairs
+    set running {}
+    set failed {}
+    while {[llength $waiting] || [llength $running]} {
+        while {[llength $running] < $parallel && [llength $waiting]} {
+            lassign [lindex $waiting 0] candidate job
+            set waiting [lrange $waiting 1 end]
+            set here $folder/[dict get $candidate name]
+            set id [dict get $job id]
+            file mkdir $here/logs $here/results
+            write_file $here/$id.toml [config_text $candidate $job]
+            file delete -force $here/logs/$id.rc
+            set script "signoff sim $here/$id.toml hold --corner [dict get $job corner] > $here/logs/$id.out 2>&1; echo \$? > $here/logs/$id.rc"
+            exec sh -c $script &
+            lappend running [list $here $id [dict get $candidate name]]
+        }
+        after 2000
+        set still {}
+        foreach entry $running {
+            lassign $entry here id name
+            set rc $here/logs/$id.rc
+            if {[file exists $rc] && [string trim [read_file $rc]] ne ""} {
+                set code [string trim [read_file $rc]]
+                if {$code ne "0"} {
+                    lappend failed $name/$id
+                }
+                puts "$name $id: exit $code"
+                flush stdout
+            } else {
+                lappend still $entry
+            }
+        }
+        set running $still
+    }
+    return $failed
+}
+
+# capacitances (fF) of the extracted netlist between node and every other net
+proc study::wiring {text node} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^C\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} {
+            continue
+        }
+        if {$a eq $node} {
+            set other $b
+        } elseif {$b eq $node} {
+            set other $a
+        } else {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "wiring: bad capacitor value in \"$line\""
+        }
+        set sum [expr {[dict exists $result $other] ? [dict get $result $other] : 0.0}]
+        dict set result $other [expr {$sum + 1e15 * $value}]
+    }
+    return $result
+}
+
+# area (um2) and perimeter (um) of the union of a layer's rectangles,
+# rectangles that overlap counted once through a grid of their edges
+proc study::layer_extent {rects} {
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        lappend xs $x1 $x2
+        lappend ys $y1 $y2
+    }
+    set xs [lsort -real -unique $xs]
+    set ys [lsort -real -unique $ys]
+    set area 0.0
+    set covered [dict create]
+    for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+        for {set j 0} {$j < [llength $ys] - 1} {incr j} {
+            set cx [expr {([lindex $xs $i] + [lindex $xs $i+1]) / 2.0}]
+            set cy [expr {([lindex $ys $j] + [lindex $ys $j+1]) / 2.0}]
+            foreach rect $rects {
+                lassign $rect x1 y1 x2 y2
+                if {$cx > $x1 && $cx < $x2 && $cy > $y1 && $cy < $y2} {
+                    dict set covered $i,$j 1
+                    set area [expr {$area + ([lindex $xs $i+1] - [lindex $xs $i]) * ([lindex $ys $j+1] - [lindex $ys $j])}]
+                    break
+                }
+            }
+        }
+    }
+    set perimeter 0.0
+    dict for {cell -} $covered {
+        lassign [split $cell ,] i j
+        set width [expr {[lindex $xs $i+1] - [lindex $xs $i]}]
+        set height [expr {[lindex $ys $j+1] - [lindex $ys $j]}]
+        foreach {di dj length} [list -1 0 $height 1 0 $height 0 -1 $width 0 1 $width] {
+            if {![dict exists $covered [expr {$i + $di}],[expr {$j + $dj}]]} {
+                set perimeter [expr {$perimeter + $length}]
+            }
+        }
+    }
+    return [list $area $perimeter]
+}
+
+# rectangles of a .mag file by layer, in um (magscale 1 2, 5 nm units)
+proc study::mag_layers {path} {
+    set result [dict create]
+    set layer {}
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^<< (\S+) >>$} $line -> layer]} {
+            continue
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            dict lappend result $layer [list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] \
+                [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]]
+        }
+    }
+    return $result
+}
+
+# Pump-node capacitance to AC ground split by source. node_ff and pump_ff
+# come from the small-signal run, the rest from the extracted netlist and
+# the drawn well and plate with Magic's coefficients.
+proc study::pump_split {split extracted well_mag mim_mag plate} {
+    variable nwell_area_af
+    variable metal3_area_af
+    variable metal3_perimeter_af
+    set coupled [wiring $extracted p4]
+    set to_rf [expr {[dict exists $coupled rf] ? [dict get $coupled rf] : 0.0}]
+    set extracted_ff [expr {[tcl::mathop::+ 0.0 {*}[dict values $coupled]] - $to_rf}]
+    set loading [expr {[dict get $split node_ff] - [dict get $split pump_ff] - $to_rf}]
+
+    lassign [layer_extent [dict get [mag_layers $well_mag] nwell]] well_area -
+    set well_ff [expr {1e-3 * $nwell_area_af * $well_area}]
+    set plate_ff 0.0
+    if {$plate eq "top"} {
+        lassign [layer_extent [dict get [mag_layers $mim_mag] metal3]] plate_area plate_perimeter
+        set plate_ff [expr {1e-3 * ($metal3_area_af * $plate_area + $metal3_perimeter_af * $plate_perimeter)}]
+    }
+    return [dict create total_ff $loading \
+        wiring_ff [expr {$extracted_ff - $well_ff - $plate_ff}] \
+        device_ff [expr {$loading - $extracted_ff}] \
+        plate_ff $plate_ff well_ff $well_ff to_rf_ff $to_rf pump_ff [dict get $split pump_ff]]
+}
+
+# Figures of one candidate from its result files. A run that is missing,
+# failed or not settled leaves the candidate incomplete, and its figure is
+# kept but never counted as met.
+proc study::summary {candidate area} {
+    variable folder
+    variable amplitudes
+    variable frequencies
+    variable held
+    set here $folder/[dict get $candidate name]
+    set result [dict create name [dict get $candidate name] candidate $candidate area_um2 $area \
+        problems {}]
+    set expected {}
+    dict for {cell amp} $amplitudes {
+        foreach freq $frequencies {
+            foreach vout $held {
+                lappend expected [result_name $cell ss_cold $freq $vout] 1
+            }
+            foreach corner {tt ff_hot} {
+                lappend expected [result_name $cell $corner $freq load] 0
+            }
+        }
+    }
+    foreach {id binding} $expected {
+        set path $here/results/$id.tcl
+        if {![file readable $path]} {
+            dict lappend result problems "$id: no result"
+            dict set result runs $id [dict create status missing]
+            continue
+        }
+        if {[catch {dict size [set run [read_file $path]]}]} {
+            dict lappend result problems "$id: unreadable result"
+            dict set result runs $id [dict create status failed]
+            continue
+        }
+        dict set result runs $id $run
+        if {[dict get $run status] eq "failed" || ($binding && [dict get $run status] ne "settled")} {
+            dict lappend result problems "$id: [dict get $run status]"
+        }
+    }
+
+    # worst over band edges
+    dict for {cell amp} $amplitudes {
+        foreach vout $held {
+            set worst {}
+            foreach freq $frequencies {
+                set run [dict get $result runs [result_name $cell ss_cold $freq $vout]]
+                if {[dict get $run status] ni {settled unsettled}} {
+                    set worst {}
+                    break
+                }
+                set value [dict get $run delivered_na]
+                set worst [expr {$worst eq {} ? $value : min($worst, $value)}]
+            }
+            dict set result current $cell $vout $worst
+        }
+        set worst {}
+        foreach corner {tt ss_cold ff_hot} {
+            foreach freq $frequencies {
+                set mhz [expr {round($freq / 1e6)}]
+                set id [result_name $cell $corner $freq [expr {$corner eq "ss_cold" ? [lindex $held 0] : "load"}]]
+                set run [dict get $result runs $id]
+                if {![dict exists $run cp_pf]} {
+                    dict set result cp $cell $corner,$mhz {}
+                    set worst NaN
+                    continue
+                }
+                dict set result cp $cell $corner,$mhz [dict get $run cp_pf]
+                if {$worst ne "NaN"} {
+                    set worst [expr {$worst eq {} ? [dict get $run cp_pf] : max($worst, [dict get $run cp_pf])}]
+                }
+            }
+        }
+        dict set result worst_cp $cell [expr {$worst eq "NaN" ? {} : $worst}]
+    }
+
+    # pump node split
+    set split_path $here/results/split.tcl
+    if {[file readable $split_path] && [file readable $here/results/split.spice]} {
+        set mags [glob -nocomplain -directory $here/mag *.mag]
+        set well_mag [lsearch -inline -glob $mags *pfet*]
+        set mim_mag [lsearch -inline -glob $mags *cap_mim*]
+        if {[catch {pump_split [read_file $split_path] [read_file $here/results/split.spice] \
+                $well_mag $mim_mag [dict get $candidate plate]} split]} {
+            dict lappend result problems "split: $split"
+        } else {
+            dict set result split $split
+        }
+    } else {
+        dict lappend result problems "split: no result"
+    }
+    return $result
+}
+
+# Ranking key, best first: complete, then each target met in order
+# (rect16 current, rect8 current, cp16, area), then each aim, then the
+# worse delivered current.
+proc study::key {summary} {
+    variable current_limit
+    variable current_aim
+    variable cp_limit
+    variable cp_aim
+    variable area_limit
+    set complete [expr {[llength [dict get $summary problems]] == 0}]
+    set r16 [dict get $summary current rect16 1.2]
+    set r8 [dict get $summary current rect8 1.2]
+    set cp16 [dict get $summary worst_cp rect16]
+    set area [dict get $summary area_um2]
+    set met [list \
+        [expr {$complete && $r16 ne {} && $r16 >= $current_limit}] \
+        [expr {$complete && $r8 ne {} && $r8 >= $current_limit}] \
+        [expr {$complete && $cp16 ne {} && $cp16 <= $cp_limit}] \
+        [expr {$complete && $area ne {} && $area <= $area_limit}]]
+    set aims [list \
+        [expr {$complete && $r16 ne {} && $r16 >= $current_aim}] \
+        [expr {$complete && $r8 ne {} && $r8 >= $current_aim}] \
+        [expr {$complete && $cp16 ne {} && $cp16 <= $cp_aim}]]
+    set worse [expr {$r16 eq {} || $r8 eq {} ? -Inf : min($r16, $r8)}]
+    return [list $complete {*}$met {*}$aims $worse]
+}
+
+proc study::compare {a b} {
+    foreach x [key $a] y [key $b] {
+        if {$x > $y} {return -1}
+        if {$x < $y} {return 1}
+    }
+    return [string compare [dict get $a name] [dict get $b name]]
+}
+
+proc study::rank {summaries} {
+    return [lsort -command study::compare $summaries]
+}
+
+proc study::number {value format} {
+    if {$value eq {}} {
+        return "n/a"
+    }
+    return [format $format $value]
+}
+
+# markdown table of ranked summaries
+proc study::table {summaries} {
+    variable frequencies
+    set lines {}
+    lappend lines "| rank | candidate | w x nf (um) | pump / storage (um) | pump plate on rf | rect8 area (um2) |\
+rect16 860 / 960 MHz at 1.2 V (nA) | rect16 at 1.25 V (nA) | rect8 860 / 960 MHz at 1.2 V (nA) | rect8 at 1.25 V (nA) |\
+cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | state |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+    set rank 0
+    foreach summary $summaries {
+        incr rank
+        set candidate [dict get $summary candidate]
+        set row [list $rank [dict get $summary name] \
+            "[dict get $candidate w] x [dict get $candidate nf]" \
+            "[dict get $candidate pump] / [dict get $candidate store]" \
+            [dict get $candidate plate] [number [dict get $summary area_um2] %.0f]]
+        foreach cell {rect16 rect8} {
+            foreach vout {1.2 1.25} {
+                set cells {}
+                foreach freq $frequencies {
+                    set run [dict get $summary runs [result_name $cell ss_cold $freq $vout]]
+                    if {[dict exists $run delivered_na]} {
+                        set text [format %.2f [dict get $run delivered_na]]
+                        if {[dict get $run status] ne "settled"} {
+                            append text " ([dict get $run status])"
+                        }
+                    } else {
+                        set text [dict get $run status]
+                    }
+                    lappend cells $text
+                }
+                lappend row [join $cells " / "]
+            }
+        }
+        foreach cell {rect16 rect8} {
+            set cells {}
+            foreach corner {tt ss_cold ff_hot} {
+                set values {}
+                foreach freq $frequencies {
+                    set value [dict get $summary cp $cell $corner,[expr {round($freq / 1e6)}]]
+                    if {$value ne {}} {lappend values $value}
+                }
+                lappend cells [expr {[llength $values] ? [format %.3f [tcl::mathfunc::max {*}$values]] : "n/a"}]
+            }
+            set row_cp($cell) [join $cells " / "]
+        }
+        lappend row $row_cp(rect16) $row_cp(rect8)
+        set state [expr {[llength [dict get $summary problems]] ? "incomplete: [join [dict get $summary problems] {; }]" : "settled"}]
+        lappend row $state
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]\n
+}
+
+proc study::split_table {summaries} {
+    set lines [list "| candidate | pump capacitor (fF) | loading total (fF) | wiring (fF) | device (fF) | MiM bottom plate (fF) | n-well (fF) | to rf, besides the pump capacitor (fF) |" \
+        "|---|---|---|---|---|---|---|---|"]
+    foreach summary $summaries {
+        if {![dict exists $summary split]} {
+            lappend lines "| [dict get $summary name] | n/a | n/a | n/a | n/a | n/a | n/a | n/a |"
+            continue
+        }
+        set split [dict get $summary split]
+        set row [list [dict get $summary name]]
+        foreach key {pump_ff total_ff wiring_ff device_ff plate_ff well_ff to_rf_ff} {
+            lappend row [format %.1f [dict get $split $key]]
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]\n
+}
+
+# jobs of every candidate, longest first, as {candidate job} pairs
+proc study::all_jobs {candidates} {
+    set result {}
+    foreach id {rect16_ss_cold rect16_tt rect16_ff_hot rect8_ss_cold rect8_tt rect8_ff_hot split} {
+        foreach candidate $candidates {
+            foreach job [jobs] {
+                if {[dict get $job id] eq $id} {
+                    lappend result [list $candidate $job]
+                }
+            }
+        }
+    }
+    return $result
+}
+
+proc study::main {arguments} {
+    variable folder
+    variable candidates_file
+    set parallel 6
+    set names {}
+    set report 0
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        set word [lindex $arguments $i]
+        switch -- $word {
+            -jobs {set parallel [lindex $arguments [incr i]]}
+            -report {set report 1}
+            default {lappend names $word}
+        }
+    }
+    set candidates [read_candidates [read_file $candidates_file]]
+    if {[llength $names]} {
+        set chosen {}
+        foreach name $names {
+            foreach candidate $candidates {
+                if {[dict get $candidate name] eq $name} {lappend chosen $candidate}
+            }
+        }
+        if {[llength $chosen] != [llength $names]} {
+            error "study: not every name given is a listed candidate"
+        }
+    } else {
+        set chosen $candidates
+    }
+
+    if {!$report} {
+        foreach candidate $chosen {
+            set area [draw $candidate]
+            write_file $folder/[dict get $candidate name]/area.txt $area\n
+            puts "[dict get $candidate name]: drawn, rect8 $area um2"
+            flush stdout
+        }
+        set failed [run_jobs [all_jobs $chosen] $parallel]
+        if {[llength $failed]} {
+            puts "failed runs: [join $failed {, }]"
+        }
+    }
+
+    # every listed candidate that has been drawn goes into the table
+    set summaries {}
+    foreach candidate $candidates {
+        set path $folder/[dict get $candidate name]/area.txt
+        if {![file exists $path]} {
+            continue
+        }
+        lappend summaries [summary $candidate [string trim [read_file $path]]]
+    }
+    set ranked [rank $summaries]
+    write_file $folder/table.md "[table $ranked]\n[split_table $ranked]"
+    puts [read_file $folder/table.md]
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    cd $study::root
+    if {[catch {study::main $::argv} message]} {
+        puts stderr "study: $message"
+        exit 1
+    }
+}

@@ -1,6 +1,6 @@
 # nanotagcells
 
-nanotagcells holds the analog front end of a batteryless UHF strain-sensor tag on SKY130. The first block is the rectifier tile rect8, an eight-stage RF charge-pump rectifier-multiplier built from diode-connected pfet_01v8_lvt devices and cap_mim_m3_1 capacitors. It is drawn by our own Magic Tcl generators in `lib/` and `cells/rectifier/` and described by a hand-written netlist. The blocks still to come are rect16, rect8_nvt, the layout primitives, the chopper amplifier, the hand-over views, and later the limiter, the reference and the top-level tile.
+nanotagcells holds the analog front end of a batteryless UHF strain-sensor tag on SKY130. The first block is the rectifier tile rect8, an eight-stage RF charge-pump rectifier-multiplier built from diode-connected pfet_01v8_lvt devices and cap_mim_m3_1 capacitors. It is drawn by our own Magic Tcl generators in `lib/` and `cells/rectifier/` and described by a hand-written netlist. rect16 is two rect8 tiles abutted on one rf bus. The blocks still to come are rect8_nvt, the layout primitives, the chopper amplifier, the hand-over views, and later the limiter, the reference and the top-level tile.
 
 ## Building and testing
 
@@ -30,7 +30,7 @@ The versions are those reported by the tools installed on the development machin
 
 ## Status
 
-On the first landing, `signoff run signoff/rectifier.toml` (signoff 1.6c, run by `make test` from a clean clone) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8, and so does the area row area8 at 8,980 um2 against 30,000 um2. Magic extracts 613.9 fF of wiring capacitance. Every other row waits for the benches, rect16 and rect8_nvt, and stands item by item in `signoff/pending`. The design of the tile and these figures are described in `docs/rectifier.md`.
+On the first landing, `signoff run signoff/rectifier.toml` (signoff 1.6c, run by `make test` from a clean clone) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8, and so does the area row area8 at 8,980 um2 against 30,000 um2. Magic extracts 613.9 fF of wiring capacitance. Every other row waits for the benches, rect16 and rect8_nvt, and stands item by item in `signoff/pending`. rect16 has since been drawn, and drc, lvs and pex pass for it as well. The design of the tile and these figures are described in `docs/rectifier.md`.
 
 ## Layout
 

@@ -6,7 +6,7 @@ rect8 is the eight-stage RF charge pump of "Integrated Voltage Rectifier-Multipl
 
 | port | direction | layer | meaning |
 |---|---|---|---|
-| rf | input | metal4 bus along the north side | RF input, referred to vss |
+| rf | input | bus along the north side, metal4 (or metal3 with `pump_plate bottom`) | RF input, referred to vss |
 | vin | input | metal2 at the west edge | DC input of stage 1, tied to vss for a lone tile |
 | vout | output | metal2 at the east edge | rectified output |
 | vss | ground | metal1 of the guard ring | substrate, storage capacitors, guard ring |
@@ -27,7 +27,7 @@ The sizes come from the schematic runs at ss and −40 °C in `docs/sizing-start
 
 ## Layout
 
-`cells/rectifier/rectifier.tcl` draws the tile from `sizing.tcl` alone, so a change of sizes needs no edit of the layout. The pump capacitors sit along the north side with their top plates tied to the metal4 rf bus, so the bottom plates and their substrate capacitance stay off the RF input. The storage capacitors sit along the south side with their bottom plates strapped down to the ring. The 16 diodes form one row between them in stage order. Diode A of each stage has its gate contacts and the well tap's metal on the north side, diode B on the south side. A metal1 bar above the row joins A(k) and B(k) at pk, and a bar below the row joins B(k) and A(k+1) at sk, each with a via stack up to its capacitor. A p+ guard ring to vss, drawn as four named segments, surrounds the tile. vin and vout leave on metal2 across the west and east segments, so two tiles abut into rect16.
+`cells/rectifier/rectifier.tcl` draws the tile from `sizing.tcl` alone, so a change of sizes needs no edit of the layout. The pump capacitors sit along the north side, in rect8 with their top plates tied to the metal4 rf bus, so the bottom plates and their substrate capacitance stay off the RF input. The storage capacitors sit along the south side with their bottom plates strapped down to the ring. The 16 diodes form one row between them in stage order. Diode A of each stage has its gate contacts and the well tap's metal on the north side, diode B on the south side. A metal1 bar above the row joins A(k) and B(k) at pk, and a bar below the row joins B(k) and A(k+1) at sk, each with a via stack up to its capacitor. A p+ guard ring to vss, drawn as four named segments, surrounds the tile. vin and vout leave on metal2 across the west and east segments, so two tiles abut into rect16.
 
 Figures from `signoff run signoff/rectifier.toml` in `make test` on the first landing (signoff 1.6c):
 
@@ -39,6 +39,51 @@ Figures from `signoff run signoff/rectifier.toml` in `make test` on the first la
 | LVS | 32 devices and 4 ports match | |
 
 The paper's comparable eight-stage tile is 22,500 um2. Of the wiring capacitance, about 11 fF per pump node goes to vss and 21.5 fF to rf, and about 32 fF per storage node goes to vss. The rf bus has 17.7 fF to vss.
+
+### Pump plate orientation
+
+The sizing key `pump_plate` says which plate of the pump capacitor faces rf, and the generator refuses any value other than `top` or `bottom`. With `top` (rect8 and rect8_nvt today) the layout is the one described above. With `bottom` the metal3 bottom plates are strapped up to a metal3 rf bus, and each top plate comes down on a short metal4 strap past the bottom plate to a via3, a small metal3 landing and the via2 and via1 onto the pump bar. The pump node then carries only that strap and landing on top of the bar, and the bottom plate's substrate capacitance moves to rf, where it adds to Cp. Because a MiM capacitor lists its top plate first, the netlist of a `bottom` tile must read `XCPk pk rf ...`.
+
+Magic's capm.11 rule keeps metal3 that is not the bottom plate 1.34 um away from capm. Both the landing and the rf bus keep that distance, so a `bottom` tile is 1.83 um taller than a `top` one. The table compares the two on extracted rect8 tiles with today's sizes (signoff extract, signoff 1.6c).
+
+| figure | top | bottom |
+|---|---|---|
+| area (Magic bounding box) | 8,924 um2 | 9,236 um2 |
+| pump node to vss, p2 to p7 | 10.7 fF | 6.9 fF |
+| pump node to rf | 21.5 fF | 21.4 fF |
+| rf bus to vss | 17.7 fF | 54.3 fF |
+
+With 24 fingers of 3 um and 30 um pump capacitors the pump node to vss falls from 28.8 fF to 15.1 fF per stage, and rf to vss grows from 33.9 fF to 153.8 fF. Areas with w 3 um, L 0.35 um, 30 x 30 um pump and 16 x 16 um storage capacitors are listed below. All are inside the 30,000 um2 of area8. signoff's area figure is read from the GDS, where the p+ implant reaches 0.125 um past the ring, so it is about 55 um2 larger for rect8.
+
+| fingers | top | bottom |
+|---|---|---|
+| 16 | 18,967 um2 (281.66 x 67.34 um) | 19,482 um2 (281.66 x 69.17 um) |
+| 24 | 21,110 um2 (313.49 x 67.34 um) | 21,684 um2 (313.49 x 69.17 um) |
+| 32 | 26,627 um2 (395.41 x 67.34 um) | 27,351 um2 (395.41 x 69.17 um) |
+
+The generator has been checked clean in Magic's full DRC in both orientations over w 1.5 to 5 um, 4 to 32 fingers, L 0.35 to 0.5 um and capacitors of 10 to 30 um a side.
+
+## rect16
+
+rect16 is two rect8 tiles, x1 at the west and x2 at the east, drawn by `rectifier::chain` from the sizing entry `rect16 {tile rect8 tiles 2}`. The guard rings of the two tiles share an edge, where the vout metal2 of x1 meets the vin metal2 of x2. That node is labelled `mid`. The rf buses are joined across the shared ring edges on their own layer, so rect16 has one rf bus. We tried overlapping the two ring segments instead, which is 0.8 um narrower, but the two contact rows then land out of step on one segment and KLayout reports them as oversized contacts (ct.1_b).
+
+The ports are those of rect8, on the same layers and numbered 1 to 4 as rf, vin, vout and vss. The schematic `cells/rectifier/rect16.spice` instantiates rect8 twice. Since the build of rect16 redraws rect8 into `build/mag`, the Makefile never runs the two builds at once.
+
+| figure (signoff 1.6c) | rect16 |
+|---|---|
+| area (GDS bounding box) | 17,946 um2 (Magic 17,848 um2) |
+| wiring capacitance, all nets | 1,228.2 fF |
+
+## Building a candidate
+
+`cells/rectifier/build.tcl` draws the cell named by `CELL` and prints one line `area_um2 = N` with the top cell's bounding box from Magic. For the sizing study it also takes `SIZING`, a Tcl file read in place of `cells/rectifier/sizing.tcl` that defines the same `sizing` namespace, and `OUT`, the folder that receives `OUT/mag/*.mag` and `OUT/gds/CELL.gds` (`build` by default). Both are taken relative to the folder the build is started from. For example:
+
+```
+CELL=rect8 SIZING=build/candidate/nf24.tcl OUT=build/candidate/nf24 \
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/rectifier/build.tcl
+```
+
+A candidate sizing file can source `cells/rectifier/sizing.tcl` and change one entry with `dict set sizing::cells rect8 ...`.
 
 ## Benches (not written yet)
 

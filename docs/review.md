@@ -1,6 +1,6 @@
 # Design review findings
 
-Every finding of the design review has a test or a run in this project that covers it. So far only the rect8 layout, its netlist, the sizing script and the rect8 drc, lvs, pex and area8 checks are built. There are no benches yet, and no rect16, rect8_nvt, primitives or chopper amplifier. Where the covering test or run needs something that is not built, its open item stands in `signoff/pending` and is printed by every `make test`.
+Every finding of the design review has a test or a run in this project that covers it. So far only the rect8 and rect16 layouts, their netlists, the sizing script and the drc, lvs, pex and area8 checks are built. There are no benches yet, and no rect8_nvt, primitives or chopper amplifier. Where the covering test or run needs something that is not built, its open item stands in `signoff/pending` and is printed by every `make test`.
 
 | id | finding | covered by | status |
 |---|---|---|---|
@@ -8,9 +8,9 @@ Every finding of the design review has a test or a run in this project that cove
 | R2 | CI could not fit its time | `.ci/run` on a clean clone under `/usr/bin/time`, with the CPU total and per-bench seconds in the closing note of each landing | open, because without benches the timing covers builds, checks and unit tests only (`.ci/run` on a clean clone of 85a7fc6 took 19.3 s wall and 25.4 s CPU) |
 | R3 | lower bound of the short bench not proven | step-convergence run recorded in the study notes, and a bench test that starts above the steady state and must not count as rising | open, because the short bench is not written (`rectifier:spec:vout8`, `study:step_convergence`). The schematic runs of `docs/sizing-start.md` already show the hazard: a 4x finer step moved the window means by up to 19 uV, more than the 6.5 to 11.5 uV rise of the middle nodes |
 | R4 | long-run cross-check circular | `make bracket` at ss_cold, ff_hot and the lowest tt sample, with its figures in the study notes | open, because there is no bench and no long run (`study:bracket`) |
-| R5 | lvt fault could not be caught | the signoff faults check passes for lvt_retyped_vout8 and lvt_retyped_vout16 | open, because the fault needs a passing spec:vout8 to break, and rect16 is not built (`rectifier:faults:lvt_retyped_vout8`, `rectifier:faults:lvt_retyped_vout16`). The build half was run: in a clone with `tests/faults/lvt_retyped.patch` applied, `make all` redrew rect8, `signoff extract` found 128 fingers of pfet_01v8 and none of pfet_01v8_lvt, and lvs passed against the patched netlist. `tests/rectifier.test` (tile-device-type) holds the layout to the device type of the sizing |
+| R5 | lvt fault could not be caught | the signoff faults check passes for lvt_retyped_vout8 and lvt_retyped_vout16 | open, because the fault needs passing spec:vout8 and spec:vout16 rows to break, and neither has a bench (`rectifier:faults:lvt_retyped_vout8`, `rectifier:faults:lvt_retyped_vout16`). The build half was run: in a clone with `tests/faults/lvt_retyped.patch` applied, `make all` redrew rect8, `signoff extract` found 128 fingers of pfet_01v8 and none of pfet_01v8_lvt, and lvs passed against the patched netlist. `tests/rectifier.test` (tile-device-type) holds the layout to the device type of the sizing |
 | R6 | wildcard pending rows hide regressions | `signoff lock` is one test of `make test`, and the driver fails when `signoff/pending` holds a wildcard row for a block with a layout (see below) | covered for the rectifier, whose rows are listed item by item |
-| R7 | Cp budget sized against rect8 | `cells/rectifier/sizing.tcl` prints the budget of 0.5 pF per tile (tested in `tests/sizing.test`), and the sizing study table gives cp16 at ss_cold for every candidate | the budget is printed; the cp16 study is not run and rect16 is not built (`rectifier:spec:cp16`, `study:sizing_cp16`) |
+| R7 | Cp budget sized against rect8 | `cells/rectifier/sizing.tcl` prints the budget of 0.5 pF per tile (tested in `tests/sizing.test`), and the sizing study table gives cp16 at ss_cold for every candidate | the budget is printed; the cp16 study is not run and rect16 has no bench (`rectifier:spec:cp16`, `study:sizing_cp16`) |
 | R8 | long runs did not fit an issue or memory | peak memory and CPU time of `make settle` in the study notes | open, because `make settle` has not been run (`study:settle`) |
 | R9 | primitives configuration could never pass | signoff run of the primitives configuration | open, because the primitives are not built and their table is not locked yet (`primitives:*` on the locked list) |
 | R10 | chopper amplifier without DC bias or output common mode | power-up run of chopper_amp in the study notes, and the amp bench solving its own operating point | open, because the chopper amplifier is not built (`chopper:*` on the locked list, `study:chopper_powerup`) |
