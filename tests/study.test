@@ -53,14 +53,14 @@ test study-settle-1.8 {windows of unequal length fail} -body {
 
 # deck output
 test study-parse-2.1 {a settled run parses and settles} -body {
-    set values [hold::parse [case settled.out] 8]
+    set values [hold::parse [case settled.txt] 8]
     set before [hold::window_values $values h 1 8]
     set after [hold::window_values $values h 2 8]
     list [format %.3f [lindex $after end]] [hold::settled $before $after]
 } -result {9.387 {}}
 
 test study-parse-2.2 {vin and vout currents agree while inner nodes drift: not settled} -body {
-    set values [hold::parse [case drifting.out] 8]
+    set values [hold::parse [case drifting.txt] 8]
     set before [hold::window_values $values h 1 8]
     set after [hold::window_values $values h 2 8]
     set currents [hold::stage_currents $after]
@@ -69,26 +69,26 @@ test study-parse-2.2 {vin and vout currents agree while inner nodes drift: not s
 } -result {1 2}
 
 test study-parse-2.3 {a garbled current line fails} -body {
-    hold::parse [case garbled.out] 8
+    hold::parse [case garbled.txt] 8
 } -returnCodes error -match glob -result {*h_w2_n4 is not a number*}
 
 test study-parse-2.4 {a run that did not finish fails} -body {
-    hold::parse [case unfinished.out] 8
+    hold::parse [case unfinished.txt] 8
 } -returnCodes error -match glob -result {*did not finish*}
 
 test study-parse-2.5 {a missing window value fails} -body {
-    hold::parse [case settled.out] 9
+    hold::parse [case settled.txt] 9
 } -returnCodes error -match glob -result {*no value for h_w0_n9*}
 
 test study-parse-2.6 {nan fails} -body {
-    hold::parse [string map {{h_w1_n2 = } {h_w1_n2 = nan ;}} [case settled.out]] 8
+    hold::parse [string map {{h_w1_n2 = } {h_w1_n2 = nan ;}} [case settled.txt]] 8
 } -returnCodes error -match glob -result {*h_w1_n2*}
 
 # runs that can't give a figure
 test study-run-3.1 {a missing netlist fails the measurement} -body {
     set folder [makeDirectory study_missing]
     dict get [hold::measure rect8 0.375 860e6 [hold::linear_profile 8 1.2] [hold::midpoints [hold::linear_profile 8 1.2]] \
-        "" [file join $cases settled.out] [file join $folder no_such_netlist.spice] $folder -40 1] status
+        "" [file join $cases settled.txt] [file join $folder no_such_netlist.spice] $folder -40 1] status
 } -result failed
 
 test study-run-3.2 {a crashed ngspice run fails the measurement} -constraints ngspice -body {
