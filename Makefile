@@ -28,7 +28,16 @@ signoff: all
 sizing:
 	tclsh cells/rectifier/sizing.tcl
 
-# schematic run behind the starting sizes (docs/sizing-start.md), outside CI
+# sizing study on extracted tiles (doc/sizing-study.md), outside CI; JOBS runs at once
+JOBS ?= 6
+sizing-study:
+	tclsh cells/rectifier/study/study.tcl -jobs $(JOBS) $(CANDIDATES)
+
+# second simulations of one candidate's rect8 figure at ss_cold
+sizing-check:
+	tclsh cells/rectifier/study/study.tcl -check $(CANDIDATE)
+
+# schematic run behind the starting sizes (doc/sizing-start.md), outside CI
 start:
 	mkdir -p build/start
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/start/.spiceinit
@@ -37,4 +46,4 @@ start:
 clean:
 	rm -rf build
 
-.PHONY: all test unit signoff sizing start clean
+.PHONY: all test unit signoff sizing sizing-study sizing-check start clean

@@ -157,15 +157,27 @@ test study-correct-4.4 {loaded correction finds vout where the common current me
     near [lindex $result end] $v 1e-6
 } -result 1
 
+test study-correct-4.6 {vout moves by at most half its level up in one round} -body {
+    lindex [hold::limit_vout {0.6 1.2} {3.0 6.0}] end
+} -result 1.7999999999999998
+
+test study-correct-4.7 {and by at most a third down} -body {
+    lindex [hold::limit_vout {0.6 1.2} {0.1 0.2}] end
+} -result 0.7999999999999999
+
+test study-correct-4.8 {a move inside the limits is kept} -body {
+    hold::limit_vout {0.6 1.2} {0.7 1.4}
+} -result {0.7 1.4}
+
 test study-correct-4.5 {no forward current fails} -body {
     hold::correct {0.3 0.6} {0.0 -1.0} 0.06
 } -returnCodes error -match glob -result {*no stage*}
 
-test study-extrapolate-4.6 {a geometric run of means is carried to its end} -body {
+test study-extrapolate-4.9 {a geometric run of means is carried to its end} -body {
     near [hold::extrapolate {1.0 1.5 1.75}] 2.0 1e-12
 } -result 1
 
-test study-extrapolate-4.7 {a run that turns back is not extrapolated} -body {
+test study-extrapolate-4.10 {a run that turns back is not extrapolated} -body {
     hold::extrapolate {1.0 1.5 1.25}
 } -result 1.25
 

@@ -77,7 +77,11 @@ proc hold::midpoints {profile} {
 # ngspice deck of one held run. Every saved vector is interpolated onto a grid
 # of steps_per_cycle points a cycle, so window means and the fundamental use
 # points at fixed phases of the RF period.
-proc hold::deck {cell header netlist amp freq profile pumps} {
+# Each storage node starts at its held level plus what its hold current of
+# the round before drops across the resistor (offsets, V). Started at the
+# held level alone, a node with a large hold current charges through the
+# resistor for several hold time constants (160 cycles with 1.9 pF).
+proc hold::deck {cell header netlist amp freq profile pumps {offsets {}}} {
     variable resistor
     variable steps_per_cycle
     variable skip
@@ -105,7 +109,8 @@ proc hold::deck {cell header netlist amp freq profile pumps} {
         set n [expr {$k + 1}]
         lappend lines "rhold$n $node hold$n $resistor" "vhold$n hold$n 0 [lindex $profile $k]"
         lappend saves v($node) v(hold$n) v([lindex $pump $k])
-        lappend ics "v($node)=[lindex $profile $k]" "v([lindex $pump $k])=[lindex $pumps $k]"
+        set offset [expr {[llength $offsets] ? [lindex $offsets $k] : 0.0}]
+        lappend ics "v($node)=[expr {[lindex $profile $k] + $offset}]" "v([lindex $pump $k])=[lindex $pumps $k]"
     }
     lappend lines "" ".ic [join $ics]" ".options reltol=$reltol" ".save [join $saves]" "" \
         ".control" \
@@ -304,6 +309,20 @@ proc hold::correct_loaded {profile holds slope load} {
     return $result
 }
 
+# Above threshold (tt, ff_hot) the stages are less steep than slope
+# assumes, and one round can overshoot vout by volts. vout moves by at
+# most half its level upward and a third downward in one round, and the
+# inner levels are scaled with it.
+proc hold::limit_vout {profile next} {
+    set vout [lindex $profile end]
+    set wanted [lindex $next end]
+    set limited [expr {min(max($wanted, $vout * 2.0 / 3.0), $vout * 1.5)}]
+    if {$limited == $wanted} {
+        return $next
+    }
+    return [scale $next [expr {$limited / $wanted}]]
+}
+
 # Aitken's estimate of where a geometric run of window means ends
 proc hold::extrapolate {means} {
     if {[llength $means] < 3} {
@@ -361,9 +380,10 @@ proc hold::cpu_seconds {log_path} {
 # vout is moved each round toward the point where the delivered current
 # equals vout over the load. Returns a dict with status settled, unsettled
 # or failed.
-proc hold::measure {cell amp freq profile pumps load header netlist folder temp rounds} {
+proc hold::measure {cell amp freq profile pumps load header netlist folder temp rounds {offsets {}}} {
     variable windows
     variable floor
+    variable resistor
     foreach path [list $header $netlist] {
         if {![file readable $path]} {
             return [dict create status failed reason "missing file $path"]
@@ -378,7 +398,7 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
     for {set round 1} {$round <= $rounds} {incr round} {
         set base [file join $folder [format "%s_%s_%s_%d" $cell [expr {round($freq / 1e6)}] $tag $round]]
         set handle [open $base.sp w]
-        puts -nonewline $handle [deck $cell $header $netlist $amp $freq $profile $pumps]
+        puts -nonewline $handle [deck $cell $header $netlist $amp $freq $profile $pumps $offsets]
         close $handle
         if {[catch {
             set text [run_ngspice $base.sp $base.log]
@@ -414,8 +434,10 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
         # next round: pumps where their means are heading, storage corrected
         if {$load eq ""} {
             set next [correct $profile $after $slope]
+        } elseif {[tcl::mathfunc::max {*}[stage_currents $after]] <= 0} {
+            set next [scale $profile [expr {2.0 / 3.0}]]
         } else {
-            set next [correct_loaded $profile $after $slope $load]
+            set next [limit_vout $profile [correct_loaded $profile $after $slope $load]]
         }
         set new_pumps {}
         set below_shift 0.0
@@ -430,9 +452,14 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
         }
         set profile $next
         set pumps $new_pumps
+        set offsets [lmap current $after {expr {1e-9 * $current * $resistor}}]
+    }
+    if {[dict exists $result holds]} {
+        set offsets [lmap current [dict get $result holds] {expr {1e-9 * $current * $resistor}}]
     }
     dict set result next_profile $profile
     dict set result next_pumps $pumps
+    dict set result next_offsets $offsets
     return $result
 }
 
@@ -464,7 +491,13 @@ proc hold::scale {levels factor} {
 proc hold::steps {cell amp steps header netlist folder temp result_folder corner} {
     set stages [llength [dict get [chain $cell] storage]]
     set profile [linear_profile $stages 1.2]
+
+    # a loaded first step starts near the tt steady state of the landed tile
+    if {[lindex [parse_step [lindex $steps 0]] 1] eq "load"} {
+        set profile [linear_profile $stages [expr {0.45 * 2 * $stages * $amp}]]
+    }
     set pumps [midpoints $profile]
+    set offsets {}
     set failed 0
     foreach step $steps {
         lassign [parse_step $step] freq vout rounds
@@ -476,7 +509,7 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
             set profile [scale $profile $factor]
             set pumps [scale $pumps $factor]
         }
-        set result [measure $cell $amp $freq $profile $pumps $load $header $netlist $folder $temp $rounds]
+        set result [measure $cell $amp $freq $profile $pumps $load $header $netlist $folder $temp $rounds $offsets]
         dict set result cell $cell
         dict set result corner $corner
         dict set result amp $amp
@@ -496,6 +529,7 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
         puts [format "%s_cp_pf = %.5f" $name [dict get $result cp_pf]]
         set profile [dict get $result next_profile]
         set pumps [dict get $result next_pumps]
+        set offsets [dict get $result next_offsets]
     }
     return $failed
 }
@@ -504,10 +538,13 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
 # profile with every storage node on a source and rf grounded. A kit MiM
 # capacitor of the pump's size beside the cell gives the pump capacitance
 # at the corner, so the rest is what loads the node.
-proc hold::split_deck {cell header netlist freq profile pump_w pump_l} {
+proc hold::split_deck {cell header netlist freq profile pump_w pump_l {probe {}}} {
     set nodes [chain $cell]
     set storage [dict get $nodes storage]
     set middle [lindex [dict get $nodes pump] [expr {[llength $storage] / 2 - 1}]]
+    if {$probe ne {}} {
+        set middle $probe
+    }
     set lines [list "$cell pump node capacitance at $freq Hz" \
         ".include $header" ".include $netlist" "" \
         "vrf rf 0 0" "xdut rf 0 vout 0 $cell" \
@@ -517,7 +554,9 @@ proc hold::split_deck {cell header netlist freq profile pump_w pump_l} {
     set n 0
     foreach node $storage level $profile {
         incr n
-        lappend lines "vhold$n $node 0 $level"
+        if {$node ne $middle} {
+            lappend lines "vhold$n $node 0 $level"
+        }
     }
     lappend lines "" ".control" \
         "ac lin 1 $freq $freq" \

@@ -162,7 +162,11 @@ proc study::config_text {candidate job} {
     variable folder
     set name [dict get $candidate name]
     set here $folder/$name
-    if {[dict exists $job split]} {
+    if {[dict exists $job check]} {
+        set command [list tclsh cells/rectifier/study/check.tcl \
+            $here/results/[result_name rect8 ss_cold [lindex $study::frequencies 0] [lindex $study::held 0]].tcl \
+            [dict get $candidate pump] [dict get $candidate pump] $here/results/check.tcl]
+    } elseif {[dict exists $job split]} {
         set command [list tclsh cells/rectifier/study/hold.tcl split rect8 [lindex $study::frequencies 0] \
             [lindex $study::held 0] [dict get $candidate pump] [dict get $candidate pump] $here/results/split.tcl]
     } else {
@@ -184,6 +188,13 @@ cell = \"[dict get $job cell]\"
 command = \"[join $command]\"
 minutes = 180
 "
+}
+
+# commit of the generator sources, with "+" when they differ from it
+proc study::generator_version {} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set changed [string trim [exec git status --porcelain -- lib cells/rectifier/rectifier.tcl cells/rectifier/build.tcl cells/rectifier/sizing.tcl]]
+    return [expr {$changed eq "" ? $commit : "$commit+"}]
 }
 
 # Draws rect8 and rect16 of a candidate with the generator. Returns the area of rect8.
@@ -355,7 +366,14 @@ proc study::pump_split {split extracted well_mag mim_mag plate} {
     set well_ff [expr {1e-3 * $nwell_area_af * $well_area}]
     set plate_ff 0.0
     if {$plate eq "top"} {
-        lassign [layer_extent [dict get [mag_layers $mim_mag] metal3]] plate_area plate_perimeter
+        set layers [mag_layers $mim_mag]
+        set rects {}
+        foreach layer {metal3 mimcap mimcapcontact} {
+            if {[dict exists $layers $layer]} {
+                lappend rects {*}[dict get $layers $layer]
+            }
+        }
+        lassign [layer_extent $rects] plate_area plate_perimeter
         set plate_ff [expr {1e-3 * ($metal3_area_af * $plate_area + $metal3_perimeter_af * $plate_perimeter)}]
     }
     return [dict create total_ff $loading \
@@ -374,7 +392,10 @@ proc study::summary {candidate area} {
     variable held
     set here $folder/[dict get $candidate name]
     set result [dict create name [dict get $candidate name] candidate $candidate area_um2 $area \
-        problems {}]
+        problems {} generator n/a]
+    if {[file readable $here/generator.txt]} {
+        dict set result generator [string trim [read_file $here/generator.txt]]
+    }
     set expected {}
     dict for {cell amp} $amplitudes {
         foreach freq $frequencies {
@@ -444,7 +465,20 @@ proc study::summary {candidate area} {
     if {[file readable $split_path] && [file readable $here/results/split.spice]} {
         set mags [glob -nocomplain -directory $here/mag *.mag]
         set well_mag [lsearch -inline -glob $mags *pfet*]
-        set mim_mag [lsearch -inline -glob $mags *cap_mim*]
+        set mim_mag {}
+        foreach path [lsearch -all -inline -glob $mags *cap_mim*] {
+            set layers [mag_layers $path]
+            set xs {}
+            foreach layer {mimcap mimcapcontact} {
+                foreach rect [dict get $layers $layer] {
+                    lappend xs [lindex $rect 0] [lindex $rect 2]
+                }
+            }
+            set side [expr {[tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs]}]
+            if {abs($side - [dict get $candidate pump]) < 0.5} {
+                set mim_mag $path
+            }
+        }
         if {[catch {pump_split [read_file $split_path] [read_file $here/results/split.spice] \
                 $well_mag $mim_mag [dict get $candidate plate]} split]} {
             dict lappend result problems "split: $split"
@@ -509,8 +543,8 @@ proc study::table {summaries} {
     set lines {}
     lappend lines "| rank | candidate | w x nf (um) | pump / storage (um) | pump plate on rf | rect8 area (um2) |\
 rect16 860 / 960 MHz at 1.2 V (nA) | rect16 at 1.25 V (nA) | rect8 860 / 960 MHz at 1.2 V (nA) | rect8 at 1.25 V (nA) |\
-cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | state |"
-    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|"
+cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | rf-port DC, rect16 at 1.2 V (nA) | generator | state |"
+    lappend lines "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"
     set rank 0
     foreach summary $summaries {
         incr rank
@@ -550,7 +584,17 @@ cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | state |"
             set row_cp($cell) [join $cells " / "]
         }
         lappend row $row_cp(rect16) $row_cp(rect8)
-        set state [expr {[llength [dict get $summary problems]] ? "incomplete: [join [dict get $summary problems] {; }]" : "settled"}]
+        set run [dict get $summary runs [result_name rect16 ss_cold [lindex $frequencies 0] 1.2]]
+        lappend row [expr {[dict exists $run rf_dc_na] ? [format %.2f [dict get $run rf_dc_na]] : "n/a"}]
+        lappend row [dict get $summary generator]
+        set problems [dict get $summary problems]
+        if {[llength $problems] == 0} {
+            set state "settled"
+        } elseif {[llength $problems] > 3} {
+            set state "incomplete: [llength $problems] runs missing, failed or unsettled"
+        } else {
+            set state "incomplete: [join $problems {; }]"
+        }
         lappend row $state
         lappend lines "| [join $row { | }] |"
     }
@@ -596,11 +640,17 @@ proc study::main {arguments} {
     set parallel 6
     set names {}
     set report 0
+    set only {}
+    set check 0
+    set redraw 0
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
         switch -- $word {
             -jobs {set parallel [lindex $arguments [incr i]]}
+            -only {lappend only [lindex $arguments [incr i]]}
             -report {set report 1}
+            -check {set check 1}
+            -redraw {set redraw 1}
             default {lappend names $word}
         }
     }
@@ -619,14 +669,42 @@ proc study::main {arguments} {
         set chosen $candidates
     }
 
+    if {$check} {
+        set pairs [lmap candidate $chosen {list $candidate [dict create id check cell rect8 corner ss_cold check 1]}]
+        set failed [run_jobs $pairs $parallel]
+        foreach candidate $chosen {
+            set path $folder/[dict get $candidate name]/results/check.tcl
+            if {[file exists $path]} {
+                puts "[dict get $candidate name]: [read_file $path]"
+            }
+        }
+        if {[llength $failed]} {
+            error "check failed: [join $failed {, }]"
+        }
+        return
+    }
+
     if {!$report} {
         foreach candidate $chosen {
+            set here $folder/[dict get $candidate name]
+            if {!$redraw && [file exists $here/area.txt]} {
+                puts "[dict get $candidate name]: drawn before, kept"
+                continue
+            }
             set area [draw $candidate]
-            write_file $folder/[dict get $candidate name]/area.txt $area\n
+            write_file $here/area.txt $area\n
+            write_file $here/generator.txt "[generator_version]\n"
             puts "[dict get $candidate name]: drawn, rect8 $area um2"
             flush stdout
         }
-        set failed [run_jobs [all_jobs $chosen] $parallel]
+        set pairs [all_jobs $chosen]
+        if {[llength $only]} {
+            set pairs [lmap pair $pairs {
+                if {[dict get [lindex $pair 1] id] ni $only} continue
+                set pair
+            }]
+        }
+        set failed [run_jobs $pairs $parallel]
         if {[llength $failed]} {
             puts "failed runs: [join $failed {, }]"
         }

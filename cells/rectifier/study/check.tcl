@@ -1,0 +1,168 @@
+# Second simulations of the study's figure for one settled rect8 run:
+# the noise floor of the held runs, and a free run under load
+
+source [file join [file dirname [file normalize [info script]]] hold.tcl]
+
+namespace eval check {
+    variable load 100e6
+
+    # free run: window and count in RF cycles
+    variable skip 50
+    variable window 100
+    variable windows 4
+}
+
+# largest change of any window hold current between two runs, nA
+proc check::largest_change {values other stages} {
+    set largest 0.0
+    for {set w 0} {$w < $hold::windows} {incr w} {
+        for {set n 1} {$n <= $stages} {incr n} {
+            set change [expr {abs([dict get $values h_w${w}_n$n] - [dict get $other h_w${w}_n$n])}]
+            set largest [expr {max($largest, $change)}]
+        }
+    }
+    return $largest
+}
+
+# Free run from the settled point with vout on the load, every storage node
+# started at its mean. Prints the mean of vout in each window.
+proc check::free_deck {header netlist amp freq profile pumps} {
+    variable load
+    variable skip
+    variable window
+    variable windows
+    set nodes [hold::chain rect8]
+    set storage [dict get $nodes storage]
+    set pump [dict get $nodes pump]
+    set cycles [expr {$skip + $window * $windows}]
+    set steps $hold::steps_per_cycle
+    set ics {}
+    foreach node $storage level $profile pump_node $pump pump_level $pumps {
+        lappend ics "v($node)=$level" "v($pump_node)=$pump_level"
+    }
+    set lines [list "rect8 free run under load at $amp V, $freq Hz" \
+        ".include $header" ".include $netlist" "" \
+        "vrf rf 0 sin(0 $amp $freq)" "xdut rf 0 vout 0 rect8" "rload vout 0 $load" "" \
+        ".ic [join $ics]" ".options reltol=$hold::reltol" ".save v(vout)" "" \
+        ".control" "let period = 1/$freq" "let step = period/$steps" "let stop = $cycles*period" \
+        "tran \$&step \$&stop 0 \$&step" "linearize"]
+    for {set w 0} {$w < $windows} {incr w} {
+        set first [expr {($skip + $w * $window) * $steps}]
+        set last [expr {$first + $window * $steps - 1}]
+        lappend lines "let vout_w$w = mean(v(vout)\[$first,$last\])" "print vout_w$w"
+    }
+    lappend lines "let finished = 1" "print finished" ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc check::values {text names} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} [string trim $line] -> name value]} {
+            if {$name in $names} {
+                if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+                    error "check: value of $name is not a number: \"$value\""
+                }
+                dict set values $name $value
+            }
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "check: no value for $name"
+        }
+    }
+    return $values
+}
+
+proc check::write {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc check::main {arguments} {
+    variable load
+    variable window
+    variable windows
+    if {[llength $arguments] != 4} {
+        puts stderr "usage: check.tcl SETTLED_RESULT PUMP_W PUMP_L REPORT"
+        exit 2
+    }
+    lassign $arguments result_path pump_w pump_l report_path
+    hold::environment
+    set handle [open $result_path]
+    set result [read $handle]
+    close $handle
+    if {[dict get $result status] ne "settled" || [dict get $result cell] ne "rect8"} {
+        error "check: $result_path is not a settled rect8 run"
+    }
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set folder $::env(SIGNOFF_DIR)
+    set amp [dict get $result amp]
+    set freq [dict get $result freq]
+    set profile [dict get $result profile]
+    set pumps [dict get $result pumps]
+    set offsets [lmap current [dict get $result holds] {expr {1e-9 * $current * $hold::resistor}}]
+    set stages [llength $profile]
+    set report [dict create]
+
+    # held runs: as measured, 4x finer step, 4x coarser step, 10x tighter reltol
+    set variants {base {40 1e-5} fine {160 1e-5} coarse {10 1e-5} tight {40 1e-6}}
+    set runs [dict create]
+    dict for {name setting} $variants {
+        lassign $setting steps reltol
+        set hold::steps_per_cycle $steps
+        set hold::reltol $reltol
+        write $folder/check_$name.sp [hold::deck rect8 $header $netlist $amp $freq $profile $pumps $offsets]
+        set cpu_before [clock milliseconds]
+        dict set runs $name [hold::parse [hold::run_ngspice $folder/check_$name.sp $folder/check_$name.log] $stages]
+        dict set report cpu_s_$name [hold::cpu_seconds $folder/check_$name.log]
+    }
+    set hold::steps_per_cycle 40
+    set hold::reltol 1e-5
+    set base [dict get $runs base]
+    foreach name {fine coarse tight} {
+        dict set report change_${name}_na [largest_change $base [dict get $runs $name] $stages]
+    }
+    set last [expr {$hold::windows - 1}]
+    dict set report delivered_na [dict get $base h_w${last}_n$stages]
+    dict set report delivered_fine_na [dict get [dict get $runs fine] h_w${last}_n$stages]
+
+    # vout node capacitance at 10 MHz, the other storage nodes on sources
+    write $folder/check_node.sp [hold::split_deck rect8 $header $netlist 10e6 $profile $pump_w $pump_l vout]
+    set node [hold::split_values [hold::run_ngspice $folder/check_node.sp $folder/check_node.log]]
+    dict set report vout_node_ff [dict get $node node_ff]
+
+    # free run under load
+    set start [lmap level $profile offset $offsets {expr {$level + $offset}}]
+    write $folder/check_free.sp [free_deck $header $netlist $amp $freq $start $pumps]
+    set names [lmap w [lsearch -all [lrepeat $windows x] x] {string cat vout_w $w}]
+    set free [values [hold::run_ngspice $folder/check_free.sp $folder/check_free.log] [concat $names finished]]
+    set period [expr {1.0 / $freq}]
+    set measured [expr {([dict get $free vout_w1] - [dict get $free vout_w0]) / ($window * $period)}]
+    set vout [dict get $free vout_w0]
+    set net [expr {1e-9 * [dict get $report delivered_na] - $vout / $load}]
+    set predicted [expr {$net / (1e-15 * [dict get $node node_ff])}]
+    dict set report vout_w0 $vout
+    dict set report vout_windows [lmap name $names {dict get $free $name}]
+    dict set report net_na [expr {1e9 * $net}]
+    dict set report rate_measured_v_per_s $measured
+    dict set report rate_predicted_v_per_s $predicted
+    dict set report rate_ratio [expr {$predicted == 0 ? "Inf" : $measured / $predicted}]
+    dict set report same_sense [expr {$measured * $predicted > 0}]
+    check::write $report_path "$report\n"
+    dict for {key value} $report {
+        if {[string is double -strict $value]} {
+            puts "$key = $value"
+        }
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[catch {check::main $::argv} message]} {
+        puts stderr "check: $message"
+        exit 1
+    }
+}

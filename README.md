@@ -30,7 +30,7 @@ The versions are those reported by the tools installed on the development machin
 
 ## Status
 
-On the first landing, `signoff run signoff/rectifier.toml` (signoff 1.6c, run by `make test` from a clean clone) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8, and so does the area row area8 at 8,980 um2 against 30,000 um2. Magic extracts 613.9 fF of wiring capacitance. Every other row waits for the benches, rect16 and rect8_nvt, and stands item by item in `signoff/pending`. rect16 has since been drawn, and drc, lvs and pex pass for it as well. The design of the tile and these figures are described in `docs/rectifier.md`.
+On the first landing, `signoff run signoff/rectifier.toml` (signoff 1.6c, run by `make test` from a clean clone) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8, and so does the area row area8 at 8,980 um2 against 30,000 um2. Magic extracts 613.9 fF of wiring capacitance. Every other row waits for the benches, rect16 and rect8_nvt, and stands item by item in `signoff/pending`. rect16 has since been drawn, and drc, lvs and pex pass for it as well. The design of the tile and these figures are described in `doc/rectifier.md`.
 
 ## Layout
 
@@ -40,6 +40,6 @@ On the first landing, `signoff run signoff/rectifier.toml` (signoff 1.6c, run by
 | `cells/rectifier/` | sizing, layout generator and netlists of the rectifier |
 | `signoff/` | our signoff configurations, the locked limits files and `pending` |
 | `tests/` | tcltest files, the test driver, known misses and fault patches |
-| `docs/` | the review table and study notes |
+| `doc/` | the review table (`design_review.rst`), design and study notes |
 
 Everything generated goes to `build/`, which git ignores.

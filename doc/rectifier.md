@@ -23,7 +23,7 @@ Stage k has the diodes A and B. A conducts from s(k−1) into the pump node pk, 
 | pump capacitor | cap_mim_m3_1, 15 x 15 um (461 fF with the kit's coefficients), top plate on rf |
 | storage capacitor | cap_mim_m3_1, 16 x 16 um (524 fF), bottom plate on vss |
 
-The sizes come from the schematic runs at ss and −40 °C in `docs/sizing-start.md`. The sizing study of the next issue searches W, fingers and capacitors against vout8, vout16 and cp16 at ss_cold. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
+The sizes come from the schematic runs at ss and −40 °C in `doc/sizing-start.md`. The sizing study of the next issue searches W, fingers and capacitors against vout8, vout16 and cp16 at ss_cold. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
 
 ## Layout
 
@@ -90,5 +90,5 @@ A candidate sizing file can source `cells/rectifier/sizing.tcl` and change one e
 The short bench and the admittance bench come with the next issue. The rules below come from the second review of the plan and must hold for them.
 
 - The vout search keeps one set of devices. signoff keeps a sample's mismatch across `alterparam` and `reset`, and the bench checks it by printing one device's mismatch parameter at every step of the search and failing if it changes.
-- The start profile must let every node rise from the start. A tt profile scaled by k keeps the stage steps alike, so only the last nodes gain charge (in the ss_cold schematic run of `docs/sizing-start.md`, vout rose 1.85 mV per 200 cycles while s4 rose 9 uV). The bench scales a profile whose steps grow from vin to vout, such as the steady state less a quarter-sine deficit.
+- The start profile must let every node rise from the start. A tt profile scaled by k keeps the stage steps alike, so only the last nodes gain charge (in the ss_cold schematic run of `doc/sizing-start.md`, vout rose 1.85 mV per 200 cycles while s4 rose 9 uV). The bench scales a profile whose steps grow from vin to vout, such as the steady state less a quarter-sine deficit.
 - The printed vout is the mean vout over the first compared window of the highest start that counted as rising, not the start itself. If no start rose, the bench prints 0 V.

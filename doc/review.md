@@ -6,7 +6,7 @@ Every finding of the design review has a test or a run in this project that cove
 |---|---|---|---|
 | R1 | mismatch rows judged at tt only | the signoff report of `signoff/rectifier.toml` gives values at tt, ss_cold and ff_hot for every plain binding row | open, because there is no rect8 bench yet, so no spec row has values (`rectifier:spec:vout8`, `rectifier:spec:cp8` and the rest of the spec rows) |
 | R2 | CI could not fit its time | `.ci/run` on a clean clone under `/usr/bin/time`, with the CPU total and per-bench seconds in the closing note of each landing | open, because without benches the timing covers builds, checks and unit tests only (`.ci/run` on a clean clone of 85a7fc6 took 19.3 s wall and 25.4 s CPU) |
-| R3 | lower bound of the short bench not proven | step-convergence run recorded in the study notes, and a bench test that starts above the steady state and must not count as rising | open, because the short bench is not written (`rectifier:spec:vout8`, `study:step_convergence`). The schematic runs of `docs/sizing-start.md` already show the hazard: a 4x finer step moved the window means by up to 19 uV, more than the 6.5 to 11.5 uV rise of the middle nodes |
+| R3 | lower bound of the short bench not proven | step-convergence run recorded in the study notes, and a bench test that starts above the steady state and must not count as rising | open, because the short bench is not written (`rectifier:spec:vout8`, `study:step_convergence`). The schematic runs of `doc/sizing-start.md` already show the hazard: a 4x finer step moved the window means by up to 19 uV, more than the 6.5 to 11.5 uV rise of the middle nodes |
 | R4 | long-run cross-check circular | `make bracket` at ss_cold, ff_hot and the lowest tt sample, with its figures in the study notes | open, because there is no bench and no long run (`study:bracket`) |
 | R5 | lvt fault could not be caught | the signoff faults check passes for lvt_retyped_vout8 and lvt_retyped_vout16 | open, because the fault needs passing spec:vout8 and spec:vout16 rows to break, and neither has a bench (`rectifier:faults:lvt_retyped_vout8`, `rectifier:faults:lvt_retyped_vout16`). The build half was run: in a clone with `tests/faults/lvt_retyped.patch` applied, `make all` redrew rect8, `signoff extract` found 128 fingers of pfet_01v8 and none of pfet_01v8_lvt, and lvs passed against the patched netlist. `tests/rectifier.test` (tile-device-type) holds the layout to the device type of the sizing |
 | R6 | wildcard pending rows hide regressions | `signoff lock` is one test of `make test`, and the driver fails when `signoff/pending` holds a wildcard row for a block with a layout (see below) | covered for the rectifier, whose rows are listed item by item |
@@ -25,8 +25,8 @@ Five cases were filed against the plan from a reading of it, with nothing simula
 
 | case | part | holds for the plan | where it stands |
 |---|---|---|---|
-| 1 | chopper amplifier with no DC feedback, so mismatch drives the OTA to a rail | yes, by reading: nothing sets the OTA's differential DC output | not built yet; rule in `docs/chopper.md`, open as `chopper:spec:offset_mc` |
-| 2 | the vout search draws new mismatch at each reset | the plan relies on signoff, whose manual says a run keeps its sample's mismatch across `alterparam` and `reset`; not run here | not built yet; the bench must print one mismatch parameter per step and fail if it changes (`docs/rectifier.md`), open as `rectifier:spec:vout8_mc` |
-| 3 | a scaled steady-state profile can't make the inner nodes rise | yes: in the ss_cold schematic run of `docs/sizing-start.md`, vout rose 1.85 mV per 200 cycles and s4 only 9 uV, less than the 19 uV the step size alone moved the means | not built yet; rule in `docs/rectifier.md`, open as `rectifier:spec:vout8` and `study:step_convergence` |
-| 4 | the bench can print a vout it has not proven | yes, by reading: the plan prints the start itself, and the lowest start when none rose | not built yet; rule in `docs/rectifier.md`, open as `rectifier:spec:vout8` |
-| 5 | the amplifier's bias takes tens of milliseconds after power-up | yes, by reading: 5 GOhm and 5 pF give 25 ms | not built yet; rule in `docs/chopper.md`, open as `study:chopper_powerup` |
+| 1 | chopper amplifier with no DC feedback, so mismatch drives the OTA to a rail | yes, by reading: nothing sets the OTA's differential DC output | not built yet; rule in `doc/chopper.md`, open as `chopper:spec:offset_mc` |
+| 2 | the vout search draws new mismatch at each reset | the plan relies on signoff, whose manual says a run keeps its sample's mismatch across `alterparam` and `reset`; not run here | not built yet; the bench must print one mismatch parameter per step and fail if it changes (`doc/rectifier.md`), open as `rectifier:spec:vout8_mc` |
+| 3 | a scaled steady-state profile can't make the inner nodes rise | yes: in the ss_cold schematic run of `doc/sizing-start.md`, vout rose 1.85 mV per 200 cycles and s4 only 9 uV, less than the 19 uV the step size alone moved the means | not built yet; rule in `doc/rectifier.md`, open as `rectifier:spec:vout8` and `study:step_convergence` |
+| 4 | the bench can print a vout it has not proven | yes, by reading: the plan prints the start itself, and the lowest start when none rose | not built yet; rule in `doc/rectifier.md`, open as `rectifier:spec:vout8` |
+| 5 | the amplifier's bias takes tens of milliseconds after power-up | yes, by reading: 5 GOhm and 5 pF give 25 ms | not built yet; rule in `doc/chopper.md`, open as `study:chopper_powerup` |
