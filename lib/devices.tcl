@@ -12,9 +12,11 @@ namespace eval nanotagcells {
     }
 }
 
-# Draw one multi-finger device with its own tap ring. The gate contacts and the
-# ring's metal1 go on one side (top or bottom), which is where the diode's
-# gate, drain and body meet. Returns the generated cell's name.
+# Draw one multi-finger device with its own body tap. The gate contacts and the
+# tap's metal1 go on one side (top or bottom), which is where the diode's gate,
+# drain and body meet. A pfet gets a single n-tap strip on that side, so that
+# its n-well is no larger than the device needs, and other devices keep the
+# generator's full tap ring. Returns the generated cell's name.
 proc nanotagcells::device {params} {
     variable devices
     variable magdir
@@ -33,14 +35,70 @@ proc nanotagcells::device {params} {
 
     set top [expr {$side eq "top"}]
     set bottom [expr {!$top}]
+    set ring [expr {![string match *pfet* $type]}]
+
+    # Diffusion contacts are cut down to a 0.53 um column of two cuts in the
+    # middle of each finger. Full-length contacts put 3 um of metal1 and li
+    # of source and drain side by side on every finger, and at nA the extra
+    # spreading resistance does not matter.
+    set cover [expr {min(100, int(ceil(100.0 * 0.53 / ($w - 0.12))))}]
+
     set cell [magic::gencell_makecell sky130::$type \
-        w $w l $l nf $nf m 1 guard 1 \
-        topc $top botc $bottom viagt [expr {100 * $top}] viagb [expr {100 * $bottom}]]
+        w $w l $l nf $nf m 1 guard $ring \
+        topc $top botc $bottom viagt [expr {100 * $top * $ring}] viagb [expr {100 * $bottom * $ring}] \
+        diffcov $cover viadrn $cover viasrc $cover]
 
     file mkdir $magdir
     cellname filepath $cell $magdir
     writeall force $cell
+    if {!$ring} {
+        well_tap $cell $side
+        writeall force $cell
+    }
     return $cell
+}
+
+# Add an n-tap strip across the gate side of a pfet drawn without a ring, with
+# its n-well grown over it. The strip is as wide as the diffusion, so the
+# well keeps its 0.18 um around both.
+proc nanotagcells::well_tap {cell side} {
+    set shapes [oriented [shapes $cell] $side]
+
+    # the generator hands back a cell it has drawn before, tap and all
+    if {[dict exists $shapes nsubdiff]} {
+        return
+    }
+    lassign [bounds [matching $shapes {^pdiff$}]] dx1 - dx2 -
+    lassign [bounds [matching $shapes {^(poly|polycont|locali|viali|metal1)$}]] - - - gate_y2
+    lassign [bounds [dict get $shapes nwell]] wx1 wy1 wx2 -
+
+    # 0.17 um of li space above the gate pads, then a 0.17 um contact row
+    # with 0.12 um of tap at its ends
+    set y1 [expr {$gate_y2 + 34}]
+    set y2 [expr {$y1 + 34}]
+    set layers [list \
+        nwell [list $wx1 $wy1 $wx2 [expr {$y2 + 36}]] \
+        nsubdiff [list $dx1 $y1 $dx2 $y2] \
+        nsubdiffcont [list [expr {$dx1 + 24}] $y1 [expr {$dx2 - 24}] $y2] \
+        locali [list $dx1 $y1 $dx2 $y2] \
+        viali [list [expr {$dx1 + 24}] $y1 [expr {$dx2 - 24}] $y2] \
+        metal1 [list [expr {$dx1 + 12}] [expr {$y1 - 6}] [expr {$dx2 - 12}] [expr {$y2 + 6}]]]
+
+    set parent [cellname list self]
+    set units [lindex [magic::units] 0]
+    load $cell
+    magic::units internal
+    foreach {layer rect} $layers {
+        if {$side eq "bottom"} {
+            set rect [flip_rect $rect]
+        }
+        paint_box $layer {*}$rect
+    }
+    select clear
+    magic::units $units
+    if {$parent ne "" && $parent ne "(UNNAMED)"} {
+        load $parent
+    }
 }
 
 # rectangles of a saved cell, by layer, in internal units
@@ -130,22 +188,30 @@ proc nanotagcells::flip_rect {rect} {
     return [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
 }
 
+# shapes of a cell turned so that its gate side is up
+proc nanotagcells::oriented {shapes side} {
+    if {$side eq "top"} {
+        return $shapes
+    }
+    set flipped [dict create]
+    dict for {layer rects} $shapes {
+        dict set flipped $layer [lmap rect $rects {flip_rect $rect}]
+    }
+    return $flipped
+}
+
 # Terminal metal of a device cell drawn by nanotagcells::device, in the cell's
-# internal units. Strips are numbered from the left; even strips are the
-# upstream (source) side, odd strips the downstream (drain) side. Returns
-#   down   metal1 joining gates, odd strips and the ring's metal1
-#   up     metal1 bar joining the even strips, on the side away from the gates
+# internal units. Strips are numbered from the left from 0. Even strips are
+# the downstream (drain) side and odd strips the upstream (source) side, so
+# with an even finger count both outer strips are drains and there is one
+# source strip fewer than drain strips. In the diode the source diffusion is
+# the only one that faces a well of another node. Returns
+#   down   metal1 joining gates, even strips and the tap's metal1
+#   up     metal1 bar joining the odd strips, on the side away from the gates
 #   extra  metal1 strip extensions to paint with them
 #   well   outline of the well (or of the tap ring where there is no well)
 proc nanotagcells::terminals {cell side} {
-    set shapes [shapes $cell]
-    if {$side eq "bottom"} {
-        set flipped [dict create]
-        dict for {layer rects} $shapes {
-            dict set flipped $layer [lmap rect $rects {flip_rect $rect}]
-        }
-        set shapes $flipped
-    }
+    set shapes [oriented [shapes $cell] $side]
 
     lassign [bounds [matching $shapes {^(mv)?[pn]diff$}]] dx1 dy1 dx2 dy2
     set middle [expr {($dx1 + $dx2) / 2}]
@@ -188,30 +254,29 @@ proc nanotagcells::terminals {cell side} {
     }
     lassign [bounds $ring_metal] rx1 ry1 rx2 ry2
 
-    set even {}
-    set odd {}
+    set drains {}
+    set sources {}
     set index 0
     foreach strip $strips {
-        if {$index % 2 == 0} {lappend even $strip} else {lappend odd $strip}
+        if {$index % 2 == 0} {lappend drains $strip} else {lappend sources $strip}
         incr index
     }
 
-    # downstream block from the gate pads to the ring metal
-    lassign [bounds [concat $pads $odd]] bx1 - bx2 -
+    # downstream block from the gate pads to the tap metal
+    lassign [bounds [concat $pads $drains]] bx1 - bx2 -
     lassign [bounds $pads] - py1 - -
     set down [list $bx1 $py1 $bx2 $ry2]
     set extra {}
-    foreach strip $odd {
+    foreach strip $drains {
         lassign $strip x1 y1 x2 y2
         lappend extra [list $x1 $y2 $x2 $py1]
     }
 
-    # upstream bar below the strips, 0.15 um clear of the odd strips' ends
-    lassign [bounds $even] ux1 - ux2 -
-    lassign [bounds $odd] - oy1 - -
-    set bar_top [expr {$oy1 - 30}]
+    # upstream bar 0.15 um below the diffusion
+    lassign [bounds $sources] ux1 - ux2 -
+    set bar_top [expr {$dy1 - 30}]
     set up [list $ux1 [expr {$bar_top - 30}] $ux2 $bar_top]
-    foreach strip $even {
+    foreach strip $sources {
         lassign $strip x1 y1 x2 y2
         lappend extra [list $x1 $bar_top $x2 $y1]
     }

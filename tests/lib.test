@@ -39,6 +39,42 @@ test device-valid {a valid call draws a pfet with its own n-well} -body {
         [dict exists $shapes pmoslvt] [dict exists $shapes nwell]
 } -result {1 1 1}
 
+# bounds of a layer's rectangles in a device cell, gate side up
+proc layer_bounds {cell side pattern} {
+    nanotagcells::bounds [nanotagcells::matching \
+        [nanotagcells::oriented [nanotagcells::shapes $cell] $side] $pattern]
+}
+
+test device-tap {a pfet has its n-tap across the gate side, inside a well 0.18 um wider than the diffusion} -body {
+    set found {}
+    foreach side {top bottom} {
+        set cell [diode side $side nf 4]
+        lassign [layer_bounds $cell $side ^pdiff$] dx1 - dx2 dy2
+        lassign [layer_bounds $cell $side ^nsubdiff$] tx1 ty1 tx2 -
+        lassign [layer_bounds $cell $side ^nwell$] wx1 - wx2 -
+        lappend found [expr {$ty1 > $dy2 && $tx1 == $dx1 && $tx2 == $dx2 && $wx1 == $dx1 - 36 && $wx2 == $dx2 + 36}]
+    }
+    set found
+} -result {1 1}
+
+test device-again {the generator hands back a drawn pfet, which keeps one tap row} -body {
+    set first [layer_bounds [diode w 2 nf 3] top ^nsubdiff$]
+    set second [layer_bounds [diode w 2 nf 3] top ^nsubdiff$]
+    expr {$first eq $second}
+} -result 1
+
+test device-contacts {a 3 um finger is contacted over two cuts in its middle, a narrow one over its width} -body {
+    set heights {}
+    foreach w {3 0.42} {
+        set cell [diode w $w nf 2]
+        set rects [dict get [nanotagcells::shapes $cell] pdiffc]
+        lassign [lindex $rects 0] - y1 - y2
+        lassign [layer_bounds $cell top ^pdiff$] - dy1 - dy2
+        lappend heights [expr {($y2 - $y1) * 0.005}] [expr {$y1 + $y2 == $dy1 + $dy2}]
+    }
+    set heights
+} -result {0.55 1 0.3 1}
+
 test device-missing-w {a missing width names w} -body {
     nanotagcells::device {device sky130_fd_pr__pfet_01v8_lvt l 0.35 nf 2 side top}
 } -returnCodes error -result {device: missing parameter w}
@@ -102,6 +138,17 @@ test terminals-bottom {gate side down: the source bar lies above the drain block
     lassign [dict get $terminals up] - up_y1 - -
     expr {$up_y1 > $down_y2}
 } -result 1
+
+test terminals-outer-drains {with an even finger count both outer strips are drains} -body {
+    set found {}
+    foreach nf {4 3} {
+        set terminals [nanotagcells::terminals [diode nf $nf] top]
+        lassign [dict get $terminals down] down_x1 - down_x2 -
+        lassign [dict get $terminals up] up_x1 - up_x2 -
+        lappend found [expr {$up_x1 > $down_x1}] [expr {$up_x2 < $down_x2}]
+    }
+    set found
+} -result {1 1 1 0}
 
 test terminals-missing {a cell that was never written} -body {
     nanotagcells::terminals no_such_cell top

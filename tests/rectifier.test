@@ -72,6 +72,30 @@ test tile-drc-wide {many wide fingers draw clean, with no metal1 wider than 3 um
     full_drc tile_wide
 } -result 0
 
+test tile-drc-odd {an odd finger count on the narrowest fingers draws clean} -body {
+    rectifier::tile tile_odd [dict merge $base {w 0.42 nf 3}]
+    full_drc tile_odd
+} -result 0
+
+test tile-drc-large {the largest capacitors with the rf plate on top draw clean} -body {
+    rectifier::tile tile_large_top [dict merge $base \
+        {w 3 nf 12 pump_w 30 pump_l 30 store_w 30 store_l 30}]
+    full_drc tile_large_top
+} -result 0
+
+# origin of a subcell instance, in internal units
+proc origin {cell instance} {
+    regexp "\nuse \\S+ +$instance\n(?:timestamp \\d+\n)?transform 1 0 (-?\\d+) 0 1 (-?\\d+)" [read_mag $cell] -> x y
+    return [list $x $y]
+}
+
+test tile-pump-bar {the pump bar ends at the two 1 um leads, half a lead past each diode's middle} -body {
+    lassign [origin tile_base xa1] xa
+    lassign [origin tile_base xb1] xb
+    regexp -line {^rlabel metal1 (-?\d+) -?\d+ (-?\d+) -?\d+ 0 p1$} [read_mag tile_base] -> x1 x2
+    list [expr {$xa - $x1}] [expr {$x2 - $xb}]
+} -result {100 100}
+
 test tile-follows-sizing {larger storage capacitors widen the tile} -body {
     rectifier::tile tile_small [dict merge $base {store_w 8 store_l 8}]
     rectifier::tile tile_large [dict merge $base {store_w 25 store_l 25}]

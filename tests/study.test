@@ -112,6 +112,39 @@ test study-run-3.5 {a step with a bad held level fails} -body {
     hold::parse_step 860e6/high/4
 } -returnCodes error -match glob -result {*vout*}
 
+# Rp and Cp from the fundamental, on a plain R parallel C at the tile's own
+# Q (about 200 to 700), driven as the deck drives rf
+proc admittance {r c freq} {
+    set folder [makeDirectory study_rc]
+    set steps $hold::steps_per_cycle
+    set lines [list "r parallel c" "vrf rf 0 sin(0 0.3 $freq)" "rp rf 0 $r" "cp rf 0 $c" \
+        ".options reltol=1e-5" ".control" "let period = 1/$freq" "let step = period/$steps" \
+        "let stop = 300*period" "tran \$&step \$&stop 0 \$&step" "linearize" \
+        {*}[hold::fundamental [expr {100 * $steps}] [expr {200 * $steps}]] \
+        "let finished = 1" "print finished" ".endc" ".end"]
+    set deck [makeFile [join $lines \n] rc.sp $folder]
+    set text [hold::run_ngspice $deck $folder/rc.log]
+    regexp {rf_in_phase = (\S+)} $text -> in_phase
+    regexp {rf_quadrature = (\S+)} $text -> quadrature
+    set omega [expr {2 * acos(-1) * $freq}]
+    list [expr {0.3 / $in_phase / $r}] [expr {$quadrature / (0.3 * $omega) / $c}]
+}
+
+test study-fundamental-3.6 {Rp and Cp of 2 MOhm parallel 61 fF at 860 MHz (Q 660) within 1 %} -constraints ngspice -body {
+    lassign [admittance 2e6 61e-15 860e6] rp cp
+    list [expr {abs($rp - 1) < 0.01}] [expr {abs($cp - 1) < 0.01}]
+} -result {1 1}
+
+test study-fundamental-3.7 {the same at 960 MHz with 450 kOhm parallel 0.9 pF (Q 2400), Cp sign right} -constraints ngspice -body {
+    lassign [admittance 450e3 0.9e-12 960e6] rp cp
+    list [expr {abs($rp - 1) < 0.01}] [expr {abs($cp - 1) < 0.01}]
+} -result {1 1}
+
+test study-fundamental-3.8 {Cp alone of 450 kOhm parallel 0.9 pF at 960 MHz within 1 %} -constraints ngspice -body {
+    lassign [admittance 450e3 0.9e-12 960e6] rp cp
+    expr {abs($cp - 1) < 0.01}
+} -result 1
+
 # profile correction
 test study-correct-4.1 {equal stage currents leave the profile alone} -body {
     set profile {0.3 0.6 0.9 1.2}
@@ -232,9 +265,9 @@ test study-rank-6.1 {rect16 current ranks ahead of rect8 current, in both orders
         [lmap s [study::rank [list $b $a]] {dict get $s name}]
 } -result {{a b} {a b}}
 
-test study-rank-6.2 {cp16 over its limit ranks behind, in both orders} -body {
-    set a [summary a 14.0 14.0 1.01 20000]
-    set b [summary b 13.0 13.0 0.99 20000]
+test study-rank-6.2 {cp16 just over its limit ranks behind, even with more current, in both orders} -body {
+    set a [summary a 14.0 14.0 1.001 20000]
+    set b [summary b 9.0 13.0 1.0 20000]
     list [lmap s [study::rank [list $a $b]] {dict get $s name}] \
         [lmap s [study::rank [list $b $a]] {dict get $s name}]
 } -result {{b a} {b a}}

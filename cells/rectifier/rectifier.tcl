@@ -101,7 +101,7 @@ proc rectifier::tile {name sizes} {
     set a_y [expr {$row_y - $way1}]
     set b_y [expr {$row_y - $wby1}]
     set row_top [expr {max($a_y + $way2, $b_y + $wby2)}]
-    set p_bar [list [expr {$row_top + 200}] [expr {$row_top + 340}]]
+    set p_bar [list [expr {$row_top + 60}] [expr {$row_top + 200}]]
     set via1_p_y [expr {([lindex $p_bar 0] + [lindex $p_bar 1]) / 2}]
     set via2_p_y [expr {$via1_p_y + 200}]
     lassign [dict get $pump cap] - pcy1 - pcy2
@@ -155,12 +155,13 @@ proc rectifier::tile {name sizes} {
         draw metal1 $b_down
         draw metal1 $b_up
 
-        # pump node: A's gate side and B's source bar meet above the row
-        lassign [exit $a_down] x1 x2
-        draw metal1 [list $x1 [lindex $a_down 3] $x2 [lindex $p_bar 1]]
-        lassign [exit $b_up] x1 x2
-        draw metal1 [list $x1 [lindex $b_up 1] $x2 [lindex $p_bar 1]]
-        set bar [list [lindex $a_down 0] [lindex $p_bar 0] [lindex $b_up 2] [lindex $p_bar 1]]
+        # pump node: A's gate side and B's source bar meet above the row, on
+        # a bar that ends at the two leads
+        lassign [exit $a_down] a_x1 a_x2
+        lassign [exit $b_up] b_x1 b_x2
+        draw metal1 [list $a_x1 [lindex $a_down 3] $a_x2 [lindex $p_bar 1]]
+        draw metal1 [list $b_x1 [lindex $b_up 1] $b_x2 [lindex $p_bar 1]]
+        set bar [list $a_x1 [lindex $p_bar 0] $b_x2 [lindex $p_bar 1]]
         draw metal1 $bar
         dict set p_pieces $k $bar
 
