@@ -202,6 +202,25 @@ test study-correct-4.8 {a move inside the limits is kept} -body {
     hold::limit_vout {0.6 1.2} {0.7 1.4}
 } -result {0.7 1.4}
 
+test study-secant-4.11 {one loaded round gives no secant yet} -body {
+    hold::secant_vout {{4.0 0.5}}
+} -result {}
+
+test study-secant-4.12 {two rounds on a straight log excess land on its root} -body {
+    # excess = 2 - 0.4 v, root at 5 V
+    near [hold::secant_vout {{4.0 0.4} {4.5 0.2}}] 5.0 1e-12
+} -result 1
+
+test study-secant-4.13 {a secant that leaves the bracket is replaced by its middle} -body {
+    # the last two rounds point to 6.003 V, past the lowest vout above the steady state (5.9 V)
+    hold::secant_vout {{4.0 0.4} {6.0 -0.01} {5.9 -0.3}}
+} -result 4.95
+
+test study-secant-4.14 {the bracket takes the highest vout below and the lowest above, in either order} -body {
+    list [hold::secant_vout {{4.0 0.4} {4.5 0.3} {6.0 -0.01} {5.9 -0.3}}] \
+        [hold::secant_vout {{4.5 0.3} {4.0 0.4} {6.0 -0.01} {5.9 -0.3}}]
+} -result {5.2 5.2}
+
 test study-correct-4.5 {no forward current fails} -body {
     hold::correct {0.3 0.6} {0.0 -1.0} 0.06
 } -returnCodes error -match glob -result {*no stage*}

@@ -137,17 +137,24 @@ proc hold::deck {cell header netlist amp freq profile pumps {offsets {}}} {
 
     # fundamental of the current into rf over the last window
     set first [expr {($skip + ($windows - 1) * $window) * $steps_per_cycle}]
-    set last [expr {$first + $window * $steps_per_cycle - 1}]
-    lappend lines \
+    lappend lines {*}[fundamental $first [expr {$window * $steps_per_cycle}]] \
+        "let finished = 1" "print finished" \
+        ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# Control lines for the fundamental of the current into the source vrf
+# (sin, so in phase is sine) over count points of the linearized grid from
+# index first, which must span whole cycles.
+proc hold::fundamental {first count} {
+    set last [expr {$first + $count - 1}]
+    return [list \
         "let phase = 2*pi*time\[$first,$last\]/period" \
         "let current = -i(vrf)\[$first,$last\]" \
         "let rf_in_phase = 2*mean(current*sin(phase))" \
         "let rf_quadrature = 2*mean(current*cos(phase))" \
         "let rf_dc_na = 1e9*mean(current)" \
-        "print rf_in_phase" "print rf_quadrature" "print rf_dc_na" \
-        "let finished = 1" "print finished" \
-        ".endc" ".end"
-    return [join $lines \n]\n
+        "print rf_in_phase" "print rf_quadrature" "print rf_dc_na"]
 }
 
 # Values printed by the deck as "name = number". Any other line that looks
@@ -323,6 +330,39 @@ proc hold::limit_vout {profile next} {
     return [scale $next [expr {$limited / $wanted}]]
 }
 
+# Next vout of a loaded run from {vout excess} pairs, where excess is the
+# log of delivered current over vout/load (positive below the steady
+# state). Returns "" until two rounds are known. Between a point below and
+# a point above the steady state the secant is kept inside that bracket.
+proc hold::secant_vout {tried} {
+    if {[llength $tried] < 2} {
+        return ""
+    }
+    lassign [lindex $tried end-1] v1 e1
+    lassign [lindex $tried end] v2 e2
+    set below {}
+    set above {}
+    foreach pair $tried {
+        lassign $pair v e
+        if {$e > 0 && ($below eq "" || $v > $below)} {set below $v}
+        if {$e <= 0 && ($above eq "" || $v < $above)} {set above $v}
+    }
+    if {$e1 == $e2} {
+        return ""
+    }
+    set next [expr {$v2 - $e2 * ($v2 - $v1) / ($e2 - $e1)}]
+    if {$below ne "" && $above ne ""} {
+        if {$next <= $below || $next >= $above} {
+            set next [expr {($below + $above) / 2.0}]
+        }
+    } elseif {$below ne ""} {
+        set next [expr {min(max($next, $below), 1.5 * $v2)}]
+    } else {
+        set next [expr {max(min($next, $above), $v2 / 1.5)}]
+    }
+    return $next
+}
+
 # Aitken's estimate of where a geometric run of window means ends
 proc hold::extrapolate {means} {
     if {[llength $means] < 3} {
@@ -394,6 +434,7 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
     set cpu 0.0
     set result [dict create status unsettled]
     set tag [expr {$load eq "" ? [lindex $profile end] : "load"}]
+    set tried {}
 
     for {set round 1} {$round <= $rounds} {incr round} {
         set base [file join $folder [format "%s_%s_%s_%d" $cell [expr {round($freq / 1e6)}] $tag $round]]
@@ -434,10 +475,20 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
         # next round: pumps where their means are heading, storage corrected
         if {$load eq ""} {
             set next [correct $profile $after $slope]
-        } elseif {[tcl::mathfunc::max {*}[stage_currents $after]] <= 0} {
-            set next [scale $profile [expr {2.0 / 3.0}]]
         } else {
-            set next [limit_vout $profile [correct_loaded $profile $after $slope $load]]
+            # vout by the secant of the log excess once there are two rounds,
+            # kept inside the bracket of the rounds so far
+            set excess [expr {[lindex $after end] > 0 ? log([lindex $after end] * 1e-9 * $load / $vout) : -1.0}]
+            lappend tried [list $vout $excess]
+            if {[tcl::mathfunc::max {*}[stage_currents $after]] <= 0} {
+                set next [scale $profile [expr {2.0 / 3.0}]]
+            } else {
+                set next [limit_vout $profile [correct_loaded $profile $after $slope $load]]
+            }
+            set wanted [secant_vout $tried]
+            if {$wanted ne ""} {
+                set next [scale $next [expr {$wanted / [lindex $next end]}]]
+            }
         }
         set new_pumps {}
         set below_shift 0.0

@@ -491,9 +491,10 @@ proc study::summary {candidate area} {
     return $result
 }
 
-# Ranking key, best first: complete, then each target met in order
-# (rect16 current, rect8 current, cp16, area), then each aim, then the
-# worse delivered current.
+# Ranking key, best first. The limits of cp16 and area8 are spec rows a
+# candidate must hold, so they come first. Then the current targets in
+# order (rect16, then rect8), then the aims, then the worse delivered
+# current.
 proc study::key {summary} {
     variable current_limit
     variable current_aim
@@ -505,17 +506,16 @@ proc study::key {summary} {
     set r8 [dict get $summary current rect8 1.2]
     set cp16 [dict get $summary worst_cp rect16]
     set area [dict get $summary area_um2]
+    set within [expr {$complete && $cp16 ne {} && $cp16 <= $cp_limit && $area ne {} && $area <= $area_limit}]
     set met [list \
         [expr {$complete && $r16 ne {} && $r16 >= $current_limit}] \
-        [expr {$complete && $r8 ne {} && $r8 >= $current_limit}] \
-        [expr {$complete && $cp16 ne {} && $cp16 <= $cp_limit}] \
-        [expr {$complete && $area ne {} && $area <= $area_limit}]]
+        [expr {$complete && $r8 ne {} && $r8 >= $current_limit}]]
     set aims [list \
         [expr {$complete && $r16 ne {} && $r16 >= $current_aim}] \
         [expr {$complete && $r8 ne {} && $r8 >= $current_aim}] \
         [expr {$complete && $cp16 ne {} && $cp16 <= $cp_aim}]]
     set worse [expr {$r16 eq {} || $r8 eq {} ? -Inf : min($r16, $r8)}]
-    return [list $complete {*}$met {*}$aims $worse]
+    return [list $complete $within {*}$met {*}$aims $worse]
 }
 
 proc study::compare {a b} {
@@ -619,6 +619,26 @@ proc study::split_table {summaries} {
     return [join $lines \n]\n
 }
 
+# whether every result of a job is there and not failed
+proc study::job_done {candidate job} {
+    variable folder
+    set here $folder/[dict get $candidate name]/results
+    if {[dict exists $job split]} {
+        return [file exists $here/split.tcl]
+    }
+    if {[dict exists $job check]} {
+        return [file exists $here/check.tcl]
+    }
+    foreach step [dict get $job steps] {
+        lassign [split $step /] freq vout
+        set path $here/[result_name [dict get $job cell] [dict get $job corner] $freq $vout].tcl
+        if {![file exists $path] || [catch {dict get [read_file $path] status} status] || $status eq "failed"} {
+            return 0
+        }
+    }
+    return 1
+}
+
 # jobs of every candidate, longest first, as {candidate job} pairs
 proc study::all_jobs {candidates} {
     set result {}
@@ -643,6 +663,7 @@ proc study::main {arguments} {
     set only {}
     set check 0
     set redraw 0
+    set missing 0
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
         switch -- $word {
@@ -651,6 +672,7 @@ proc study::main {arguments} {
             -report {set report 1}
             -check {set check 1}
             -redraw {set redraw 1}
+            -missing {set missing 1}
             default {lappend names $word}
         }
     }
@@ -698,6 +720,12 @@ proc study::main {arguments} {
             flush stdout
         }
         set pairs [all_jobs $chosen]
+        if {$missing} {
+            set pairs [lmap pair $pairs {
+                if {[job_done {*}$pair]} continue
+                set pair
+            }]
+        }
         if {[llength $only]} {
             set pairs [lmap pair $pairs {
                 if {[dict get [lindex $pair 1] id] ni $only} continue
@@ -720,8 +748,25 @@ proc study::main {arguments} {
         lappend summaries [summary $candidate [string trim [read_file $path]]]
     }
     set ranked [rank $summaries]
-    write_file $folder/table.md "[table $ranked]\n[split_table $ranked]"
-    puts [read_file $folder/table.md]
+
+    # ngspice CPU time of every held run on record
+    set cpu 0.0
+    set runs 0
+    foreach summary $summaries {
+        dict for {id run} [dict get $summary runs] {
+            if {[dict exists $run cpu_s]} {
+                set cpu [expr {$cpu + [dict get $run cpu_s]}]
+                incr runs
+            }
+        }
+    }
+    set text "<!-- written by cells/rectifier/study/study.tcl (make sizing-study) -->\n\n"
+    append text "## Candidates, best first\n\n[table $ranked]\n"
+    append text [format "The held runs on record took %.1f CPU-hours of ngspice in %d measurements.\n\n" [expr {$cpu / 3600.0}] $runs]
+    append text "## Pump node capacitance of rect8 at ss_cold\n\n[split_table $ranked]"
+    write_file $folder/table.md $text
+    write_file doc/sizing-study-table.md $text
+    puts $text
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
