@@ -15,6 +15,8 @@ set nanotagcells::magdir build/test/rectifier
 file delete -force $nanotagcells::magdir
 
 set base [sizing::cell rect8]
+# rf lies on metal4 when the top plate faces it and on metal3 when the bottom one does
+set rf [expr {[dict get $base pump_plate] eq "top" ? "rf/metal4" : "rf/metal3"}]
 
 proc read_mag {cell} {
     set handle [open [file join $nanotagcells::magdir $cell.mag]]
@@ -52,9 +54,9 @@ proc full_drc {cell} {
 test tile-labels {ports on metal and every inner stage node labelled} -body {
     rectifier::tile tile_base $base
     labels tile_base
-} -result [lsort {rf/metal4 vin/metal2 vout/metal2 vss/metal1
-    p1/metal1 p2/metal1 p3/metal1 p4/metal1 p5/metal1 p6/metal1 p7/metal1 p8/metal1
-    s1/metal1 s2/metal1 s3/metal1 s4/metal1 s5/metal1 s6/metal1 s7/metal1}]
+} -result [lsort [list $rf vin/metal2 vout/metal2 vss/metal1 \
+    p1/metal1 p2/metal1 p3/metal1 p4/metal1 p5/metal1 p6/metal1 p7/metal1 p8/metal1 \
+    s1/metal1 s2/metal1 s3/metal1 s4/metal1 s5/metal1 s6/metal1 s7/metal1]]
 
 test tile-drc-narrow {few narrow fingers and unequal capacitors draw clean} -body {
     rectifier::tile tile_narrow [dict merge $base \
@@ -190,8 +192,8 @@ proc ports {cell} {
 test chain-labels {ports rf, vin, vout and vss in order, and mid between the tiles} -body {
     rectifier::chain pair pair_tile $base 2
     list [ports pair] [labels pair]
-} -result [list {1 rf/metal4 2 vin/metal2 3 vout/metal2 4 vss/metal1} \
-    [lsort {rf/metal4 vin/metal2 vout/metal2 vss/metal1 mid/metal2}]]
+} -result [list [list 1 $rf 2 vin/metal2 3 vout/metal2 4 vss/metal1] \
+    [lsort [list $rf vin/metal2 vout/metal2 vss/metal1 mid/metal2]]]
 
 test chain-drc {the two tiles abut with their rings and rf buses joined} -body {
     full_drc pair

@@ -326,4 +326,42 @@ test study-extent-7.3 {overlapping rectangles count once} -body {
     study::layer_extent {{0 0 2 2} {1 1 3 3}}
 } -result {7.0 12.0}
 
+# runs at another time step than the study's
+proc stale_case {steps} {
+    set folder [makeDirectory study_stale_$steps]
+    set saved $study::folder
+    set study::folder $folder
+    set candidate [lindex [study::read_candidates "c1 3 14 0.35 28 30 bottom"] 0]
+    file mkdir $folder/c1/results
+    set run [dict create status settled delivered_na 12.9 cp_pf 0.98 vout 1.2]
+    if {$steps ne ""} {
+        dict set run steps_per_cycle $steps
+    }
+    set handle [open $folder/c1/results/rect16_ss_cold_860_1.2.tcl w]
+    puts $handle $run
+    close $handle
+    set summary [study::summary $candidate 20000]
+    set done [study::job_done $candidate [dict create id rect16_ss_cold cell rect16 corner ss_cold steps {860e6/1.2/8}]]
+    set study::folder $saved
+    set status [dict get [dict get $summary runs] rect16_ss_cold_860_1.2 status]
+    set problem [expr {[lsearch -glob [dict get $summary problems] "rect16_ss_cold_860_1.2: *"] >= 0}]
+    list $status $problem $done
+}
+
+test study-stale-8.1 {a run at half the study's step count is stale and leaves the candidate incomplete} -body {
+    stale_case [expr {$hold::steps_per_cycle / 2}]
+} -result {stale 1 0}
+
+test study-stale-8.2 {a run at twice the study's step count is stale as well} -body {
+    stale_case [expr {$hold::steps_per_cycle * 2}]
+} -result {stale 1 0}
+
+test study-stale-8.3 {a run with no step count on record is stale} -body {
+    stale_case ""
+} -result {stale 1 0}
+
+test study-stale-8.4 {a run at the study's step counts, and its job is done} -body {
+    stale_case $hold::steps_per_cycle
+} -result {settled 0 1}
+
 cleanupTests

@@ -3,9 +3,9 @@ namespace eval sizing {
     variable cells {
         rect8 {
             stages 8 device sky130_fd_pr__pfet_01v8_lvt
-            w 3 nf 8 l 0.35
-            pump_w 15 pump_l 15 store_w 16 store_l 16
-            pump_plate top
+            w 3 nf 14 l 0.35
+            pump_w 28 pump_l 28 store_w 30 store_l 30
+            pump_plate bottom
         }
         rect16 {tile rect8 tiles 2}
         rect8_nvt {
@@ -124,7 +124,8 @@ proc sizing::report {cell amplitude vd} {
 }
 
 if {[info exists ::argv0] && [info script] eq $::argv0} {
-    # Vd is the BSIM vth of the rect8 device (W 24, L 0.35, nf 8) from an ngspice .op at ss,
-    # -40 C, connected as in the pump with the body at the drain and Vsg = 0.375 V.
-    sizing::report rect8 0.375 0.444
+    # Vd is the BSIM vth of the rect8 device (W 42, L 0.35, nf 14) from an ngspice .op at ss,
+    # -40 C, connected as in the pump with the body at the drain and Vsg = 0.375 V, with the
+    # kit's combined spinit (0.445 V; the same .op gave 0.444 V for the W 24, nf 8 device).
+    sizing::report rect8 0.375 0.445
 }

@@ -97,6 +97,9 @@ proc check::main {arguments} {
     if {[dict get $result status] ne "settled" || [dict get $result cell] ne "rect8"} {
         error "check: $result_path is not a settled rect8 run"
     }
+    if {![dict exists $result steps_per_cycle] || [dict get $result steps_per_cycle] != $hold::steps_per_cycle} {
+        error "check: $result_path was not run at the study's $hold::steps_per_cycle steps a cycle"
+    }
     set header $::env(SIGNOFF_HEADER)
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)
@@ -108,27 +111,36 @@ proc check::main {arguments} {
     set stages [llength $profile]
     set report [dict create]
 
-    # held runs: as measured, 4x finer step, 4x coarser step, 10x tighter reltol
-    set variants {base {40 1e-5} fine {160 1e-5} coarse {10 1e-5} tight {40 1e-6}}
+    # held runs: as measured (the study's step and reltol), 4x finer step
+    # with the study's reltol and with a 10x tighter one, 4x coarser step,
+    # and 10x tighter reltol alone
+    set steps $hold::steps_per_cycle
+    set reltol $hold::reltol
+    set tighter [expr {$reltol / 10.0}]
+    set variants [dict create base [list $steps $reltol] fine [list [expr {4 * $steps}] $reltol] \
+        fine_tight [list [expr {4 * $steps}] $tighter] coarse [list [expr {$steps / 4}] $reltol] \
+        tight [list $steps $tighter]]
     set runs [dict create]
     dict for {name setting} $variants {
-        lassign $setting steps reltol
-        set hold::steps_per_cycle $steps
-        set hold::reltol $reltol
+        lassign $setting hold::steps_per_cycle hold::reltol
         write $folder/check_$name.sp [hold::deck rect8 $header $netlist $amp $freq $profile $pumps $offsets]
         set cpu_before [clock milliseconds]
         dict set runs $name [hold::parse [hold::run_ngspice $folder/check_$name.sp $folder/check_$name.log] $stages]
         dict set report cpu_s_$name [hold::cpu_seconds $folder/check_$name.log]
     }
-    set hold::steps_per_cycle 40
-    set hold::reltol 1e-5
+    set hold::steps_per_cycle $steps
+    set hold::reltol $reltol
     set base [dict get $runs base]
-    foreach name {fine coarse tight} {
+    foreach name {fine fine_tight coarse tight} {
         dict set report change_${name}_na [largest_change $base [dict get $runs $name] $stages]
     }
     set last [expr {$hold::windows - 1}]
     dict set report delivered_na [dict get $base h_w${last}_n$stages]
-    dict set report delivered_fine_na [dict get [dict get $runs fine] h_w${last}_n$stages]
+    foreach name {fine fine_tight coarse tight} {
+        dict set report delivered_${name}_na [dict get [dict get $runs $name] h_w${last}_n$stages]
+    }
+    dict set report steps_per_cycle $steps
+    dict set report reltol $reltol
 
     # vout node capacitance at 10 MHz, the other storage nodes on sources
     write $folder/check_node.sp [hold::split_deck rect8 $header $netlist 10e6 $profile $pump_w $pump_l vout]

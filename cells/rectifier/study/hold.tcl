@@ -4,8 +4,10 @@ namespace eval hold {
     # hold resistor, ohm
     variable resistor 100e3
 
-    # run length in RF cycles
-    variable steps_per_cycle 40
+    # run length in RF cycles. 80 steps a cycle agreed with 160 and with
+    # 320 at reltol 1e-6 within 0.001 nA, and 40 read 0.22 nA low
+    # (doc/sizing-study.md, "Second simulations")
+    variable steps_per_cycle 80
     variable skip 100
     variable window 200
     variable windows 3
@@ -424,6 +426,8 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
     variable windows
     variable floor
     variable resistor
+    variable steps_per_cycle
+    variable reltol
     foreach path [list $header $netlist] {
         if {![file readable $path]} {
             return [dict create status failed reason "missing file $path"]
@@ -467,7 +471,8 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
             delivered_na [lindex $after end] holds $after profile $profile pumps $pumps \
             cp_pf [expr {1e12 * [dict get $values rf_quadrature] / ($amp * $omega)}] \
             rp_kohm [expr {$in_phase == 0 ? "Inf" : 1e-3 * $amp / $in_phase}] \
-            rf_dc_na [dict get $values rf_dc_na]]
+            rf_dc_na [dict get $values rf_dc_na] \
+            steps_per_cycle $steps_per_cycle reltol $reltol]
         if {[llength $reasons] == 0} {
             break
         }

@@ -1,5 +1,7 @@
 # Sizing study of the rectifier tile on extracted layouts (make sizing-study)
 
+source [file join [file dirname [file normalize [info script]]] hold.tcl]
+
 namespace eval study {
     variable root [file normalize [file join [file dirname [info script]] .. .. ..]]
     variable folder build/study
@@ -419,8 +421,13 @@ proc study::summary {candidate area} {
             dict set result runs $id [dict create status failed]
             continue
         }
+        # a run at another time step than the study's is not compared
+        if {[dict get $run status] ne "failed" && (![dict exists $run steps_per_cycle]
+                || [dict get $run steps_per_cycle] != $hold::steps_per_cycle)} {
+            dict set run status stale
+        }
         dict set result runs $id $run
-        if {[dict get $run status] eq "failed" || ($binding && [dict get $run status] ne "settled")} {
+        if {[dict get $run status] in {failed stale} || ($binding && [dict get $run status] ne "settled")} {
             dict lappend result problems "$id: [dict get $run status]"
         }
     }
@@ -446,7 +453,7 @@ proc study::summary {candidate area} {
                 set mhz [expr {round($freq / 1e6)}]
                 set id [result_name $cell $corner $freq [expr {$corner eq "ss_cold" ? [lindex $held 0] : "load"}]]
                 set run [dict get $result runs $id]
-                if {![dict exists $run cp_pf]} {
+                if {![dict exists $run cp_pf] || [dict get $run status] eq "stale"} {
                     dict set result cp $cell $corner,$mhz {}
                     set worst NaN
                     continue
@@ -633,6 +640,10 @@ proc study::job_done {candidate job} {
         lassign [split $step /] freq vout
         set path $here/[result_name [dict get $job cell] [dict get $job corner] $freq $vout].tcl
         if {![file exists $path] || [catch {dict get [read_file $path] status} status] || $status eq "failed"} {
+            return 0
+        }
+        set run [read_file $path]
+        if {![dict exists $run steps_per_cycle] || [dict get $run steps_per_cycle] != $hold::steps_per_cycle} {
             return 0
         }
     }

@@ -6,7 +6,7 @@ rect8 is the eight-stage RF charge pump of "Integrated Voltage Rectifier-Multipl
 
 | port | direction | layer | meaning |
 |---|---|---|---|
-| rf | input | bus along the north side, metal4 (or metal3 with `pump_plate bottom`) | RF input, referred to vss |
+| rf | input | bus along the north side, metal3 with `pump_plate bottom` as sized today (metal4 with `top`) | RF input, referred to vss |
 | vin | input | metal2 at the west edge | DC input of stage 1, tied to vss for a lone tile |
 | vout | output | metal2 at the east edge | rectified output |
 | vss | ground | metal1 of the guard ring | substrate, storage capacitors, guard ring |
@@ -19,32 +19,32 @@ Stage k has the diodes A and B. A conducts from s(k−1) into the pump node pk, 
 
 | element | sizes (from `sizing.tcl`) |
 |---|---|
-| diodes | pfet_01v8_lvt, 8 fingers of 3 um, L 0.35 um (W 24 um) |
-| pump capacitor | cap_mim_m3_1, 15 x 15 um (461 fF with the kit's coefficients), top plate on rf |
-| storage capacitor | cap_mim_m3_1, 16 x 16 um (524 fF), bottom plate on vss |
+| diodes | pfet_01v8_lvt, 14 fingers of 3 um, L 0.35 um (W 42 um) |
+| pump capacitor | cap_mim_m3_1, 28 x 28 um (1,589 fF with the kit's coefficients), bottom plate on rf |
+| storage capacitor | cap_mim_m3_1, 30 x 30 um (1,823 fF), bottom plate on vss |
 
-The sizes come from the schematic runs at ss and −40 °C in `doc/sizing-start.md`. The sizing study of the next issue searches W, fingers and capacitors against vout8, vout16 and cp16 at ss_cold. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
+The sizes come from the sizing study on extracted tiles at ss_cold (`doc/sizing-study.md`, candidate b14p28). The first tile's sizes (8 fingers of 3 um, 15 um pump and 16 um storage capacitors, top plate on rf) came from the schematic runs in `doc/sizing-start.md` and missed the 1.2 V rows after extraction. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
 
 ## Layout
 
-`cells/rectifier/rectifier.tcl` draws the tile from `sizing.tcl` alone, so a change of sizes needs no edit of the layout. The pump capacitors sit along the north side, in rect8 with their top plates tied to the metal4 rf bus, so the bottom plates and their substrate capacitance stay off the RF input. The storage capacitors sit along the south side with their bottom plates strapped down to the ring. The 16 diodes form one row between them in stage order. Diode A of each stage has its gate contacts and the well tap's metal on the north side, diode B on the south side. A metal1 bar above the row joins A(k) and B(k) at pk, and a bar below the row joins B(k) and A(k+1) at sk, each with a via stack up to its capacitor. A p+ guard ring to vss, drawn as four named segments, surrounds the tile. vin and vout leave on metal2 across the west and east segments, so two tiles abut into rect16.
+`cells/rectifier/rectifier.tcl` draws the tile from `sizing.tcl` alone, so a change of sizes needs no edit of the layout. The pump capacitors sit along the north side. With today's `pump_plate bottom` their bottom plates are strapped to a metal3 rf bus, so the plates' substrate capacitance loads rf rather than the pump nodes (see "Pump plate orientation"). The storage capacitors sit along the south side with their bottom plates strapped down to the ring. The 16 diodes form one row between them in stage order. Diode A of each stage has its gate contacts and the well tap's metal on the north side, diode B on the south side. A metal1 bar above the row joins A(k) and B(k) at pk, and a bar below the row joins B(k) and A(k+1) at sk, each with a via stack up to its capacitor. A p+ guard ring to vss, drawn as four named segments, surrounds the tile. vin and vout leave on metal2 across the west and east segments, so two tiles abut into rect16.
 
-Figures from `signoff run signoff/rectifier.toml` in `make test` on the first landing (signoff 1.6c):
+Figures from `signoff run signoff/rectifier.toml` with the sizes above (signoff 1.6c, run on 2026-12-23 in the working tree of this change):
 
 | figure | value | limit |
 |---|---|---|
-| area (bounding box) | 8,980 um2 (170.75 x 52.59 um) | 30,000 um2 (area8) |
-| wiring capacitance, all nets | 613.9 fF | |
+| area (GDS bounding box) | 23,089 um2 (Magic 22,997 um2) | 30,000 um2 (area8) |
+| wiring capacitance, all nets | 1,542 fF | |
 | DRC (KLayout deck and Magic full rules) | no violation | |
 | LVS | 32 devices and 4 ports match | |
 
-The paper's comparable eight-stage tile is 22,500 um2. Of the wiring capacitance, about 11 fF per pump node goes to vss and 21.5 fF to rf, and about 32 fF per storage node goes to vss. The rf bus has 17.7 fF to vss.
+The paper's comparable eight-stage tile is 22,500 um2. The first tile, with its smaller sizes, was 8,980 um2 with 613.9 fF of wiring. The sizing study's small-signal split puts 45.3 fF on a pump node besides its pump capacitor at ss_cold: 8.7 fF of wiring, 31.6 fF of devices and 5.0 fF of n-well (`doc/sizing-study.md`).
 
 ### Pump plate orientation
 
-The sizing key `pump_plate` says which plate of the pump capacitor faces rf, and the generator refuses any value other than `top` or `bottom`. With `top` (rect8 and rect8_nvt today) the layout is the one described above. With `bottom` the metal3 bottom plates are strapped up to a metal3 rf bus, and each top plate comes down on a short metal4 strap past the bottom plate to a via3, a small metal3 landing and the via2 and via1 onto the pump bar. The pump node then carries only that strap and landing on top of the bar, and the bottom plate's substrate capacitance moves to rf, where it adds to Cp. Because a MiM capacitor lists its top plate first, the netlist of a `bottom` tile must read `XCPk pk rf ...`.
+The sizing key `pump_plate` says which plate of the pump capacitor faces rf, and the generator refuses any value other than `top` or `bottom`. rect8 uses `bottom` today and rect8_nvt `top`. With `top` the metal4 top plates are tied to a metal4 rf bus, so the bottom plates and their substrate capacitance load the pump nodes. With `bottom` the metal3 bottom plates are strapped up to a metal3 rf bus, and each top plate comes down on a short metal4 strap past the bottom plate to a via3, a small metal3 landing and the via2 and via1 onto the pump bar. The pump node then carries only that strap and landing on top of the bar, and the bottom plate's substrate capacitance moves to rf, where it adds to Cp. Because a MiM capacitor lists its top plate first, the netlist of a `bottom` tile must read `XCPk pk rf ...`.
 
-Magic's capm.11 rule keeps metal3 that is not the bottom plate 1.34 um away from capm. Both the landing and the rf bus keep that distance, so a `bottom` tile is 1.83 um taller than a `top` one. The table compares the two on extracted rect8 tiles with today's sizes (signoff extract, signoff 1.6c).
+Magic's capm.11 rule keeps metal3 that is not the bottom plate 1.34 um away from capm. Both the landing and the rf bus keep that distance, so a `bottom` tile is 1.83 um taller than a `top` one. The table compares the two on extracted rect8 tiles with the first tile's sizes (signoff extract, signoff 1.6c, generator of 1686781).
 
 | figure | top | bottom |
 |---|---|---|
@@ -53,7 +53,7 @@ Magic's capm.11 rule keeps metal3 that is not the bottom plate 1.34 um away from
 | pump node to rf | 21.5 fF | 21.4 fF |
 | rf bus to vss | 17.7 fF | 54.3 fF |
 
-With 24 fingers of 3 um and 30 um pump capacitors the pump node to vss falls from 28.8 fF to 15.1 fF per stage, and rf to vss grows from 33.9 fF to 153.8 fF. Areas with w 3 um, L 0.35 um, 30 x 30 um pump and 16 x 16 um storage capacitors are listed below. All are inside the 30,000 um2 of area8. signoff's area figure is read from the GDS, where the p+ implant reaches 0.125 um past the ring, so it is about 55 um2 larger for rect8.
+With 24 fingers of 3 um and 30 um pump capacitors the pump node to vss falls from 28.8 fF to 15.1 fF per stage, and rf to vss grows from 33.9 fF to 153.8 fF. Areas with w 3 um, L 0.35 um, 30 x 30 um pump and 16 x 16 um storage capacitors, drawn by the generator of 1686781, are listed below. All are inside the 30,000 um2 of area8. signoff's area figure is read from the GDS, where the p+ implant reaches 0.125 um past the ring, so it is larger than Magic's (by 92 um2 for today's rect8).
 
 | fingers | top | bottom |
 |---|---|---|
@@ -69,10 +69,11 @@ rect16 is two rect8 tiles, x1 at the west and x2 at the east, drawn by `rectifie
 
 The ports are those of rect8, on the same layers and numbered 1 to 4 as rf, vin, vout and vss. The schematic `cells/rectifier/rect16.spice` instantiates rect8 twice. Since the build of rect16 redraws rect8 into `build/mag`, the Makefile never runs the two builds at once.
 
-| figure (signoff 1.6c) | rect16 |
+| figure (signoff 1.6c, sizes above) | rect16 |
 |---|---|
-| area (GDS bounding box) | 17,946 um2 (Magic 17,848 um2) |
-| wiring capacitance, all nets | 1,228.2 fF |
+| area (GDS bounding box) | 46,158 um2 |
+| wiring capacitance, all nets | 3,085 fF |
+| LVS | 64 devices and 4 ports match |
 
 ## Building a candidate
 
