@@ -33,9 +33,9 @@ JOBS ?= 6
 sizing-study:
 	tclsh cells/rectifier/study/study.tcl -jobs $(JOBS) $(CANDIDATES)
 
-# second simulations of one candidate's rect8 figure at ss_cold
+# second simulations of one candidate's rect8 and rect16 figures at ss_cold
 sizing-check:
-	tclsh cells/rectifier/study/study.tcl -check $(CANDIDATE)
+	tclsh cells/rectifier/study/study.tcl -check -jobs 2 $(CANDIDATE)
 
 # schematic run behind the starting sizes (doc/sizing-start.md), outside CI
 start:

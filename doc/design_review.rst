@@ -22,7 +22,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R3
      - lower bound of the short bench not proven
      - step-convergence run in the study notes, and a bench test that starts above the steady state and must not count as rising
-     - open: the short bench is not written (``rectifier:spec:vout8``, ``study:step_convergence``). For the held runs of the sizing study, ``make sizing-check CANDIDATE=b14p28`` measured the change at a four times finer step (0.22 nA, above the 0.1 nA floor, open as ``study:hold_step``) and at a ten times tighter reltol (0.04 nA) (``doc/sizing-study.md``)
+     - open: the short bench is not written (``rectifier:spec:vout8``, ``study:step_convergence``). For the held runs of the sizing study, ``make sizing-check`` on b14p28 and b14p26 measured the change at a four times finer step with a ten times tighter reltol and at a ten times tighter reltol alone, both within 0.1 nA of the study's 80 steps a cycle; 40 steps had read 0.22 nA low, and a four times finer step at the study's reltol read 0.64 nA low on rect8 (``doc/sizing-study.md``, "Second simulations")
    * - R4
      - long-run cross-check circular
      - ``make bracket`` at ss_cold, ff_hot and the lowest tt sample, with its figures in the study notes
@@ -38,7 +38,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R7
      - Cp budget sized against rect8
      - ``tclsh cells/rectifier/sizing.tcl`` prints the budget of 0.5 pF per tile (``tests/sizing.test``), and the sizing study gives cp16 for every candidate it ran, and ranks any candidate over 1.0 pF behind every one within it (``doc/sizing-study-table.md``, test study-rank-6.2)
-     - covered by the study: the chosen sizing reads 0.988 pF at ss_cold, its worst corner. The cp16 row itself waits for the bench (``rectifier:spec:cp16``)
+     - covered by the study: the chosen sizing reads 0.990 pF at ff_hot, its worst corner, from an unsettled run; b14p28 read 1.002 pF there and ranks behind it. The cp16 row itself waits for the bench (``rectifier:spec:cp16``)
    * - R8
      - long runs did not fit an issue or memory
      - peak memory and CPU time of ``make settle`` in the study notes
@@ -54,7 +54,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R11
      - a start deficit largest in the middle makes vout fall
      - bench test with the deficit largest in the middle, and the chosen shape rising at every node at ss_cold; the sizing study's held voltage
-     - partly covered: the sizing study holds vout at 1.2 V and at 1.25 V for every candidate, so the margin left for the deficit can be read off ``doc/sizing-study-table.md``: for the chosen sizing rect16 delivers 12.92 nA at 1.2 V and 12.16 nA at 1.25 V, a steady state near 1.24 V and room for a deficit of about 35 mV. The bench tests wait for the short bench (``rectifier:spec:vout8``)
+     - partly covered: the sizing study holds vout at 1.2 V and at 1.25 V for every candidate, so the margin left for the deficit can be read off ``doc/sizing-study-table.md``: for the chosen sizing (b14p26, round 4) rect16 delivers 12.68 nA at 1.2 V and 12.03 nA at 1.25 V, a steady state near 1.23 V and room for a deficit of about 30 mV. The bench tests wait for the short bench (``rectifier:spec:vout8``)
    * - R12
      - mismatch samples can't all rise from the one tt point
      - vout8_mc and vout16_mc measured in CI with every sample's result printed, and the chosen way recorded with its figures
@@ -66,7 +66,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R14
      - cp16 judged at a corner that hardly moves it
      - the sizing study gives cp8 and cp16 at tt, ss_cold and ff_hot for every candidate with all its jobs (``doc/sizing-study-table.md``)
-     - covered by the study for the four complete candidates, the chosen one among them (0.957, 0.988 and 0.980 pF); the tt and ff_hot runs behind these do not settle, and Cp is read from their last round (``doc/sizing-study.md``, "What was not run"). The rows wait for the bench (``rectifier:spec:cp8``, ``rectifier:spec:cp16``)
+     - covered by the study for the four complete candidates, the chosen one among them (0.935, 0.965 and 0.990 pF); at 80 steps a cycle ff_hot gives the highest cp16 of each, and b14p28 ranks behind b14p26 for its 1.002 pF there. The tt and ff_hot runs behind these do not settle, and Cp is read from their last round (``doc/sizing-study.md``, "What was not run"). The rows wait for the bench (``rectifier:spec:cp8``, ``rectifier:spec:cp16``)
    * - R15
      - the Rp and Cp check could not pass at the tile's Q
      - ``tests/study.test``: study-fundamental-3.6 to 3.8 run the study's fundamental lines on a plain R parallel C at Q 660 and Q 2400
@@ -74,7 +74,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R16
      - ideal-source holds misread the delivered current
      - the sizing study holds every storage node and vout through 100 kOhm and reads each current from the resistor; ``make sizing-check`` repeats a held run with a four times finer step and a ten times tighter reltol and runs the tile free under its load, and the study table reports the rf-port DC current of each held rect16 run
-     - covered, with one miss: the free run moved vout in the predicted sense at 0.90 of the predicted rate and the tighter reltol changed the currents by 0.04 nA, but the finer step changed them by 0.22 nA, above the 0.1 nA floor (``study:hold_step``, ``doc/sizing-study.md``)
+     - covered: the free run moved vout in the predicted sense at 0.90 (b14p28) and 0.91 (b14p26) of the predicted rate; 320 steps a cycle with reltol 1e-6, and reltol 1e-6 alone, changed the held currents by at most 0.001 nA from 80 steps; 40 steps read up to 0.22 nA low, so the study runs at 80; 320 steps at reltol 1e-5 read 0.63 nA low on rect8, so a finer step is only a second simulation together with a tighter reltol (``doc/sizing-study.md``, "Second simulations")
 
 Second review of the plan
 -------------------------

@@ -4,7 +4,7 @@ namespace eval sizing {
         rect8 {
             stages 8 device sky130_fd_pr__pfet_01v8_lvt
             w 3 nf 14 l 0.35
-            pump_w 28 pump_l 28 store_w 30 store_l 30
+            pump_w 26 pump_l 26 store_w 30 store_l 30
             pump_plate bottom
         }
         rect16 {tile rect8 tiles 2}

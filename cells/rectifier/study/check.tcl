@@ -1,5 +1,6 @@
-# Second simulations of the study's figure for one settled rect8 run:
-# the noise floor of the held runs, and a free run under load
+# Second simulations of the study's figure for one settled held run: the
+# noise floor of the held runs (rect8 or rect16), and for rect8 also the
+# vout node capacitance and a free run under load
 
 source [file join [file dirname [file normalize [info script]]] hold.tcl]
 
@@ -94,9 +95,11 @@ proc check::main {arguments} {
     set handle [open $result_path]
     set result [read $handle]
     close $handle
-    if {[dict get $result status] ne "settled" || [dict get $result cell] ne "rect8"} {
-        error "check: $result_path is not a settled rect8 run"
+    if {![dict exists $result status] || [dict get $result status] ne "settled"
+            || ![dict exists $result cell] || [dict get $result cell] ni {rect8 rect16}} {
+        error "check: $result_path is not a settled rect8 or rect16 run"
     }
+    set cell [dict get $result cell]
     if {![dict exists $result steps_per_cycle] || [dict get $result steps_per_cycle] != $hold::steps_per_cycle} {
         error "check: $result_path was not run at the study's $hold::steps_per_cycle steps a cycle"
     }
@@ -123,7 +126,7 @@ proc check::main {arguments} {
     set runs [dict create]
     dict for {name setting} $variants {
         lassign $setting hold::steps_per_cycle hold::reltol
-        write $folder/check_$name.sp [hold::deck rect8 $header $netlist $amp $freq $profile $pumps $offsets]
+        write $folder/check_$name.sp [hold::deck $cell $header $netlist $amp $freq $profile $pumps $offsets]
         set cpu_before [clock milliseconds]
         dict set runs $name [hold::parse [hold::run_ngspice $folder/check_$name.sp $folder/check_$name.log] $stages]
         dict set report cpu_s_$name [hold::cpu_seconds $folder/check_$name.log]
@@ -141,6 +144,12 @@ proc check::main {arguments} {
     }
     dict set report steps_per_cycle $steps
     dict set report reltol $reltol
+    dict set report cell $cell
+    if {$cell ne "rect8"} {
+        check::write $report_path "$report\n"
+        print $report
+        return
+    }
 
     # vout node capacitance at 10 MHz, the other storage nodes on sources
     write $folder/check_node.sp [hold::split_deck rect8 $header $netlist 10e6 $profile $pump_w $pump_l vout]
@@ -165,6 +174,10 @@ proc check::main {arguments} {
     dict set report rate_ratio [expr {$predicted == 0 ? "Inf" : $measured / $predicted}]
     dict set report same_sense [expr {$measured * $predicted > 0}]
     check::write $report_path "$report\n"
+    print $report
+}
+
+proc check::print {report} {
     dict for {key value} $report {
         if {[string is double -strict $value]} {
             puts "$key = $value"
@@ -174,7 +187,7 @@ proc check::main {arguments} {
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
     if {[catch {check::main $::argv} message]} {
-        puts stderr "check: $message"
+        puts stderr [expr {[string match "check: *" $message] ? $message : "check: $message"}]
         exit 1
     }
 }

@@ -155,6 +155,11 @@ proc study::jobs {} {
     return $result
 }
 
+# result file of the second simulations of one cell
+proc study::check_name {cell} {
+    return [expr {$cell eq "rect8" ? "check" : "check_$cell"}]
+}
+
 # result file of one step
 proc study::result_name {cell corner freq vout} {
     return [format "%s_%s_%d_%s" $cell $corner [expr {round($freq / 1e6)}] $vout]
@@ -165,9 +170,10 @@ proc study::config_text {candidate job} {
     set name [dict get $candidate name]
     set here $folder/$name
     if {[dict exists $job check]} {
+        set cell [dict get $job cell]
         set command [list tclsh cells/rectifier/study/check.tcl \
-            $here/results/[result_name rect8 ss_cold [lindex $study::frequencies 0] [lindex $study::held 0]].tcl \
-            [dict get $candidate pump] [dict get $candidate pump] $here/results/check.tcl]
+            $here/results/[result_name $cell ss_cold [lindex $study::frequencies 0] [lindex $study::held 0]].tcl \
+            [dict get $candidate pump] [dict get $candidate pump] $here/results/[check_name $cell].tcl]
     } elseif {[dict exists $job split]} {
         set command [list tclsh cells/rectifier/study/hold.tcl split rect8 [lindex $study::frequencies 0] \
             [lindex $study::held 0] [dict get $candidate pump] [dict get $candidate pump] $here/results/split.tcl]
@@ -634,7 +640,7 @@ proc study::job_done {candidate job} {
         return [file exists $here/split.tcl]
     }
     if {[dict exists $job check]} {
-        return [file exists $here/check.tcl]
+        return [file exists $here/[check_name [dict get $job cell]].tcl]
     }
     foreach step [dict get $job steps] {
         lassign [split $step /] freq vout
@@ -703,12 +709,25 @@ proc study::main {arguments} {
     }
 
     if {$check} {
-        set pairs [lmap candidate $chosen {list $candidate [dict create id check cell rect8 corner ss_cold check 1]}]
+        set pairs {}
+        foreach candidate $chosen {
+            foreach cell {rect8 rect16} {
+                lappend pairs [list $candidate [dict create id [check_name $cell] cell $cell corner ss_cold check 1]]
+            }
+        }
+        if {$missing} {
+            set pairs [lmap pair $pairs {
+                if {[job_done {*}$pair]} continue
+                set pair
+            }]
+        }
         set failed [run_jobs $pairs $parallel]
         foreach candidate $chosen {
-            set path $folder/[dict get $candidate name]/results/check.tcl
-            if {[file exists $path]} {
-                puts "[dict get $candidate name]: [read_file $path]"
+            foreach cell {rect8 rect16} {
+                set path $folder/[dict get $candidate name]/results/[check_name $cell].tcl
+                if {[file exists $path]} {
+                    puts "[dict get $candidate name] $cell: [read_file $path]"
+                }
             }
         }
         if {[llength $failed]} {

@@ -1,0 +1,1 @@
+status settled reasons {} cell rect8 {corner ss_cold amp

@@ -1,0 +1,1 @@
+status settled reasons {} cell rect4 corner ss_cold amp 0.375 freq 860e6 mode held vout 1.2 steps_per_cycle 80 reltol 1e-5 profile {0.3 0.6 0.9 1.2} pumps {0.22 0.52 0.82 1.12} holds {0.01 0.02 0.01 38.4}

@@ -1,0 +1,1 @@
+status settled reasons {} cell rect8 corner ss_cold amp 0.375 freq 860e6 mode held vout 1.2 steps_per_cycle 40 reltol 1e-5 profile {0.15 0.3 0.45 0.6 0.75 0.9 1.05 1.2} pumps {0.07 0.22 0.37 0.52 0.67 0.82 0.97 1.12} holds {0.01 0.02 0.01 0.01 0.0 0.0 0.0 38.4}

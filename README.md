@@ -30,7 +30,7 @@ The versions are those reported by the tools installed on the development machin
 
 ## Status
 
-rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-study`, `doc/sizing-study.md`): 14 fingers of 3 um, 28 um pump capacitors with their bottom plate on rf and 30 um storage capacitors. In the study's held runs rect16 delivers 12.92 nA at 300 mV and 1.2 V at ss_cold against the 12 nA of its load, rect8 38.4 nA at 375 mV, and cp16 reads at most 0.988 pF over the three corners. `signoff run signoff/rectifier.toml` (signoff 1.6c) on these sizes ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8 and rect16, and area8 reads 23,089 um2 against 30,000 um2. The vout and cp rows wait for the benches of the next issue and stand item by item in `signoff/pending`, as do the fault rows and rect8_nvt. The tile is described in `doc/rectifier.md`.
+rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-study`, `doc/sizing-study.md`): 14 fingers of 3 um, 26 um pump capacitors with their bottom plate on rf and 30 um storage capacitors (candidate b14p26). In the study's held runs (round 4, 80 steps a cycle) rect16 delivers 12.68 nA at 300 mV and 1.2 V at ss_cold against the 12 nA of its load, rect8 37.1 nA at 375 mV, and cp16 reads at most 0.990 pF over the three corners (at ff_hot). `signoff run signoff/rectifier.toml` (signoff 1.6c) on these sizes ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8 and rect16, and area8 reads 22,435 um2 against 30,000 um2. The vout and cp rows wait for the benches of the next issue and stand item by item in `signoff/pending`, as do the fault rows and rect8_nvt. The tile is described in `doc/rectifier.md`.
 
 ## Layout
 

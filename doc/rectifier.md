@@ -20,10 +20,10 @@ Stage k has the diodes A and B. A conducts from s(k−1) into the pump node pk, 
 | element | sizes (from `sizing.tcl`) |
 |---|---|
 | diodes | pfet_01v8_lvt, 14 fingers of 3 um, L 0.35 um (W 42 um) |
-| pump capacitor | cap_mim_m3_1, 28 x 28 um (1,589 fF with the kit's coefficients), bottom plate on rf |
+| pump capacitor | cap_mim_m3_1, 26 x 26 um (1,372 fF with the kit's coefficients), bottom plate on rf |
 | storage capacitor | cap_mim_m3_1, 30 x 30 um (1,823 fF), bottom plate on vss |
 
-The sizes come from the sizing study on extracted tiles at ss_cold (`doc/sizing-study.md`, candidate b14p28). The first tile's sizes (8 fingers of 3 um, 15 um pump and 16 um storage capacitors, top plate on rf) came from the schematic runs in `doc/sizing-start.md` and missed the 1.2 V rows after extraction. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
+The sizes come from the sizing study on extracted tiles at ss_cold (`doc/sizing-study.md`, candidate b14p26). The first tile's sizes (8 fingers of 3 um, 15 um pump and 16 um storage capacitors, top plate on rf) came from the schematic runs in `doc/sizing-start.md` and missed the 1.2 V rows after extraction. `tclsh cells/rectifier/sizing.tcl` prints equations (1) to (3) and the input capacitance budget of 0.5 pF per tile (62.5 fF per stage). The budget is set by rect16, which puts two tiles on one rf bus against the 1.0 pF limit of cp16.
 
 ## Layout
 
@@ -33,12 +33,12 @@ Figures from `signoff run signoff/rectifier.toml` with the sizes above (signoff 
 
 | figure | value | limit |
 |---|---|---|
-| area (GDS bounding box) | 23,089 um2 (Magic 22,997 um2) | 30,000 um2 (area8) |
-| wiring capacitance, all nets | 1,542 fF | |
+| area (GDS bounding box) | 22,435 um2 (Magic 22,344 um2) | 30,000 um2 (area8) |
+| wiring capacitance, all nets | 1,456 fF | |
 | DRC (KLayout deck and Magic full rules) | no violation | |
 | LVS | 32 devices and 4 ports match | |
 
-The paper's comparable eight-stage tile is 22,500 um2. The first tile, with its smaller sizes, was 8,980 um2 with 613.9 fF of wiring. The sizing study's small-signal split puts 45.3 fF on a pump node besides its pump capacitor at ss_cold: 8.7 fF of wiring, 31.6 fF of devices and 5.0 fF of n-well (`doc/sizing-study.md`).
+The paper's comparable eight-stage tile is 22,500 um2. The first tile, with its smaller sizes, was 8,980 um2 with 613.9 fF of wiring. The sizing study's small-signal split puts 45.3 fF on a pump node besides its pump capacitor at ss_cold: 8.6 fF of wiring, 31.6 fF of devices and 5.0 fF of n-well (`doc/sizing-study.md`, round 4).
 
 ### Pump plate orientation
 
@@ -53,7 +53,7 @@ Magic's capm.11 rule keeps metal3 that is not the bottom plate 1.34 um away from
 | pump node to rf | 21.5 fF | 21.4 fF |
 | rf bus to vss | 17.7 fF | 54.3 fF |
 
-With 24 fingers of 3 um and 30 um pump capacitors the pump node to vss falls from 28.8 fF to 15.1 fF per stage, and rf to vss grows from 33.9 fF to 153.8 fF. Areas with w 3 um, L 0.35 um, 30 x 30 um pump and 16 x 16 um storage capacitors, drawn by the generator of 1686781, are listed below. All are inside the 30,000 um2 of area8. signoff's area figure is read from the GDS, where the p+ implant reaches 0.125 um past the ring, so it is larger than Magic's (by 92 um2 for today's rect8).
+With 24 fingers of 3 um and 30 um pump capacitors the pump node to vss falls from 28.8 fF to 15.1 fF per stage, and rf to vss grows from 33.9 fF to 153.8 fF. Areas with w 3 um, L 0.35 um, 30 x 30 um pump and 16 x 16 um storage capacitors, drawn by the generator of 1686781, are listed below. All are inside the 30,000 um2 of area8. signoff's area figure is read from the GDS, where the p+ implant reaches 0.125 um past the ring, so it is larger than Magic's (by 91 um2 for today's rect8).
 
 | fingers | top | bottom |
 |---|---|---|
@@ -71,8 +71,8 @@ The ports are those of rect8, on the same layers and numbered 1 to 4 as rf, vin,
 
 | figure (signoff 1.6c, sizes above) | rect16 |
 |---|---|
-| area (GDS bounding box) | 46,158 um2 |
-| wiring capacitance, all nets | 3,085 fF |
+| area (GDS bounding box) | 44,850 um2 |
+| wiring capacitance, all nets | 2,913 fF |
 | LVS | 64 devices and 4 ports match |
 
 ## Building a candidate

@@ -1,6 +1,6 @@
 # Sizing study of the rectifier tile
 
-The study finds the sizes of rect8 on extracted layouts at the worst corner. It is product code: `make sizing-study` runs it, `cells/rectifier/study/candidates.txt` lists the candidates, and `doc/sizing-study-table.md` is the table that it writes. The result is the rect8 entry of `cells/rectifier/sizing.tcl`: 14 fingers of 3 um, L 0.35 um, 28 x 28 um pump capacitors with their bottom plate on rf, and 30 x 30 um storage capacitors (candidate b14p28). The study runs outside CI. Its runs are in `build/study/`, which git ignores.
+The study finds the sizes of rect8 on extracted layouts at the worst corner. It is product code: `make sizing-study` runs it, `cells/rectifier/study/candidates.txt` lists the candidates, and `doc/sizing-study-table.md` is the table that it writes. The result is the rect8 entry of `cells/rectifier/sizing.tcl`: 14 fingers of 3 um, L 0.35 um, 26 x 26 um pump capacitors with their bottom plate on rf, and 30 x 30 um storage capacitors (candidate b14p26). The study runs outside CI. Its runs are in `build/study/`, which git ignores.
 
 ## Targets
 
@@ -16,9 +16,9 @@ A candidate with a missing, failed or unsettled binding run ranks behind every c
 
 ## Method
 
-Every candidate is drawn by our generator (`cells/rectifier/build.tcl` with the candidate's sizing file) and measured through `signoff sim`, so the netlist is signoff's Magic extraction of the candidate's GDS, the same extraction that `signoff run` uses. Corners are signoff's: ss_cold is ss, −40 °C, high MiM capacitance; ff_hot is ff, 85 °C, low MiM capacitance. Each ngspice run has one thread, reltol 1e-5 and 40 time steps a cycle.
+Every candidate is drawn by our generator (`cells/rectifier/build.tcl` with the candidate's sizing file) and measured through `signoff sim`, so the netlist is signoff's Magic extraction of the candidate's GDS, the same extraction that `signoff run` uses. Corners are signoff's: ss_cold is ss, −40 °C, high MiM capacitance; ff_hot is ff, 85 °C, low MiM capacitance. Each ngspice run has one thread, reltol 1e-5 and 80 time steps a cycle. Rounds 1 to 3 ran at 40 steps a cycle; the second simulations showed that 40 steps read the delivered current low, so the figures that the choice rests on were run again at 80 (round 4 below).
 
-The measurement is the soft hold of the architecture ("Sizing"): every storage node and vout is tied through 100 kOhm to a DC source, vin is at 0 V, and the DC current into each node is the mean voltage across its resistor. A run skips 100 cycles and then takes three windows of 200 whole cycles on a fixed-phase grid (the simulator's points are linearised onto 40 points a cycle). After each round the inner levels are corrected (in log space, with the slope of two subthreshold diodes at the corner), the pump nodes are started where their window means were heading, and each storage node's source is offset by its last hold current times 100 kOhm. A run counts as settled only when the delivered current changed by less than 1 % between the last two windows and every inner hold current is below the floor of 0.1 nA in both, with no inner hold moving by the floor (`hold::settled`, tests study-settle-1.1 to 1.8). Agreement of the vin and vout currents alone never counts (study-parse-2.2). Ideal-source holds are not used (design review R16).
+The measurement is the soft hold of the architecture ("Sizing"): every storage node and vout is tied through 100 kOhm to a DC source, vin is at 0 V, and the DC current into each node is the mean voltage across its resistor. A run skips 100 cycles and then takes three windows of 200 whole cycles on a fixed-phase grid (the simulator's points are linearised onto 80 points a cycle). After each round the inner levels are corrected (in log space, with the slope of two subthreshold diodes at the corner), the pump nodes are started where their window means were heading, and each storage node's source is offset by its last hold current times 100 kOhm. A run counts as settled only when the delivered current changed by less than 1 % between the last two windows and every inner hold current is below the floor of 0.1 nA in both, with no inner hold moving by the floor (`hold::settled`, tests study-settle-1.1 to 1.8). Agreement of the vin and vout currents alone never counts (study-parse-2.2). Ideal-source holds are not used (design review R16).
 
 For each candidate the study runs, as separate signoff sims:
 
@@ -33,9 +33,9 @@ Cp is the quadrature part of the fundamental of the rf source's current over the
 
 ## Runs
 
-Three rounds were run. The result files of the first two are not kept, because the sessions that made them ended without a commit of `build/`; their figures below are copied from the table that the study wrote at the time (`doc/sizing-study-table.md` as committed in 5cfa932). The third round re-ran every figure that the choice rests on, from the committed candidate list.
+Four rounds were run. The result files of rounds 1 to 3 are not kept, because the sessions that made them ended without a commit of `build/`; their figures below are copied from the tables that the study wrote at the time (`doc/sizing-study-table.md` as committed in 5cfa932 for rounds 1 and 2, and in d2c8d0c for round 3). Round 4 re-ran the round-3 list at 80 steps a cycle, and `doc/sizing-study-table.md` is now its table.
 
-### Round 1, generator 1686781
+### Round 1, generator 1686781, 40 steps a cycle
 
 Storage capacitors of 16 um unless named, w 3 um, L 0.35 um. rect16 at 300 mV held at 1.2 V, ss_cold, 860 MHz (960 MHz agreed within 0.03 nA in every run), and cp16 at ss_cold.
 
@@ -52,82 +52,105 @@ Storage capacitors of 16 um unless named, w 3 um, L 0.35 um. rect16 at 300 mV he
 
 The split of f12p30 (12 fingers, 30 um pump, top plate on rf) put 68.8 fF on the pump node besides the pump capacitor: 14.3 fF of wiring, 29.6 fF of device junctions and gate, 19.5 fF of MiM bottom plate and 5.4 fF of n-well. Two findings came out of this round. The storage capacitor matters as much as the devices: the RF ripple that the device capacitance couples onto a storage node costs current (R16), and 30 um storage raised the current by 42 % over 16 um. The pump-node load, not the device size, limits the current: past 16 fingers the current fell. The generator was then changed (481753c: drains outside, short contact columns, a one-sided well tap and a lower pump bar) to cut the wiring and junction capacitance of the pump node.
 
-### Round 2, generator 481753c
+### Round 2, generator 481753c, 40 steps a cycle
 
-With the same sizes, 12 fingers, 30 um pump and 30 um storage went from 10.58 nA and 1.122 pF to 12.00 nA and 0.915 pF. The round searched finger count and pump size near the cp16 limit; its figures for b10p26, b12p26, b14p22, b14p30 and b16p30 (9.87, 11.13, 11.07, 13.41 and 14.45 nA; cp16 at ss_cold 0.784, 0.875, 0.928, 1.006 and 1.096 pF) are in the table of 5cfa932. The candidates that round 3 repeated gave the same figures to 0.01 nA.
+With the same sizes, 12 fingers, 30 um pump and 30 um storage went from 10.58 nA and 1.122 pF to 12.00 nA and 0.915 pF. The round searched finger count and pump size near the cp16 limit; its figures for b10p26, b12p26, b14p22, b14p30 and b16p30 (9.87, 11.13, 11.07, 13.41 and 14.45 nA; cp16 at ss_cold 0.784, 0.875, 0.928, 1.006 and 1.096 pF) are in the table of 5cfa932.
 
-### Round 3, generator 481753c (committed at 5cfa932)
+### Round 3, generator 481753c, 40 steps a cycle
 
-`doc/sizing-study-table.md` is this round's table, written by `tclsh cells/rectifier/study/study.tcl -report`. The four candidates closest to the limits (b12p30, b13p28, b14p26, b14p28) have every job. The others probe one direction each and have the rect16 ss_cold job, most also the split, and stand as incomplete in the table. Directions:
+The round-3 list is the one in `cells/rectifier/study/candidates.txt`. At 40 steps it ranked b14p28 first (rect16 12.92 nA, cp16 0.957, 0.988 and 0.980 pF), and this sizing was drawn and signed off through drc, lvs and pex. The second simulations then showed that 40 steps read the delivered current low (see "Second simulations"), so the whole list was run again.
 
-| direction | candidates | rect16 at 1.2 V, ss_cold (nA) | cp16 at ss_cold (pF) |
+### Round 4, generator 481753c, 80 steps a cycle
+
+`make sizing-study` with the round-3 list at 80 steps a cycle (`tclsh cells/rectifier/study/study.tcl -jobs 4 -missing b14p28 b13p28 b12p30 b14p26` and `-jobs 3 -missing -only rect16_ss_cold -only split` with the other nine, on 2026-12-23, working tree of d2c8d0c); `tclsh cells/rectifier/study/study.tcl -report` wrote `doc/sizing-study-table.md`. The four candidates closest to the limits (b12p30, b13p28, b14p26, b14p28) have every job. The others probe one direction each, have the rect16 ss_cold job and the split, and stand as incomplete in the table. Directions, rect16 held at 1.2 V at ss_cold and 860 MHz, and cp16 from the same run:
+
+| direction | candidates | rect16 (nA) | cp16 at ss_cold (pF) |
 |---|---|---|---|
-| finger count at 28 um pump | 13 / 14 / 16 fingers | 12.14 / 12.92 / 14.02 | 0.963 / 0.988 / 1.078 |
-| odd finger counts | 15 fingers, 27 um pump, bottom (b15p27); 15 fingers, top (t15p28) | 13.03; 12.15 | 1.042; 1.030 |
-| pump size at 14 fingers | 26 / 28 um | 12.24 / 12.92 | 0.965 / 0.988 |
-| pump plate at 14 fingers, 28 um | top / bottom on rf | 12.36 / 12.92 | 0.965 / 0.988 |
-| finger width at about 42 um | 21 x 2 um / 14 x 3 um / 10 x 4 um / 11 x 4 um | 11.14 / 12.92 / 5.95 / 6.23 (both 4 um runs unsettled after 8 rounds) | 1.055 / 0.988 / 0.932 / 1.016 |
-| storage size at 14 fingers, 28 um pump | 24 / 30 um | 11.86 / 12.92 | 0.966 / 0.988 |
+| finger count at 28 um pump | 13 / 14 / 16 fingers | 12.41 / 13.17 / 14.27 | 0.963 / 0.988 / 1.078 |
+| fingers and pump together | 12 fingers, 30 um (b12p30) / 14 fingers, 26 um (b14p26) | 12.24 / 12.68 | 0.915 / 0.965 |
+| odd finger counts | 15 fingers, 27 um pump, bottom (b15p27); 15 fingers, top (t15p28) | 13.31; 12.75 | 1.042; 1.029 |
+| pump size at 14 fingers | 26 / 28 um | 12.68 / 13.17 | 0.965 / 0.988 |
+| pump plate at 14 fingers, 28 um | top / bottom on rf | 12.37 / 13.17 | 0.965 / 0.988 |
+| finger width at about 42 um | 21 x 2 um / 14 x 3 um / 10 x 4 um / 11 x 4 um | 11.43 / 13.17 / 6.24 / 6.48 (both 4 um runs unsettled after 8 rounds) | 1.055 / 0.988 / 0.932 / 1.016 |
+| storage size at 14 fingers, 28 um pump | 24 / 30 um | 12.08 / 13.17 | 0.966 / 0.988 |
 | the first tile, redrawn | 8 fingers, 15 um pump, top | 4.77 | 0.496 |
 
-The split of b14p28 puts 45.3 fF on the pump node besides the 1,779 fF pump capacitor: 8.7 fF of wiring, 31.6 fF of devices, 5.0 fF of n-well and none of MiM plate, since its bottom plate is on rf. t14p28, the same sizes with the top plate on rf, carries 58.5 fF, 17.5 fF of it the bottom plate.
+Against round 3, the finer step raised every rect16 figure but two by 1.8 to 3.6 %: b14p26 by 0.44 nA, b14p28 by 0.25 nA. t14p28 moved by 0.01 nA and t15p28 by 0.60 nA (4.9 %), so the error of 40 steps was not the same for every candidate, and the round-3 ranking of the odd counts does not stand.
+
+The split of b14p26 puts 45.3 fF on the pump node besides its 1,536 fF pump capacitor: 8.6 fF of wiring, 31.6 fF of devices, 5.0 fF of n-well and none of MiM plate, since its bottom plate is on rf; 60.7 fF more go to rf. t14p28, with the top plate on rf, carries 58.5 fF, 17.5 fF of it the bottom plate (round 3; the splits are small-signal runs and do not depend on the step).
 
 What the round shows:
 
-- Fingers and pump size trade current against cp16 along one line. Between the even candidates b12p30 and b14p28 and on to b16p28, the current grows by about 12 to 13 nA per pF of cp16.
-- An odd finger count puts more device capacitance on the pump node per finger. The generator numbers the diffusion strips from the left and makes the even ones drains (`nanotagcells::terminals` in `lib/devices.tcl`), so with an odd count one outer strip is a source, and diode B's source is the pump node. The splits give 2.26 fF of device capacitance per finger at 14 and 16 fingers and 2.35 fF at 13 and 15. t15p28 delivers less than t14p28 and adds 0.065 pF, and b15p27 lies below the line of the even candidates; b13p28 lies on it. LVS of t15p28's tiles passed (`signoff run build/study/t15p28/rect16_ss_cold.toml --only lvs`), so its figure is not a wiring error.
-- The orientation is close to a wash at equal cp16: the bottom plate on rf moves about 14 fF a stage from the pump node to the rf bus. At 14 fingers and 28 um the bottom plate gives 0.56 nA more for 0.023 pF more, about the slope of the finger count.
-- Fingers wider than 3 um fall into a model bin with a higher threshold (0.449 V at 3 um and 0.479 V at 4.5 um for one finger at ss and −40 °C, `doc/sizing-start.md`), and 10 or 11 fingers of 4 um delivered less than half. Fingers of 2 um carry more junction perimeter for the same W.
+- Fingers and pump size trade current against cp16 along one line. From b12p30 to b14p28 and on to b16p28 the current grows by 12 to 13 nA per pF of cp16 at ss_cold. b14p26 lies 0.2 nA below it.
+- An odd finger count puts more device capacitance on the pump node per finger. The generator numbers the diffusion strips from the left and makes the even ones drains (`nanotagcells::terminals` in `lib/devices.tcl`), so with an odd count one outer strip is a source, and diode B's source is the pump node. The splits give 2.26 fF of device capacitance per finger at 14 and 16 fingers and 2.35 fF at 13 and 15. b13p28 and b15p27 lie 0.4 and 0.5 nA below the line of the even candidates, and t15p28 gains 0.38 nA over t14p28 for 0.064 pF, half the slope of the line. LVS of t15p28's tiles passed in round 3 (`signoff run build/study/t15p28/rect16_ss_cold.toml --only lvs`), so its figure is not a wiring error.
+- The bottom plate on rf is better: at 14 fingers and 28 um it gives 0.80 nA more for 0.023 pF more, three times the slope of the line. It moves about 14 fF a stage of MiM bottom plate from the pump node to the rf bus.
+- Fingers wider than 3 um fall into a model bin with a higher threshold (0.449 V at 3 um and 0.479 V at 4.5 um for one finger at ss and −40 °C, `doc/sizing-start.md`), and 10 or 11 fingers of 4 um delivered about half and did not settle. Fingers of 2 um carry more junction perimeter for the same W.
 - Storage helps at no cost in Cp per nA, but cap_mim_m3_1 in our generator is at most 30 um a side (the generator refuses 32 um), and 30 um is what the chosen sizing uses. A larger storage capacitor would need two capacitors in parallel, which the generator does not draw.
+- At 80 steps ff_hot, not ss_cold, gives the highest cp16 of every complete candidate (table). b14p28 reads 1.002 pF at ff_hot, above the 1.0 pF limit.
 
 ## The choice
 
-b14p28 ranks first: it holds cp16 and area8, and is the only complete candidate that meets the rect16 current at both band edges with the most current. Figures from round 3 (`make sizing-study`, signoff 1.6c, ss_cold unless named):
+b14p26 ranks first. b14p28 delivers more (13.17 nA) but its cp16 at ff_hot reads 1.002 pF, so by the study's order (`study::key`) it ranks behind every complete candidate that holds cp16. That figure is read at 860 MHz from the last round of an unsettled loaded run, with vout at 5.50 V and still 248 nA above its load, below the steady state where Cp is lower; at 960 MHz the same job overshot to 7.71 V and read 0.940 pF, and at 40 steps the 860 MHz run had read 0.980 pF at the same 5.50 V. The reading is therefore uncertain by about 2 %, but the limit is not eased for it: the study ranks by the figure it has, and b14p26 holds 1.0 pF by its own reading with 1 % to spare. Which of the two is right at the steady state is for the cp16 row of the next issue, which measures at stored operating points.
+
+Figures of b14p26 from round 4 (`make sizing-study`, signoff 1.6c, 80 steps a cycle, ss_cold unless named):
 
 | figure | value | limit or aim |
 |---|---|---|
-| rect16, 300 mV, vout held at 1.2 V, 860 / 960 MHz | 12.92 / 12.90 nA, settled | at least 12 nA, aim 18 nA |
-| rect16 at 1.25 V | 12.16 / 12.14 nA | 12.5 nA would hold 1.25 V |
-| rect8, 375 mV, vout held at 1.2 V, 860 / 960 MHz | 38.38 / 38.38 nA, settled | at least 12 nA, aim 18 nA |
-| rect8 at 1.25 V | 34.60 / 34.59 nA | |
-| cp16 at tt / ss_cold / ff_hot, the higher of the two band edges | 0.957 / 0.988 / 0.980 pF | at most 1.0 pF, aim 0.8 pF |
-| cp8 at tt / ss_cold / ff_hot | 0.476 / 0.490 / 0.494 pF | at most 1.0 pF |
-| rect8 area | 22,997 um2 (Magic), 23,089 um2 (signoff, from the GDS) | at most 30,000 um2 |
+| rect16, 300 mV, vout held at 1.2 V, 860 / 960 MHz | 12.68 / 12.69 nA, settled | at least 12 nA, aim 18 nA |
+| rect16 at 1.25 V | 12.03 / 12.02 nA | 12.5 nA would hold 1.25 V |
+| rect8, 375 mV, vout held at 1.2 V, 860 / 960 MHz | 37.08 / 37.09 nA, settled | at least 12 nA, aim 18 nA |
+| rect8 at 1.25 V | 33.39 / 33.40 nA | |
+| cp16 at tt / ss_cold / ff_hot, the higher of the two band edges | 0.935 / 0.965 / 0.990 pF | at most 1.0 pF, aim 0.8 pF |
+| cp8 at tt / ss_cold / ff_hot | 0.465 / 0.479 / 0.491 pF | at most 1.0 pF |
+| rect8 area | 22,344 um2 (Magic), 22,435 um2 (signoff, from the GDS) | at most 30,000 um2 |
 
-The inner hold currents of the settled rect16 run at 860 MHz are all within 0.041 nA of zero, and the rf source's window mean is 2.3 nA (the rf port can carry no DC, so this is the step error of the means through an ideal source, as in the architecture's "Sizing").
+The inner hold currents of the settled rect16 run at 860 MHz are all within 0.066 nA of zero, and the rf source's window mean is 1.7 nA (the rf port can carry no DC, so this is the step error of the means through an ideal source, as in the architecture's "Sizing").
 
-Between the held levels the delivered current of rect16 falls from 12.92 to 12.16 nA while the load's rises from 12.0 to 12.5 nA, so by linear interpolation the steady state at ss_cold is near 1.24 V. The short bench of the next issue can therefore afford a start deficit of about 35 mV before its printed bound falls below 1.2 V.
+Between the held levels the delivered current of rect16 falls from 12.68 to 12.03 nA while the load's rises from 12.0 to 12.5 nA, so by linear interpolation the steady state at ss_cold is near 1.23 V. The short bench of the next issue can therefore afford a start deficit of about 30 mV before its printed bound falls below 1.2 V. b14p28 would have left about 50 mV.
 
 ### Why the aims are out of reach
 
-The aim of 18 nA for rect16 and the aim of 0.8 pF for cp16 are not met, and the limit of 12 nA is met with 7.5 % to spare. On the line that fingers and pump size follow (about 12.5 nA per pF), 18 nA would need about 0.4 pF more than b14p28, or cp16 near 1.4 pF. The other directions searched were worse at equal cp16 (width, orientation, odd counts) or are at their limit (storage at the 30 um largest MiM). The pump-node load that sets cp16 is now mostly the diodes' own capacitance (31.6 of 45.3 fF), which grows with the devices that make the current. What would move the line is a different circuit or a parallel storage array, which this issue does not build.
+The aim of 18 nA for rect16 and the aim of 0.8 pF for cp16 are not met, and the limit of 12 nA is met with 5.7 % to spare. On the line that fingers and pump size follow (about 12.5 nA per pF of cp16 at ss_cold), 18 nA would need about 0.4 pF more than b14p26, or cp16 near 1.4 pF. The other directions searched were worse at equal cp16 (width, orientation, odd counts) or are at their limit (storage at the 30 um largest MiM). The pump-node load that sets cp16 is now mostly the diodes' own capacitance (31.6 of 45.3 fF), which grows with the devices that make the current. What would move the line is a different circuit or a parallel storage array, which this issue does not build.
 
 ### rect8 with the chosen sizes
 
-The sizes are in `cells/rectifier/sizing.tcl` and the hand-written `cells/rectifier/rect8.spice` follows them (test study-netlist-5.6 compares it with the study's netlist writer). `signoff run signoff/rectifier.toml` on this sizing (signoff 1.6c) passes lock, drc, lvs and pex for rect8 and rect16: LVS matches 32 devices and 4 ports for rect8 and 64 devices and 4 ports for rect16; pex extracts 1,542 fF of wiring for rect8 and 3,085 fF for rect16; area8 reads 23,089 um2 and rect16 46,158 um2.
+The sizes are in `cells/rectifier/sizing.tcl` and the hand-written `cells/rectifier/rect8.spice` follows them (test study-netlist-5.6 compares it with the study's netlist writer). `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 2026-12-23, working tree of this change) ends with `SIGNOFF OPEN` and passes lock, drc, lvs and pex for rect8 and rect16: LVS matches 32 devices and 4 ports for rect8 and 64 devices and 4 ports for rect16; pex extracts 1,456 fF of wiring for rect8 and 2,913 fF for rect16; area8 reads 22,435 um2 and rect16 44,850 um2. The b14p28 sizing of round 3 had passed the same checks with 23,089 um2.
 
 ## Second simulations
 
-`make sizing-check CANDIDATE=b14p28` (`cells/rectifier/study/check.tcl`) repeated the settled rect8 run at 375 mV, 860 MHz, vout held at 1.2 V, from the same start:
+`make sizing-check CANDIDATE=...` (`cells/rectifier/study/check.tcl`) repeats a settled held run at ss_cold and 860 MHz with vout at 1.2 V, from the same start, for rect8 at 375 mV and rect16 at 300 mV, with the step and the reltol changed. For rect8 it also runs the tile free under its 100 MOhm load. It ran on b14p28 (2026-12-23, when b14p28 still ranked first), for rect8 and rect16, and on b14p26 for rect8. The rect16 check of b14p26 was running when the machine was shut down; its results were lost with the build folder and it was not run again, so the rect16 figures below are those of b14p28. Largest change of any window hold current from the run at the study's setting (80 steps a cycle, reltol 1e-5):
 
-| run | delivered current | largest change of any hold current from the study's run |
-|---|---|---|
-| study's run (40 steps a cycle, reltol 1e-5) | 38.388 nA | |
-| 160 steps a cycle | 38.605 nA | 0.217 nA |
-| 10 steps a cycle | | 0.331 nA |
-| reltol 1e-6 | | 0.040 nA |
+| run | rect8, b14p28 | rect16, b14p28 | rect8, b14p26 |
+|---|---|---|---|
+| delivered at the study's setting | 38.687 nA | 13.169 nA | 37.077 nA |
+| 320 steps a cycle, reltol 1e-6 | 0.0005 nA | 0.0001 nA | 0.0004 nA |
+| 320 steps a cycle, reltol 1e-5 | 0.637 nA | 0.00002 nA | 0.628 nA |
+| 80 steps a cycle, reltol 1e-6 | 0.001 nA | 0.0007 nA | 0.001 nA |
+| 20 steps a cycle, reltol 1e-5 | 0.468 nA | 0.291 nA | 0.419 nA |
 
-The tighter reltol agrees within the 0.1 nA floor. The step does not: at four times finer step the delivered current is 0.22 nA (0.6 %) higher, twice the floor. The study's figures are therefore low by about 0.6 %, which is on the side that does not flatter a candidate, and which is too small to change the ranking (the candidates near the limit differ by 0.1 to 0.8 nA in rect16, whose current is a third of rect8's). This is a miss of the second simulation as the issue states it, and it stands open in `signoff/pending` as `study:hold_step`.
+At four times the step, with the reltol tight enough for it, the currents agree with the study's to well within the 0.1 nA floor, and a ten times tighter reltol at the study's step changes them by about 0.001 nA. Two findings came with it:
 
-The free run started rect8 from the study's settled profile with vout on its 100 MOhm load, at 40 steps a cycle. The small-signal run puts 2,151 fF on vout at 10 MHz with the other storage nodes on sources. The net current into vout is 38.39 − 1.2053 V / 100 MOhm = 26.33 nA, which predicts vout rising at 12,242 V/s. vout rose from 1.20534 to 1.20662 V over the first 100 cycles, 11,060 V/s: the same sense, and 0.90 of the predicted rate, within the 20 % that the issue asks. The next windows rose by 1.22 and 1.16 mV, slowing as vout climbs toward its steady state.
+- 40 steps a cycle, the step of rounds 1 to 3, is not enough. The first check, on b14p28 at 40 steps, read 38.388 nA where 160 steps read 38.605 nA, a change of 0.22 nA, twice the floor; rect16 moved by up to 5 % between rounds 3 and 4. A probe on the same run (ngspice by hand, rect8 of b14p28 held at 1.2 V, one round from the round-3 profile) gave 38.388, 38.605, 38.605 and 37.968 nA at 40, 80, 160 and 320 steps with reltol 1e-5, and 38.604 and 38.605 nA at 80 and 320 steps with reltol 1e-6. The study therefore runs at 80 steps.
+- At 320 steps a cycle reltol 1e-5 loses accuracy on rect8: it read 0.64 nA low, where 320 steps at reltol 1e-6 agree with 80 steps at 1e-5. On rect16 the same setting agreed to 0.00002 nA. A finer step alone is therefore not a safe second simulation; the four-times-finer run needs a ten times tighter reltol with it, and the short bench's noise-floor runs of the next issue have to take this into account.
+
+The free run started rect8 from the study's settled profile with vout on its 100 MOhm load, at 80 steps a cycle. A small-signal run puts the vout node's capacitance at 10 MHz, with the other storage nodes on sources. The net current into vout is the delivered current less vout over 100 MOhm, which predicts the rate at which vout rises over the first window of 100 cycles:
+
+| candidate | vout node | delivered | net current | predicted | measured | ratio |
+|---|---|---|---|---|---|---|
+| b14p28 | 2,151 fF | 38.687 nA | 26.63 nA | 12,381 V/s | 11,201 V/s | 0.90 |
+| b14p26 | 2,151 fF | 37.077 nA | 25.03 nA | 11,634 V/s | 10,567 V/s | 0.91 |
+
+In both, vout moved in the predicted sense at 0.90 and 0.91 of the predicted rate, within the 20 % that the issue asks. It slows from window to window as vout climbs toward its steady state, so the first window reads below the rate at the start.
 
 ## Cost
 
-The held runs of round 3 on record took the CPU time printed at the foot of the table; the second simulations took 311 CPU-s of ngspice (40.8, 131.1, 46.3 and 92.8 s for the four held runs) plus the node and free runs. The jobs ran 7 at a time on the eight-core machine.
+The held runs of round 4 took 9.0 CPU-hours of ngspice in 100 measurements (the foot of `doc/sizing-study-table.md`), run 7 at a time on the eight-core machine in 105 minutes, with drawing and extraction of the 13 candidates besides. The checks took, in CPU-s of ngspice for the five held runs at the study's setting, 320 steps at 1e-5, 320 steps at 1e-6, 20 steps and 80 steps at 1e-6: rect8 of b14p28 68, 291, 261, 47 and 80; rect16 of b14p28 159, 575, 643, 114 and 185; rect8 of b14p26 72, 282, 280, 44 and 80. The node and free runs are not in these figures.
 
 ## What was not run
 
-- The tt and ff_hot runs do not settle in their 5 and 3 rounds: above threshold the windows drift by 5 to 10 % after each move of vout. Their Cp is read from the last round, with vout at the level named in the result file. In the b14p28 runs at tt, cp16 fell from 0.966 pF at 4.32 V to 0.949 pF at 5.26 V, and at ff_hot it was 0.980 pF at 5.50 V (below the steady state) and 0.937 pF at 7.80 V (above it). Cp falls as vout rises, so a run left below its steady state reads Cp high.
-- The candidates that probe one direction have only their rect16 ss_cold job and, for most, the split; they have no rect8 runs and no tt or ff_hot runs.
-- LVS was run by the study on no candidate; it was run through signoff on t15p28 and on the chosen sizing.
+- The tt and ff_hot runs do not settle in their 5 and 3 rounds: above threshold the windows drift by 5 to 10 % after each move of vout, and the delivered current of one round can have the wrong sign for its level (b14p26 at ff_hot read +218 nA at 5.49 V and −227 nA at 5.25 V). Their Cp is read from the last round, with vout at the level named in the result file. Cp falls as vout rises, so a run left below its steady state reads Cp high; the readings at the same level differed by about 2 % between the 40-step and the 80-step run of b14p28. A better figure needs runs that reach the steady state at these corners, which `make op` of the next issue provides.
+- The candidates that probe one direction have only their rect16 ss_cold job and the split; they have no rect8 runs and no tt or ff_hot runs.
+- LVS was run by the study on no candidate; it was run through signoff on t15p28 (round 3) and on the chosen sizing.
 - Mismatch was not simulated. The mismatch rows are judged at tt, where the held currents are far above the load (rect16 delivers about 90 nA at 4.8 V).
+- An attempt to hold rect16 of b14p28 and b14p26 at ff_hot at fixed levels near the steady state (5.6 and 5.9 V) from a linear profile failed in its first round (`correct: no stage carries current forward`: the linear profile put the last stages above the chain's steady state), and was stopped; it is not part of the study.
+- The rect16 check of b14p26 (`make sizing-check CANDIDATE=b14p26`, rect16 part) was cut by a shutdown of the machine and not run again; the rect16 check stands on b14p28 only.
