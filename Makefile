@@ -37,6 +37,28 @@ sizing-study:
 sizing-check:
 	tclsh cells/rectifier/study/study.tcl -check -jobs 2 $(CANDIDATE)
 
+# operating points of the short benches (doc/rectifier.md, "Benches"), outside CI;
+# writes cells/rectifier/op/*.op
+op: all
+	tclsh cells/rectifier/study/op.tcl -jobs $(JOBS)
+
+# long free runs from below and above the stored point of rect8 at ss_cold
+# and 860 MHz (design review R4), outside CI: 100 us each
+bracket: all
+	tclsh cells/rectifier/study/bracket.tcl drive rect8 ss_cold 860e6 86000
+
+# noise floor and time step of the short benches at ss_cold, outside CI
+floor: all
+	tclsh cells/rectifier/study/floor.tcl drive rect8 860e6 & \
+	tclsh cells/rectifier/study/floor.tcl drive rect16 860e6; wait
+
+# the soft-hold proof, the short bench's second way, on rect8 and rect16 at
+# ss_cold and tt at 860 MHz, outside CI (doc/rectifier.md, "Benches")
+softproof: all
+	tclsh cells/rectifier/study/softproof.tcl drive rect8 ss_cold 860e6 0.01
+	tclsh cells/rectifier/study/softproof.tcl drive rect8 tt 860e6 0.01
+	tclsh cells/rectifier/study/softproof.tcl drive rect16 ss_cold 860e6 0.01
+
 # schematic run behind the starting sizes (doc/sizing-start.md), outside CI
 start:
 	mkdir -p build/start
@@ -46,4 +68,4 @@ start:
 clean:
 	rm -rf build
 
-.PHONY: all test unit signoff sizing sizing-study sizing-check start clean
+.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket floor softproof start clean

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8 and rect16 layouts, their netlists, the sizing script, the sizing study and the drc, lvs, pex and area8 checks are built. There are no benches yet, and no rect8_nvt, primitives or chopper amplifier.
+Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8 and rect16 layouts, their netlists, the sizing script, the sizing study, the operating points and short benches of rect8 and rect16, and the drc, lvs, pex, area8, spec and faults checks are built. There is no rect8_nvt, no primitives and no chopper amplifier yet.
 
 .. list-table::
    :header-rows: 1
@@ -13,24 +13,24 @@ Every finding of the design reviews of the plan, and every review case filed aga
      - status
    * - R1
      - mismatch rows judged at tt only
-     - the signoff report of ``signoff/rectifier.toml`` gives values at tt, ss_cold and ff_hot for every plain binding row
-     - open: no rectifier bench yet, so no spec row has values (``rectifier:spec:vout8`` and the other spec rows)
+     - the signoff report of ``signoff/rectifier.toml`` gives values at tt, ss_cold and ff_hot, both band edges, for every plain binding row (vout8, cp8, vout16, cp16)
+     - covered: every plain binding row of rect8 and rect16 has values at tt, ss_cold and ff_hot, both band edges, in every CI run (``doc/rectifier.md``, "Figures")
    * - R2
      - CI could not fit its time
-     - ``.ci/run`` on a clean clone under ``/usr/bin/time``, with the CPU total and per-bench seconds in the closing note of each landing
-     - open: without benches the timing covers builds, checks and unit tests only
+     - ``.ci/run`` on a clean clone under ``/usr/bin/time``, and the ngspice CPU-s that each bench run prints in its note, in ``doc/rectifier.md`` and the closing note of each landing
+     - covered for this landing: one bench run takes 33 to 43 ngspice CPU-s for rect8 and 74 to 86 for rect16, inside the caps of 60 and 120, and ``make signoff`` took 139 CPU-minutes; ``.ci/run`` on a clean clone is in the closing note
    * - R3
      - lower bound of the short bench not proven
-     - step-convergence run in the study notes, and a bench test that starts above the steady state and must not count as rising
-     - open: the short bench is not written (``rectifier:spec:vout8``, ``study:step_convergence``). For the held runs of the sizing study, ``make sizing-check`` on b14p28 and b14p26 measured the change at a four times finer step with a ten times tighter reltol and at a ten times tighter reltol alone, both within 0.1 nA of the study's 80 steps a cycle; 40 steps had read 0.22 nA low, and a four times finer step at the study's reltol read 0.64 nA low on rect8 (``doc/sizing-study.md``, "Second simulations")
+     - ``make floor`` (the bench at ss_cold with its step and reltol, a four times finer step, a ten times tighter reltol and both), and the bench test bench-sim-1.1 (a start 3 % above the stored point at every node, which must print 0 V)
+     - covered: at ss_cold the finer step and the tighter reltol moved the window means by at most 63 uV (rect8) and 108 uV (rect16), under the floors of 100 and 120 uV; bench-sim-1.1 prints 0 V
    * - R4
      - long-run cross-check circular
-     - ``make bracket`` at ss_cold, ff_hot and the lowest tt sample, with its figures in the study notes
-     - open: there is no bench and no long run (``study:bracket``)
+     - ``make bracket``: two free runs of 100 us from below and above the stored point of rect8 at ss_cold and 860 MHz, with their ends in ``doc/rectifier.md``
+     - partly covered, with a miss: rect8 at ss_cold and 860 MHz ran 100 us from 0.95 and 1.05 times a provisional point and ended at 1.5454 and 1.6392 V; the bench's 1.2888 V does not exceed the run from above but lies 16.6 % below the run from below, outside the 5 % (``study:bracket``). ff_hot and the lowest tt sample were not run
    * - R5
      - lvt fault could not be caught
-     - the signoff faults check passes for lvt_retyped_vout8 and lvt_retyped_vout16
-     - open: the faults need passing vout8 and vout16 rows, which have no bench (``rectifier:faults:lvt_retyped_vout8``, ``rectifier:faults:lvt_retyped_vout16``). ``tests/rectifier.test`` (tile-device-type) holds the layout to the device type of the sizing, and the patch applies to the chosen sizing (``tests/faults/lvt_retyped.patch``)
+     - the signoff faults check of lvt_retyped_vout8 and lvt_retyped_vout16
+     - covered for rect8: lvt_retyped_vout8 is caught, and the retyped tile falls from the stored points at every corner. lvt_retyped_vout16 stays open because vout16 fails at ss_cold without the patch (``rectifier:faults:lvt_retyped_vout16``)
    * - R6
      - wildcard pending rows hide regressions
      - ``signoff lock`` in ``make test``, and the test driver fails when ``signoff/pending`` holds a wildcard row for a block with a layout (``tests/driver.tcl``, ``driver::wildcardRows``)
@@ -38,7 +38,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R7
      - Cp budget sized against rect8
      - ``tclsh cells/rectifier/sizing.tcl`` prints the budget of 0.5 pF per tile (``tests/sizing.test``), and the sizing study gives cp16 for every candidate it ran, and ranks any candidate over 1.0 pF behind every one within it (``doc/sizing-study-table.md``, test study-rank-6.2)
-     - covered by the study: the chosen sizing reads 0.990 pF at ff_hot, its worst corner, from an unsettled run; b14p28 read 1.002 pF there and ranks behind it. The cp16 row itself waits for the bench (``rectifier:spec:cp16``)
+     - covered by the study: the chosen sizing reads 0.990 pF at ff_hot, its worst corner, from an unsettled run; b14p28 read 1.002 pF there and ranks behind it. The cp16 row is measured by the bench in CI: 0.9382, 0.9653 and 0.9954 pF at tt, ss_cold and ff_hot (860 MHz), met
    * - R8
      - long runs did not fit an issue or memory
      - peak memory and CPU time of ``make settle`` in the study notes
@@ -53,12 +53,12 @@ Every finding of the design reviews of the plan, and every review case filed aga
      - open: the chopper amplifier is not built (``chopper:*``, ``study:chopper_powerup``)
    * - R11
      - a start deficit largest in the middle makes vout fall
-     - bench test with the deficit largest in the middle, and the chosen shape rising at every node at ss_cold; the sizing study's held voltage
-     - partly covered: the sizing study holds vout at 1.2 V and at 1.25 V for every candidate, so the margin left for the deficit can be read off ``doc/sizing-study-table.md``: for the chosen sizing (b14p26, round 4) rect16 delivers 12.68 nA at 1.2 V and 12.03 nA at 1.25 V, a steady state near 1.23 V and room for a deficit of about 30 mV. The bench tests wait for the short bench (``rectifier:spec:vout8``)
+     - bench test bench-sim-1.2 (a start below the stored point by a half-sine largest in the middle of the chain, which must print 0 V at ss_cold), and the bench's own parabola at ss_cold in every CI run, whose note prints the least rise of each pair
+     - covered: bench-sim-1.2 prints 0 V; rect8's parabola of 0.3 V at ss_cold rises at every node by 121 uV or more a pair. At rect16's ss_cold no height of the parabola up to vout rises by the floor within the run, so vout16 stays open (``rectifier:spec:vout16``)
    * - R12
      - mismatch samples can't all rise from the one tt point
-     - vout8_mc and vout16_mc measured in CI with every sample's result printed, and the chosen way recorded with its figures
-     - open: no bench yet (``rectifier:spec:vout8_mc``, ``rectifier:spec:vout16_mc``)
+     - vout8_mc and vout16_mc in every CI run, with every sample's value in the signoff report, and the way chosen for the samples in ``doc/rectifier.md``
+     - covered: the samples start from the tt point less 0.3 V (rect8) or 0.8 V (rect16); all 60 runs of each cell proved a bound in the signoff run (vout8_mc at least 3.4400 V, vout16_mc at least 4.2954 V); no per-sample points were made (``doc/rectifier.md``, "Mismatch samples")
    * - R13
      - the settling rule passed unsettled runs
      - ``tests/study.test``: study-settle-1.1 to 1.8 (just inside and just past the 1 % and floor limits), study-parse-2.1 and study-parse-2.2 (vin and vout currents agree while inner holds drift, which must not count)
@@ -66,11 +66,11 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R14
      - cp16 judged at a corner that hardly moves it
      - the sizing study gives cp8 and cp16 at tt, ss_cold and ff_hot for every candidate with all its jobs (``doc/sizing-study-table.md``)
-     - covered by the study for the four complete candidates, the chosen one among them (0.935, 0.965 and 0.990 pF); at 80 steps a cycle ff_hot gives the highest cp16 of each, and b14p28 ranks behind b14p26 for its 1.002 pF there. The tt and ff_hot runs behind these do not settle, and Cp is read from their last round (``doc/sizing-study.md``, "What was not run"). The rows wait for the bench (``rectifier:spec:cp8``, ``rectifier:spec:cp16``)
+     - covered by the study for the four complete candidates, the chosen one among them (0.935, 0.965 and 0.990 pF); at 80 steps a cycle ff_hot gives the highest cp16 of each, and b14p28 ranks behind b14p26 for its 1.002 pF there. The tt and ff_hot runs behind these do not settle, and Cp is read from their last round (``doc/sizing-study.md``, "What was not run"). The rows are now measured by the bench in CI at every corner: cp16 0.9382, 0.9653 and 0.9954 pF, cp8 0.4576, 0.4783 and 0.4792 pF at most, both met
    * - R15
      - the Rp and Cp check could not pass at the tile's Q
-     - ``tests/study.test``: study-fundamental-3.6 to 3.8 run the study's fundamental lines on a plain R parallel C at Q 660 and Q 2400
-     - covered for the study: on its grid of 80 points a cycle Cp and Rp are within 1 % at both. On the former grid of 40 points Rp read 1.2 % high at Q 2400 (study-fundamental-3.7 was then a listed miss). The study reports Cp only. The admittance bench is not written (``rectifier:spec:cp8``)
+     - ``tests/bench.test``: bench-admittance-3.1, 3.2 and 3.6 run the bench's own fundamental lines on a plain R parallel C at Q 1,300, at the Q of rect16 and at Q 6; 3.3 gives the sign of an inductor
+     - covered: within 1 % at Q 1,300, at rect16's Q and at Q 6 on the bench's grid of 40 points a cycle, and the inductor's Cp is negative
    * - R16
      - ideal-source holds misread the delivered current
      - the sizing study holds every storage node and vout through 100 kOhm and reads each current from the resistor; ``make sizing-check`` repeats a held run with a four times finer step and a ten times tighter reltol and runs the tile free under its load, and the study table reports the rf-port DC current of each held rect16 run
@@ -96,15 +96,15 @@ Five cases were filed against the plan from a reading of it, with nothing simula
    * - 2
      - the vout search draws new mismatch at each reset
      - the plan relies on signoff, whose manual says a run keeps its sample's mismatch across ``alterparam`` and ``reset``; not run here
-     - not built yet. The bench must print one mismatch parameter per step and fail if it changes (``doc/rectifier.md``), open as ``rectifier:spec:vout8_mc``
+     - does not arise: the short bench kept (the free start) runs once per sample with no search, ``alterparam`` or ``reset``. The soft-hold proof, which would correct its holds within a run, is measured outside CI only, on corners, with a second ngspice run in place of ``reset`` (``doc/rectifier.md``, "The soft-hold proof")
    * - 3
      - a scaled steady-state profile can't make the inner nodes rise
      - yes: in the ss_cold schematic run of ``doc/sizing-start.md``, vout rose 1.85 mV per 200 cycles and s4 only 9 uV, less than the 19 uV that the step size alone moved the means
-     - not built yet. The rule is in ``doc/rectifier.md``, open as ``rectifier:spec:vout8`` and ``study:step_convergence``
+     - covered: the bench starts from the stored point less a parabola largest at vout, and counts a pair only when every pump and storage node rises by more than the floor; bench-sim-1.2 (a deficit largest in the middle) prints 0 V
    * - 4
      - the bench can print a vout it has not proven
      - yes, by reading: the plan prints the start itself, and the lowest start when none rose
-     - not built yet. The rule is in ``doc/rectifier.md``, open as ``rectifier:spec:vout8``
+     - covered: the bench prints the mean vout of the first window of the first pair that counts, or 0 V; bench-sim-1.1 (a start above the steady state) and bench-sim-1.3 (a point made for other sizes) print 0 V
    * - 5
      - the amplifier's bias takes tens of milliseconds after power-up
      - yes, by reading: 5 GOhm and 5 pF give 25 ms

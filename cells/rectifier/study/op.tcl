@@ -1,0 +1,286 @@
+# Operating points of the rectifier tiles for the short bench (architecture,
+# "Benches"), outside CI: `make op`.
+#
+#   tclsh cells/rectifier/study/op.tcl [-jobs N] [-only NAME]...
+#       draws nothing; runs `signoff sim` on study configurations written
+#       into build/op/, one job for each cell, corner and band edge, and
+#       writes cells/rectifier/op/NAME.op from each job that settles
+#   tclsh cells/rectifier/study/op.tcl search CELL FREQ START RESULT
+#       one search, as a signoff command bench (SIGNOFF_* set)
+#
+# A search runs the tile free under its 100 MOhm load in rounds. Each round
+# skips `skip` cycles and takes the means of every pump and storage node
+# over three windows of `window` cycles. The two differences of the means
+# give one common ratio r by least squares, and the next round starts from
+# the last means plus the remaining geometric tail d2 r/(1-r) (a
+# one-mode extrapolation of the slowest decay). A round settles when
+# every node's move between its last two windows, scaled to the bench's
+# window of 200 cycles, is less than `floor`, the bench's noise floor, so
+# that the bench would count no pair of it as rising; the point written is
+# that round's last window means, which is a free run meeting the rule.
+# Each round's extrapolation is kept in RESULT.next, from which a search
+# that was stopped goes on.
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+
+namespace eval op {
+    variable skip 300
+    variable window 2000
+    variable windows 3
+    variable rounds 12
+    # the noise floor of rect8's short bench, the smaller of the two (bench::floor), V
+    variable floor 100e-6
+    variable ratio_most 0.995
+
+    variable frequencies {860e6 960e6}
+    variable corners {tt ss_cold ff_hot}
+
+    # first vout of a search, V, where no point of the cell exists yet
+    # (from the rounds of earlier searches that were stopped)
+    variable guess {
+        rect8 {tt 3.55 ss_cold 1.589 ff_hot 3.54}
+        rect16 {tt 4.90 ss_cold 1.226 ff_hot 5.27}
+    }
+}
+
+# One common ratio of the decay from the node means of three windows:
+# r = sum(d1 d2) / sum(d1 d1), kept in [0, ratio_most].
+proc op::ratio {m0 m1 m2} {
+    variable ratio_most
+    set top 0.0
+    set bottom 0.0
+    foreach a $m0 b $m1 c $m2 {
+        set d1 [expr {$b - $a}]
+        set d2 [expr {$c - $b}]
+        set top [expr {$top + $d1 * $d2}]
+        set bottom [expr {$bottom + $d1 * $d1}]
+    }
+    if {$bottom <= 0} {
+        return 0.0
+    }
+    return [expr {min(max($top / $bottom, 0.0), $ratio_most)}]
+}
+
+proc op::extrapolate {m1 m2 r} {
+    return [lmap b $m1 c $m2 {expr {$c + ($c - $b) * $r / (1.0 - $r)}}]
+}
+
+# linear profile up to vout, pumps halfway between their neighbours
+proc op::linear {stages vout} {
+    set storage {}
+    set pump {}
+    for {set k 1} {$k <= $stages} {incr k} {
+        lappend storage [expr {$vout * $k / double($stages)}]
+        lappend pump [expr {$vout * ($k - 0.5) / double($stages)}]
+    }
+    return [dict create storage $storage pump $pump]
+}
+
+# The file's text: a first line naming the generator and the sizing, then
+# a Tcl dict that bench::read_op reads
+proc op::text {cell corner freq amp storage pump notes} {
+    set sizing [bench::sizing_line $cell]
+    set lines [list "# written by cells/rectifier/study/op.tcl (make op) for the sizing: $sizing" \
+        "# steady state of every storage and pump node (window means, V), upstream first; $notes" \
+        [list cell $cell] [list corner $corner] [list freq $freq] [list amp $amp] [list sizing $sizing] \
+        [list storage [lmap x $storage {format %.6f $x}]] [list pump [lmap x $pump {format %.6f $x}]]]
+    return [join $lines \n]\n
+}
+
+proc op::split_means {means stages} {
+    set pump {}
+    set storage {}
+    foreach {p s} $means {
+        lappend pump $p
+        lappend storage $s
+    }
+    return [dict create pump $pump storage $storage]
+}
+
+# One search. start is a vout in V (linear profile) or an operating-point file.
+proc op::search {cell freq start result} {
+    variable skip
+    variable window
+    variable windows
+    variable rounds
+    variable floor
+    set corner $::env(SIGNOFF_CORNER)
+    set amp [dict get $bench::amplitude $cell]
+    set stages [llength [dict get [bench::chain $cell] storage]]
+    if {[string is double -strict $start]} {
+        set state [linear $stages $start]
+    } else {
+        set state [bench::read_op $start]
+    }
+    set bench_window $bench::window
+    set bench::skip $skip
+    set bench::window $window
+    set bench::windows $windows
+    set log [open $result.log w]
+    set cpu 0.0
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set base [file join $::env(SIGNOFF_DIR) [format "%s_%d_r%d" $cell [expr {round($freq / 1e6)}] $round]]
+        set handle [open $base.sp w]
+        puts -nonewline $handle [bench::deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+            $amp $freq [dict get $state storage] [dict get $state pump]]
+        close $handle
+        set started [clock milliseconds]
+        set values [bench::parse [bench::run_ngspice $base.sp $base.log] $stages]
+        set m0 [bench::window_means $values 0 $stages]
+        set m1 [bench::window_means $values 1 $stages]
+        set m2 [bench::window_means $values 2 $stages]
+        set moved 0.0
+        foreach b $m1 c $m2 {
+            set moved [expr {max($moved, abs($c - $b))}]
+        }
+        set r [ratio $m0 $m1 $m2]
+        set next [extrapolate $m1 $m2 $r]
+        puts $log [format "round %d: start vout %.6f, window vout %.6f %.6f %.6f, largest move %.2e V, ratio %.4f, next vout %.6f, %.0f s" \
+            $round [lindex [dict get $state storage] end] [lindex $m0 end] [lindex $m1 end] [lindex $m2 end] \
+            $moved $r [lindex $next end] [expr {([clock milliseconds] - $started) / 1000.0}]]
+        flush $log
+        # the move over the bench's own window, which is what its floor is for
+        set moved [expr {$moved * $bench_window / double($window)}]
+        if {$moved < $floor} {
+            set last [split_means $m2 $stages]
+            set handle [open $result w]
+            puts -nonewline $handle [text $cell $corner $freq $amp [dict get $last storage] [dict get $last pump] \
+                "the last window of round $round of a free run under 100 MOhm, every node moving less than [format %.0e $floor] V in $bench_window cycles between its last two windows of $window cycles"]
+            close $handle
+            close $log
+            puts [format "vout = %.6f" [lindex $m2 end]]
+            puts "rounds = $round"
+            return
+        }
+        set state [split_means $next $stages]
+        # the start of the next round, so that a search stopped here goes on from it
+        set handle [open $result.next w]
+        puts -nonewline $handle [text $cell $corner $freq $amp [dict get $state storage] [dict get $state pump] \
+            "not settled: the extrapolation after round $round, the start of round [expr {$round + 1}]"]
+        close $handle
+    }
+    close $log
+    error "no settled point in $rounds rounds"
+}
+
+proc op::config_text {cell corner freq start} {
+    set name "op-$cell-$corner-[expr {round($freq / 1e6)}]"
+    set result build/op/results/\$SIGNOFF_CORNER/$cell-[expr {round($freq / 1e6)}].op
+    return "# written by cells/rectifier/study/op.tcl
+include = \"signoff/rectifier.limits.toml\"
+name = \"$name\"
+
+\[library\]
+cells = \[\"rect8\", \"rect16\"\]
+layout = \"build/gds/{cell}.gds\"
+schematic = \"cells/rectifier/{cell}.spice\"
+
+\[\[bench\]\]
+name = \"op\"
+cell = \"$cell\"
+command = \"sh -c 'mkdir -p build/op/results/\$SIGNOFF_CORNER && tclsh cells/rectifier/study/op.tcl search $cell $freq $start $result'\"
+minutes = 600
+"
+}
+
+proc op::main {arguments} {
+    variable corners
+    variable frequencies
+    variable guess
+    if {[lindex $arguments 0] eq "search"} {
+        if {[llength $arguments] != 5} {
+            puts stderr "usage: op.tcl search CELL FREQ START RESULT"
+            exit 2
+        }
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+            if {![info exists ::env($name)]} {
+                puts stderr "op: $name is not set"
+                exit 2
+            }
+        }
+        if {[catch {search {*}[lrange $arguments 1 end]} message]} {
+            puts stderr "op: $message"
+            exit 1
+        }
+        return
+    }
+    set jobs 4
+    set only {}
+    for {set i 0} {$i < [llength $arguments]} {incr i} {
+        switch -- [lindex $arguments $i] {
+            -jobs {set jobs [lindex $arguments [incr i]]}
+            -only {lappend only [lindex $arguments [incr i]]}
+            default {
+                puts stderr "usage: op.tcl \[-jobs N\] \[-only CELL_CORNER_MHZ\]..."
+                exit 2
+            }
+        }
+    }
+    file mkdir build/op/logs
+    set queue {}
+    foreach cell {rect16 rect8} {
+        foreach corner $corners {
+            foreach freq $frequencies {
+                set name [format "%s_%s_%d" $cell $corner [expr {round($freq / 1e6)}]]
+                if {[llength $only] && $name ni $only} {
+                    continue
+                }
+                set start [dict get $guess $cell $corner]
+                set stored [bench::op_path $cell $corner $freq]
+                set next build/op/results/$corner/$cell-[expr {round($freq / 1e6)}].op.next
+                if {[file exists $stored]} {
+                    set start $stored
+                } elseif {[file exists $next]} {
+                    set start $next
+                }
+                lappend queue [list $name $cell $corner $freq $start]
+            }
+        }
+    }
+    set running {}
+    set failed {}
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $running] < $jobs && [llength $queue]} {
+            set queue [lassign $queue job]
+            lassign $job name cell corner freq start
+            set config build/op/$name.toml
+            set handle [open $config w]
+            puts -nonewline $handle [config_text $cell $corner $freq $start]
+            close $handle
+            file delete -force build/op/logs/$name.rc
+            exec sh -c "signoff sim $config op --corner $corner > build/op/logs/$name.out 2>&1; echo \$? > build/op/logs/$name.rc" &
+            lappend running $job
+        }
+        after 5000
+        set still {}
+        foreach job $running {
+            lassign $job name cell corner freq
+            set rc build/op/logs/$name.rc
+            if {[file exists $rc] && [file size $rc] > 0} {
+                set handle [open $rc]
+                set code [string trim [read $handle]]
+                close $handle
+                set result build/op/results/$corner/$cell-[expr {round($freq / 1e6)}].op
+                if {$code eq "0" && [file exists $result]} {
+                    file copy -force $result [bench::op_path $cell $corner $freq]
+                    puts "$name: settled"
+                } else {
+                    lappend failed $name
+                    puts "$name: failed (exit $code), see build/op/logs/$name.out"
+                }
+                flush stdout
+            } else {
+                lappend still $job
+            }
+        }
+        set running $still
+    }
+    if {[llength $failed]} {
+        puts "op: no point for [join $failed {, }]"
+        exit 1
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    op::main $::argv
+}

@@ -1,0 +1,77 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+# Runs of the rectifier's short bench on the extracted rect8 at ss_cold and
+# 860 MHz, through `signoff sim`, from operating points that must not give a
+# proof (tests/cases/bench/, written by make_cases.tcl):
+#   a start 3 % above the stored point at every node must print 0 V;
+#   a start below the stored point by a deficit largest in the middle of
+#   the chain must print 0 V at ss_cold (design review R11);
+#   the stored point under the sizing line of other sizes must print 0 V.
+# Each run costs about one bench run of CI. The layouts must be built
+# (make all) before this file runs; make test does so.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases bench]
+set work [file join $root build test bench_sim]
+file mkdir $work
+cd $root
+
+# Runs the bench of rect8 on an operating point through signoff sim at
+# ss_cold and 860 MHz, and returns the printed figures as a dict.
+proc bench_run {name op_file} {
+    set config [file join $::work $name.toml]
+    set handle [open $config w]
+    puts $handle "# written by tests/bench_sim.test
+include = \"signoff/rectifier.limits.toml\"
+name = \"test-bench-$name\"
+
+\[library\]
+cells = \[\"rect8\", \"rect16\"\]
+layout = \"build/gds/{cell}.gds\"
+schematic = \"cells/rectifier/{cell}.spice\"
+
+\[spice\]
+init = \[\"set num_threads=1\"\]
+
+\[\[bench\]\]
+name = \"rect8\"
+cell = \"rect8\"
+command = \"tclsh cells/rectifier/benches/bench.tcl rect8 $op_file\"
+minutes = 10
+"
+    close $handle
+    set log [file join $::work $name.log]
+    # signoff sim exits non-zero when a row is missed, which these runs
+    # expect; the figures line must be there all the same
+    catch {exec signoff sim $config rect8 --corner ss_cold --samples 0 --at freq=860e6 >& $log}
+    set handle [open $log]
+    set text [read $handle]
+    close $handle
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^rect8 ss_cold.*:\s*(.*)$} $line -> figures]} {
+            foreach {key value} [regsub -all {[=,]} $figures { }] {
+                dict set values $key $value
+            }
+        }
+    }
+    if {![dict exists $values vout] || ![string is double -strict [dict get $values vout]]} {
+        error "no vout in $log"
+    }
+    return $values
+}
+
+test bench-sim-1.1 {a start above the steady state at every node prints 0 V} -body {
+    expr {[dict get [bench_run above [file join $cases above_rect8_ss_cold_860.op]] vout] == 0.0}
+} -result 1
+
+test bench-sim-1.2 {a deficit largest in the middle of the chain prints 0 V at ss_cold (R11)} -body {
+    expr {[dict get [bench_run middle [file join $cases middle_rect8_ss_cold_860.op]] vout] == 0.0}
+} -result 1
+
+test bench-sim-1.3 {a point made for other sizes prints 0 V} -body {
+    expr {[dict get [bench_run other_sizing [file join $cases other_sizing_rect8_ss_cold_860.op]] vout] == 0.0}
+} -result 1
+
+cleanupTests

@@ -30,7 +30,7 @@ The versions are those reported by the tools installed on the development machin
 
 ## Status
 
-rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-study`, `doc/sizing-study.md`): 14 fingers of 3 um, 26 um pump capacitors with their bottom plate on rf and 30 um storage capacitors (candidate b14p26). In the study's held runs (round 4, 80 steps a cycle) rect16 delivers 12.68 nA at 300 mV and 1.2 V at ss_cold against the 12 nA of its load, rect8 37.1 nA at 375 mV, and cp16 reads at most 0.990 pF over the three corners (at ff_hot). `signoff run signoff/rectifier.toml` (signoff 1.6c) on these sizes ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8 and rect16, and area8 reads 22,435 um2 against 30,000 um2. The vout and cp rows wait for the benches of the next issue and stand item by item in `signoff/pending`, as do the fault rows and rect8_nvt. The tile is described in `doc/rectifier.md`.
+rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-study`, `doc/sizing-study.md`): 14 fingers of 3 um, 26 um pump capacitors with their bottom plate on rf and 30 um storage capacitors (candidate b14p26). The short benches (`cells/rectifier/benches/bench.tcl`) run in every `signoff run signoff/rectifier.toml` on the extracted rect8 and rect16 at tt, ss_cold and ff_hot, both band edges, and on 30 mismatch samples at tt, from the operating points that `make op` stores in `cells/rectifier/op/`. `make signoff` (signoff 1.6c, 2026-12-23) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8 and rect16, area8 reads 22,435 um2, vout8, cp8, cp16 and all four mismatch rows are met (vout8 at least 1.2883 V at ss_cold; cp16 at most 0.9954 pF at ff_hot), and the fault lvt_retyped_vout8 is caught. vout16 is not met: the bench proves no bound for rect16 at ss_cold, whose stored steady state is 1.2247 V, so vout16 and the fault lvt_retyped_vout16 stay in `signoff/pending`, as do rect8_nvt and the study items. The tile and its benches are described in `doc/rectifier.md`.
 
 ## Layout
 

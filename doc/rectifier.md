@@ -86,10 +86,133 @@ CELL=rect8 SIZING=build/candidate/nf24.tcl OUT=build/candidate/nf24 \
 
 A candidate sizing file can source `cells/rectifier/sizing.tcl` and change one entry with `dict set sizing::cells rect8 ...`.
 
-## Benches (not written yet)
+## Benches
 
-The short bench and the admittance bench come with the next issue. The rules below come from the second review of the plan and must hold for them.
+`signoff/rectifier.toml` runs `cells/rectifier/benches/bench.tcl` as the command benches `rect8` and `rect16` on the extracted netlists, once for every corner and band edge and for each of the 30 mismatch samples at tt (architecture, "Benches"; the way kept of the two the plan names is the free start).
 
-- The vout search keeps one set of devices. signoff keeps a sample's mismatch across `alterparam` and `reset`, and the bench checks it by printing one device's mismatch parameter at every step of the search and failing if it changes.
-- The start profile must let every node rise from the start. A tt profile scaled by k keeps the stage steps alike, so only the last nodes gain charge (in the ss_cold schematic run of `doc/sizing-start.md`, vout rose 1.85 mV per 200 cycles while s4 rose 9 uV). The bench scales a profile whose steps grow from vin to vout, such as the steady state less a quarter-sine deficit.
-- The printed vout is the mean vout over the first compared window of the highest start that counted as rising, not the start itself. If no start rose, the bench prints 0 V.
+### The free start
+
+The bench reads the cell's stored operating point for the corner and band edge from `cells/rectifier/op/` (the tt point for a mismatch sample), takes a deficit off every pump and storage node, and runs the tile free under its 100 MOhm load. The deficit is a parabola of height D at vout with zero slope there and zero at vin, so it is concave along the chain and largest at vout (design review R11). The run skips 50 RF cycles and then takes the mean of every pump and storage node over three windows of 170 cycles; the two pairs of consecutive windows are compared in order, and the first pair in which every node's mean rises by more than the floor gives `vout`, the mean vout of that pair's first window. If neither pair counts, `vout` is 0 V. The bench takes the step as 40 points a cycle with reltol 1e-5 and interpolates the output onto that grid (`.options interp`), with the step and stop time written in 15 digits so that every window covers whole cycles; it refuses a run whose output points are off that grid by more than 1 fs. The same grid gives the fundamental of the current into rf over the last window, from which it prints `cp`, `rp`, `q`, `pin_dbm` and `efficiency_pct` (equations 10 to 12 of the power management paper, equation 3 of the rectifier paper).
+
+An operating point is refused (the run fails) when it names another cell, band edge or amplitude. One made for other sizes prints 0 V: the bench still runs from it and says in a note what the pairs would have given, because a start is a start, but a stale point must never pass a row.
+
+| cell | D at tt | D at ss_cold | D at ff_hot | D for mismatch samples (from the tt point) |
+|---|---|---|---|---|
+| rect8 | 0.1 V | 0.3 V | 0.1 V | 0.3 V |
+| rect16 | 0.5 V | 0.02 V | 0.2 V | 0.8 V |
+
+The height comes off the printed figure, so it is chosen per corner as the smallest that lets every node's rise clear the floor. At ss_cold the chain moves slowly (its slowest time constant is tens of microseconds), and a window pair of 170 cycles sees a rise in proportion to D: for rect8 at ss_cold, 860 MHz, D = 0.3 V gave least rises of 162 and 169 uV per pair of 200-cycle windows (node s7; `make floor`, the bench's own run, with the windows of that time), and D = 0.1 V gave 16 to 22 uV from the same start, below the floor (by hand, `bench::measure` on the provisional start of the bracket runs). For rect16 at ss_cold no height up to vout makes every node rise by the floor within the budget: D = 0.4 V gave least rises of 12.6 and 16.7 uV at x2_s7 (node 30 of 32), a sixth of the floor, from the stored point (the first `make floor` run of rect16, windows of 200 cycles, stopped after its own run). The table's 0.02 V for rect16 at ss_cold is the largest height that could still meet the 1.2 V row from the stored steady state of 1.2247 V; the bench prints 0 V there, and the row stays open (see "Figures").
+
+### Noise floor and time step
+
+`make floor` (`cells/rectifier/study/floor.tcl`) runs each bench at ss_cold and 860 MHz from its stored point four times, through `signoff sim`: with its own step and reltol (40 points a cycle, 1e-5), with a four times finer step (160), with a ten times tighter reltol (1e-6) and with both, and takes the largest change of any window mean of any pump or storage node from the bench's own run (2026-12-23, the counts above):
+
+| bench | finer step | tighter reltol | both | floor used | own run: least rise per pair | ngspice CPU-s (own, finer, tighter, both) |
+|---|---|---|---|---|---|---|
+| rect8 | 51 uV (vout, third window) | 63 uV (p8, third window) | 51 uV | 100 uV | 135 and 140 uV | 45, 124, 88, 128 |
+| rect16 | 108 uV (vout, third window) | 75 uV (vout) | 108 uV | 120 uV | none rises (−19 and −20 uV) | 100, 266, 211, 285 |
+
+The changes grow along the run, as the runs at different settings drift apart, and are largest at vout. The printed figures of the four rect8 runs agree to 16 uV (1.288756, 1.288772, 1.288766 and 1.288772 V), their Cp to 0.01 % and their Rp to 1.5 % (305.8 kOhm at 40 points a cycle, 301.7 kOhm at 160). An earlier measurement on a start that was not yet a settled point (900 cycles, windows of 200) had found 92 uV at the finer step and 59 uV at the tighter reltol; 20 points a cycle moved the means by 50 uV there and read Rp five times too high, so 40 is the coarsest step that the Rp figure allows.
+
+### Operating points
+
+`make op` (`cells/rectifier/study/op.tcl`) finds each steady state with free runs of the extracted tile under its load, through `signoff sim` at the corner, in rounds. A round skips 300 cycles and takes the mean of every node over three windows of 500 cycles; one common decay ratio from the two differences of the means (least squares over all nodes) extrapolates every node to the end of its geometric tail, and the next round starts there. A round whose nodes all move by less than the bench's floor of 100 uV between its last two windows, and whose extrapolation moves vout by less than that too, is a free run that meets the settling rule, and its last window's means are written as the point. The first line of each file names the generator and the sizing line it was made for.
+
+The first searches used windows of 1,000 and then 500 cycles and a settling test on the raw move between windows; at ss_cold the slowest mode then moved every round by a few tenths of a millivolt, and at tt the one-mode extrapolation fell short round after round, so the searches were stopped, the method was changed to the one above, and the searches went on from the states the stopped ones had reached (the guesses in `op.tcl` are those states' vout). All twelve points in `cells/rectifier/op/` come from the last invocation (2026-12-23), each from a round that met the rule:
+
+| cell | corner | vout at 860 / 960 MHz | rounds | largest move in the last round (2,000-cycle windows) |
+|---|---|---|---|---|
+| rect8 | tt | 3.7432 / 3.7395 V | 4 | 0.94 / 0.92 mV |
+| rect8 | ss_cold | 1.5884 / 1.5880 V | 1 | 0.16 / 0.14 mV |
+| rect8 | ff_hot | 3.5411 / 3.5413 V | 1 | 0.01 / 0.09 mV |
+| rect16 | tt | 5.1040 / 5.0946 V, not settled | 2, stopped | 1.83 / 1.75 mV |
+| rect16 | ss_cold | 1.2247 / 1.2247 V | 1 | 0.37 / 0.36 mV |
+| rect16 | ff_hot | 5.2291 / 5.2295 V | 2 | 0.23 / 0.27 mV |
+
+The rule scales the largest move to the bench's window (then 200 cycles; 170 for the searches started after the bench's windows were shortened), so a point passes at a move below 1.0 mV (1.18 mV) per 2,000 cycles.
+
+At ss_cold the extrapolation of the last round still pointed 2 to 3 mV lower for both cells (rect8 1.5864 V, rect16 1.2216 V at 860 MHz): the slowest mode had not died out, and the stored point is above the steady state by about that much in the shape of that mode. The bench's deficit covers it at rect8 (0.3 V). The two tt points of rect16 did not settle in time: their searches moved slowly (the one-mode extrapolation fell short each round, as at rect8's tt), and after 2 rounds of the last invocation they were stopped and the extrapolated start of round 3 was copied by hand into `cells/rectifier/op/rect16_tt_*.op`, whose second line says so (`study:op_rect16_tt` in `signoff/pending`). The bench proves its bound from any start, so the tt rows of rect16 stand on these points, a few tens of millivolts below the steady state by the trend of the rounds.
+
+The last invocation of `make op` took 16,075 CPU-s of ngspice (4.5 CPU-hours) over the twelve searches, rect16 at 1,072 to 2,287 CPU-s a point and rect8 at 450 to 1,851; peak memory was 334 MB per rect16 run and 181 MB per rect8 run (`/usr/bin/time` of each round). The earlier invocations that were stopped while the method changed are not in these figures; their rounds were lost with their run folders, and by their wall time they took about as much again.
+
+### The soft-hold proof
+
+The second way of the plan was measured with `make softproof` (`cells/rectifier/study/softproof.tcl`) on the stored points, in the soft-hold deck of the sizing study (80 steps a cycle, reltol 1e-5, 100 kOhm holds, three windows of 200 cycles after 100), with one correction of the holds of the nodes that drew current and one more test. It was measured at ss_cold and 860 MHz only:
+
+| cell | D | result | ngspice CPU-s |
+|---|---|---|---|
+| rect8 | 10 mV | no proof: held at 1.5784 V, vout gave 14.76 nA against the 15.80 nA its load would take, and s6 took 0.038 nA from its hold; the correction left vout's current unchanged | 174 (two runs) |
+| rect8 | 0.3 V | proof: vout 1.2899 V, every node pushing into its hold | 75 (one run) |
+| rect16 | 20 mV | no proof: held at 1.2047 V, vout gave 11.49 nA against 12.06 nA, and x2_s6, x2_s7 took 0.07 and 0.17 nA; the correction lowered those two holds and changed little | 359 (two runs) |
+
+One held run of rect8 costs more than the 60 CPU-s cap and one of rect16 about 180 CPU-s against 120, because the held runs need 80 steps a cycle (at 40 they read the current low, `doc/sizing-study.md`), and at D = 0.3 V the free start proves the same bound (1.2889 V against 1.2899 V) in about 50 CPU-s. The free start is kept.
+
+The held run at 10 mV also shows a disagreement that this issue did not resolve: the free runs of `make op` put the steady state of rect8 at ss_cold near 1.588 V (still falling by about 40 uV per 200 cycles), while the held run at 1.578 V, 10 mV below it, reads a delivered current 7 % short of its load, which by the held method puts the steady state below 1.578 V. The long free runs of `make bracket` below are the second simulation of the free runs; the held runs' figure at this level has none (`study:held_vs_free` in `signoff/pending`).
+
+### Mismatch samples
+
+signoff draws the 30 fixed-seed samples at tt only. They start from the tt point less a deficit of 0.3 V (rect8) or 0.8 V (rect16), large enough that the local disturbance of each sample's own steady state (design review R12: several millivolts per node) is small against the deficit's drive, and tt leaves the room for it: the bounds stay far above the 1.2 V rows. No per-sample point was made: the way of R12 chosen is the tt point with a large deficit, and every sample's printed vout is in the signoff report. In the signoff run of this change every one of the 60 runs of each cell proved a bound: rect8's samples counted in their first pair, with a least rise of 435 uV or more against the floor of 100 uV; rect16's counted in the first pair in 54 runs and in the second in 6 (one node fell in the first pair by up to 30 uV, and the second pair rose by more than the floor everywhere). The printed vout of the samples spreads by less than 2 mV (rect8 3.4400 to 3.4441 V, rect16 4.2954 to 4.3065 V), because the bound is the start less the deficit plus the rise of one window, and the start is the same tt point for every sample.
+
+### Second simulation of vout
+
+`make bracket` (`cells/rectifier/study/bracket.tcl`) runs rect8 at ss_cold and 860 MHz free under its load for 86,000 cycles (100 us) from below and from above, through `signoff sim`, and takes the mean of every storage node over windows of 2,000 cycles. The two runs were started by hand with the same `bracket.tcl run` command before `make op` had a settled point, from a provisional point (the last window of a 4,000-cycle free run from a linear 1.6 V profile, vout 1.5998 V) scaled by 0.95 and 1.05; that start is 1.5198 V and 1.6798 V at vout, below and above the stored point of 1.5884 V. The run's script stopped with an error of its ngspice wrapper (since fixed) after ngspice had finished, so the window means were parsed afterwards from the ngspice logs with `bracket::parse`. Those runs passed the step to ngspice with six digits (since fixed), so their windows drift from whole cycles by about a picosecond over the run.
+
+| run | vout at 0 / 23 / 47 / 70 / 93 / 100 us | last window's change | ngspice and signoff CPU | wall | peak memory |
+|---|---|---|---|---|---|
+| from below | 1.5215 / 1.5324 / 1.5376 / 1.5415 / 1.5448 / 1.5454 V | +0.30 mV | 5,969 s | 2 h 12 min | 204 MB |
+| from above | 1.6781 / 1.6615 / 1.6525 / 1.6458 / 1.6402 / 1.6392 V | −0.50 mV | 5,926 s | 2 h 11 min | 204 MB |
+
+(The columns are the windows that start at cycles 0, 20,000, 40,000, 60,000, 80,000 and 84,000.) The steady state of rect8 at ss_cold lies between 1.5454 and 1.6392 V; the stored point (1.5884 V) is inside. The bench's vout of 1.2888 V does not exceed the end of the run from above, as R4 asks, but it lies 16.6 % below the end of the run from below, outside the 5 % that R4 asks: the deficit of 0.3 V that ss_cold needs for the floor costs that much. This is a miss of the bench at ss_cold, open as `study:bracket`.
+
+### Figures
+
+All from `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 2026-12-23, working tree of this change), which ended `SIGNOFF OPEN`: lock, drc, lvs, pex and faults for lvt_retyped_vout8 pass, 9 of the 10 spec items pass, and vout16 and the fault lvt_retyped_vout16 stay open. Figures at 860 / 960 MHz; the mismatch rows give the worst of the 30 samples at tt.
+
+| row | tt | ss_cold | ff_hot | worst of 30 samples at tt | limit | status |
+|---|---|---|---|---|---|---|
+| vout8 | 3.6435 / 3.6399 V | 1.2888 / 1.2883 V | 3.4453 / 3.4451 V | 3.4437 / 3.4400 V (sample 3) | at least 1.2 V | met (worst at ss_cold, 960 MHz) |
+| cp8 | 0.4576 / 0.4576 pF | 0.4783 / 0.4783 pF | 0.4787 / 0.4792 pF | 0.4600 / 0.4600 pF (sample 23, 10) | at most 1.0 pF | met (worst at ff_hot, 960 MHz) |
+| vout16 | 4.6047 / 4.5954 V | 0 / 0 V | 5.0311 / 5.0313 V | 4.3048 / 4.2954 V (sample 8) | at least 1.2 V | not met at ss_cold (open) |
+| cp16 | 0.9382 / 0.9383 pF | 0.9653 / 0.9653 pF | 0.9954 / 0.9941 pF | 0.9431 / 0.9432 pF (sample 19, 15) | at most 1.0 pF | met (worst at ff_hot, 860 MHz, 0.5 % inside) |
+| vout8_2v (stretch) | as vout8 | 1.2888 / 1.2883 V | as vout8 | 3.4400 V | at least 2.0 V | missed at ss_cold |
+| q8 (stretch) | 256 / 280 | 790 / 831 | 6.4 / 7.1 | | at most 15 | missed at tt and ss_cold |
+| q16 (stretch) | 150 / 164 | 1307 / 1322 | 6.8 / 7.6 | | at most 15 | missed at tt and ss_cold |
+| area8 | | | | | at most 30,000 um2 | met, 22,435 um2 |
+
+| cell | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rect8 | rp | 103.6 / 101.3 kOhm | 305.8 / 287.9 kOhm | 2.455 / 2.446 kOhm |
+| rect8 | pin_dbm | −31.68 / −31.58 | −36.38 / −36.12 | −15.43 / −15.41 |
+| rect8 | efficiency_pct (vout / 2 N Va) | 60.7 / 60.7 % | 21.5 / 21.5 % | 57.4 / 57.4 % |
+| rect16 | rp | 29.55 / 29.02 kOhm | 250.6 / 227.1 kOhm | 1.268 / 1.264 kOhm |
+| rect16 | pin_dbm | −28.17 / −28.10 | −37.46 / −37.03 | −14.50 / −14.48 |
+| rect16 | efficiency_pct | 48.0 / 47.9 % | 0 % (no bound) | 52.4 / 52.4 % |
+
+The efficiency is equation (3) on the printed bound, so it is a lower bound too. At ff_hot the real input power is 20 times that of tt (Rp 2.5 kOhm against 104 kOhm for rect8): the fast, hot diodes leak in their blocking half-cycles, while vout stays near its tt value.
+
+The cp figures are read from the bench's state, the stored point less the deficit, where Cp is a little higher than at the steady state. They agree with the sizing study's held runs at ss_cold (cp8 0.479 pF, cp16 0.965 pF, `doc/sizing-study.md`), a second simulation by another method: 0.4783 and 0.9653 pF here. At ff_hot cp16 reads 0.9954 pF against the study's 0.990 pF from an unsettled run.
+
+The ngspice CPU of one bench run (the bench's note, `/usr/bin/time`, with the kit's models loaded) in this signoff run, against the plan's caps of 60 and 120 CPU-s:
+
+| bench | tt | ss_cold | ff_hot | 60 samples |
+|---|---|---|---|---|
+| rect8 | 36.0, 36.6 | 35.3, 35.8 | 40.2, 42.2 | 33.1 to 43.1, mean 35.6 |
+| rect16 | 79.7, 80.0 | 78.0, 78.6 | 83.1, 83.2 | 74.0 to 86.2, mean 79.8 |
+
+The whole `make signoff` took 8,358 CPU-s (139 CPU-minutes) and 19 min 30 s under `/usr/bin/time`, the fault copies included.
+
+### Faults
+
+Under the patch `tests/faults/lvt_retyped.patch` the stored points name the lvt sizing, so the bench prints 0 V; the run goes on all the same, and its note says what the pairs gave from that start: 0 V at every corner and band edge of both cells, every node of the retyped tile falling by 1 to 6 mV a pair. lvt_retyped_vout8 is caught. lvt_retyped_vout16 cannot be: vout16 fails without the patch at ss_cold.
+
+### vout16 at ss_cold
+
+vout16 is not met: the bench proves no bound at ss_cold. The stored steady state there is 1.2247 V, so a deficit of at most 24.7 mV leaves a bound at 1.2 V, and at ss_cold the 32 nodes of rect16 move too slowly for any deficit to make them all rise by the floor within a run the budget allows. Three attempts, each recorded above:
+
+| attempt | result |
+|---|---|
+| free start, D = 0.02 V (the bench) | 0 V: x2_s7 and vout fall by 18 to 20 uV a pair (the stored point still drifts down, about 2 mV above the steady state by its last round's extrapolation) |
+| free start, D = 0.4 V | 0 V: least rises of 12.6 and 16.7 uV a pair at x2_s7, against the 120 uV floor |
+| soft-hold proof, D = 0.02 V | no proof: vout gives 11.49 nA against the 12.06 nA of its load at 1.2047 V, and x2_s6 and x2_s7 draw current from their holds |
+
+By the rate of the slowest mode the rise of a pair scales with D times the window over the chain's time constant, so a pair of 170 cycles would need a deficit of volts. The steady state of 1.2247 V from `make op` would meet the row by 2 %, but a bound proven by this bench is out of reach with this sizing. The row stays open with these figures (`rectifier:spec:vout16`).
