@@ -18,7 +18,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R2
      - CI could not fit its time
      - ``.ci/run`` on a clean clone under ``/usr/bin/time``, and the ngspice CPU-s that each bench run prints in its note, in ``doc/rectifier.md`` and the closing note of each landing
-     - covered for this landing: one bench run takes 33 to 43 ngspice CPU-s for rect8 and 74 to 86 for rect16, inside the caps of 60 and 120, and ``make signoff`` took 139 CPU-minutes; ``.ci/run`` on a clean clone is in the closing note
+     - covered for this landing: one bench run took 32 to 43 ngspice CPU-s for rect8 and 74 to 109 for rect16 in the last two signoff runs, inside the caps of 60 and 120, and ``make signoff`` took 139 and 143 CPU-minutes; ``.ci/run`` on a clean clone of e3a0c4d took 8,371 CPU-s (140 CPU-minutes) and 25 min 9 s, with two ``make op`` searches running beside it; the run of the final commit is in the closing note
    * - R3
      - lower bound of the short bench not proven
      - ``make floor`` (the bench at ss_cold with its step and reltol, a four times finer step, a ten times tighter reltol and both), and the bench test bench-sim-1.1 (a start 3 % above the stored point at every node, which must print 0 V)
@@ -26,7 +26,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R4
      - long-run cross-check circular
      - ``make bracket``: two free runs of 100 us from below and above the stored point of rect8 at ss_cold and 860 MHz, with their ends in ``doc/rectifier.md``
-     - partly covered, with a miss: rect8 at ss_cold and 860 MHz ran 100 us from 0.95 and 1.05 times a provisional point and ended at 1.5454 and 1.6392 V; the bench's 1.2888 V does not exceed the run from above but lies 16.6 % below the run from below, outside the 5 % (``study:bracket``). ff_hot and the lowest tt sample were not run
+     - partly covered, with a miss: rect8 at ss_cold and 860 MHz ran 100 us from 0.95 and 1.05 times a provisional point and ended at 1.5454 and 1.6392 V; the bench's 1.2888 V does not exceed the run from above but lies 16.6 % below the run from below, outside the 5 % (``study:bracket``). At ff_hot and 860 MHz the pair ran 20,000 cycles from 0.95 and 1.05 times the stored point and ended at 3.54101 and 3.54109 V; the bench's 3.4453 V lies 2.7 % below, inside the 5 % (doc/rectifier.md). The lowest tt sample was not run
    * - R5
      - lvt fault could not be caught
      - the signoff faults check of lvt_retyped_vout8 and lvt_retyped_vout16
@@ -58,7 +58,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R12
      - mismatch samples can't all rise from the one tt point
      - vout8_mc and vout16_mc in every CI run, with every sample's value in the signoff report, and the way chosen for the samples in ``doc/rectifier.md``
-     - covered: the samples start from the tt point less 0.3 V (rect8) or 0.8 V (rect16); all 60 runs of each cell proved a bound in the signoff run (vout8_mc at least 3.4400 V, vout16_mc at least 4.2954 V); no per-sample points were made (``doc/rectifier.md``, "Mismatch samples")
+     - covered: the samples start from the tt point less 0.3 V (rect8) or 0.8 V (rect16); all 60 runs of each cell proved a bound in the signoff run (vout8_mc at least 3.4400 V, vout16_mc at least 4.3420 V); no per-sample points were made (``doc/rectifier.md``, "Mismatch samples")
    * - R13
      - the settling rule passed unsettled runs
      - ``tests/study.test``: study-settle-1.1 to 1.8 (just inside and just past the 1 % and floor limits), study-parse-2.1 and study-parse-2.2 (vin and vout currents agree while inner holds drift, which must not count)

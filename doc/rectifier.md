@@ -116,24 +116,24 @@ The changes grow along the run, as the runs at different settings drift apart, a
 
 ### Operating points
 
-`make op` (`cells/rectifier/study/op.tcl`) finds each steady state with free runs of the extracted tile under its load, through `signoff sim` at the corner, in rounds. A round skips 300 cycles and takes the mean of every node over three windows of 500 cycles; one common decay ratio from the two differences of the means (least squares over all nodes) extrapolates every node to the end of its geometric tail, and the next round starts there. A round whose nodes all move by less than the bench's floor of 100 uV between its last two windows, and whose extrapolation moves vout by less than that too, is a free run that meets the settling rule, and its last window's means are written as the point. The first line of each file names the generator and the sizing line it was made for.
+`make op` (`cells/rectifier/study/op.tcl`) finds each steady state with free runs of the extracted tile under its load, through `signoff sim` at the corner, in rounds. A round skips 300 cycles and takes the mean of every node over three windows of 2,000 cycles; one common decay ratio from the two differences of the means (least squares over all nodes) extrapolates every node to the end of its geometric tail, and the next round starts there. A round in which every node's move between its last two windows, scaled to the bench's window, is less than the bench's floor of 100 uV is a free run that meets the settling rule, and its last window's means are written as the point. The first line of each file names the generator and the sizing line it was made for.
 
-The first searches used windows of 1,000 and then 500 cycles and a settling test on the raw move between windows; at ss_cold the slowest mode then moved every round by a few tenths of a millivolt, and at tt the one-mode extrapolation fell short round after round, so the searches were stopped, the method was changed to the one above, and the searches went on from the states the stopped ones had reached (the guesses in `op.tcl` are those states' vout). All twelve points in `cells/rectifier/op/` come from the last invocation (2026-12-23), each from a round that met the rule:
+The first searches used windows of 1,000 and then 500 cycles and a settling test on the raw move between windows; at ss_cold the slowest mode then moved every round by a few tenths of a millivolt, and at tt the one-mode extrapolation fell short round after round, so the searches were stopped, the method was changed to the one above, and the searches went on from the states the stopped ones had reached (the guesses in `op.tcl` are those states' vout). All twelve points in `cells/rectifier/op/` come from a round that met the rule: ten from the invocation of 2026-12-23 that ran all twelve searches, and the two tt points of rect16 from a second invocation on the same day (`tclsh cells/rectifier/study/op.tcl -jobs 2 -only rect16_tt_860 -only rect16_tt_960`), which went on from the points that the first had reached after its round 2, when it was stopped for time:
 
 | cell | corner | vout at 860 / 960 MHz | rounds | largest move in the last round (2,000-cycle windows) |
 |---|---|---|---|---|
 | rect8 | tt | 3.7432 / 3.7395 V | 4 | 0.94 / 0.92 mV |
 | rect8 | ss_cold | 1.5884 / 1.5880 V | 1 | 0.16 / 0.14 mV |
 | rect8 | ff_hot | 3.5411 / 3.5413 V | 1 | 0.01 / 0.09 mV |
-| rect16 | tt | 5.1040 / 5.0946 V, not settled | 2, stopped | 1.83 / 1.75 mV |
+| rect16 | tt | 5.1513 / 5.1413 V | 2 + 5 | 1.05 / 1.07 mV |
 | rect16 | ss_cold | 1.2247 / 1.2247 V | 1 | 0.37 / 0.36 mV |
 | rect16 | ff_hot | 5.2291 / 5.2295 V | 2 | 0.23 / 0.27 mV |
 
 The rule scales the largest move to the bench's window (then 200 cycles; 170 for the searches started after the bench's windows were shortened), so a point passes at a move below 1.0 mV (1.18 mV) per 2,000 cycles.
 
-At ss_cold the extrapolation of the last round still pointed 2 to 3 mV lower for both cells (rect8 1.5864 V, rect16 1.2216 V at 860 MHz): the slowest mode had not died out, and the stored point is above the steady state by about that much in the shape of that mode. The bench's deficit covers it at rect8 (0.3 V). The two tt points of rect16 did not settle in time: their searches moved slowly (the one-mode extrapolation fell short each round, as at rect8's tt), and after 2 rounds of the last invocation they were stopped and the extrapolated start of round 3 was copied by hand into `cells/rectifier/op/rect16_tt_*.op`, whose second line says so (`study:op_rect16_tt` in `signoff/pending`). The bench proves its bound from any start, so the tt rows of rect16 stand on these points, a few tens of millivolts below the steady state by the trend of the rounds.
+At ss_cold the extrapolation of the last round still pointed 2 to 3 mV lower for both cells (rect8 1.5864 V, rect16 1.2216 V at 860 MHz): the slowest mode had not died out, and the stored point is above the steady state by about that much in the shape of that mode. The bench's deficit covers it at rect8 (0.3 V). The two tt points of rect16 moved slowly: the moves are not one mode (between windows they peak at storage nodes 6 and 13 and change shape from window to window), so the one-mode extrapolation fell short every round, as at rect8's tt. Their largest move fell from 1.83 / 1.75 mV to 1.55, 1.45, 1.26, 1.19 and 1.05 mV over the rounds, and vout rose by 47 mV from the point of round 2 (5.1040 / 5.0946 V), which had stood in `cells/rectifier/op/` until then. The extrapolation of the last round still points about 9 mV higher (5.1601 / 5.1505 V), so these points are below the steady state by about that.
 
-The last invocation of `make op` took 16,075 CPU-s of ngspice (4.5 CPU-hours) over the twelve searches, rect16 at 1,072 to 2,287 CPU-s a point and rect8 at 450 to 1,851; peak memory was 334 MB per rect16 run and 181 MB per rect8 run (`/usr/bin/time` of each round). The earlier invocations that were stopped while the method changed are not in these figures; their rounds were lost with their run folders, and by their wall time they took about as much again.
+The invocation of all twelve searches took 16,075 CPU-s of ngspice (4.5 CPU-hours), rect16 at 1,072 to 2,287 CPU-s a point and rect8 at 450 to 1,851; peak memory was 334 MB per rect16 run and 181 MB per rect8 run (`/usr/bin/time` of each round). The second invocation took 4,227 and 4,221 CPU-s of ngspice for the two tt points of rect16 (5 rounds each, 820 to 1,064 s a round), 1 h 15 min of wall time with both at once, and 334 MB at most per run. The earlier invocations that were stopped while the method changed are not in these figures; their rounds were lost with their run folders, and by their wall time they took about as much again.
 
 ### The soft-hold proof
 
@@ -149,9 +149,19 @@ One held run of rect8 costs more than the 60 CPU-s cap and one of rect16 about 1
 
 The held run at 10 mV also shows a disagreement that this issue did not resolve: the free runs of `make op` put the steady state of rect8 at ss_cold near 1.588 V (still falling by about 40 uV per 200 cycles), while the held run at 1.578 V, 10 mV below it, reads a delivered current 7 % short of its load, which by the held method puts the steady state below 1.578 V. The long free runs of `make bracket` below are the second simulation of the free runs; the held runs' figure at this level has none (`study:held_vs_free` in `signoff/pending`).
 
+Two more held runs of rect8 at ss_cold and 860 MHz on 2026-12-23 (`tclsh cells/rectifier/study/softproof.tcl drive rect8 ss_cold 860e6 0.04` and the same with 0.07, 127 and 128 CPU-s of ngspice for the two attempts of each) put the held level lower, and the shortfall stays:
+
+| D | held vout | current vout gives | its load | inner holds |
+|---|---|---|---|---|
+| 10 mV | 1.5784 V | 14.76 nA | 15.80 nA | s6 takes 0.038 nA, the others push |
+| 40 mV | 1.5484 V | 14.84 nA | 15.50 nA | every node pushes, 0.12 to 0.37 nA |
+| 70 mV | 1.5184 V | 14.92 nA | 15.20 nA | every node pushes, 0.29 to 0.60 nA |
+
+Along the stored point's shape the held current into vout hardly changes with the level (−2.7 nA/V), so by the held runs the steady state lies below 1.518 V, where the free run from below of `make bracket` passes 1.5454 V still rising (by 0.30 mV in 2,000 cycles, about 0.28 nA net into the vout node's 2.15 pF). The two methods differ by about 0.9 nA, 6 % of the load, at the same level. The inner holds that push current show that the held profile is below the chain's own profile at these levels, which starves vout, but at D = 10 mV the inner holds are near zero and the shortfall is largest, so that does not explain it. Not resolved; the row stays.
+
 ### Mismatch samples
 
-signoff draws the 30 fixed-seed samples at tt only. They start from the tt point less a deficit of 0.3 V (rect8) or 0.8 V (rect16), large enough that the local disturbance of each sample's own steady state (design review R12: several millivolts per node) is small against the deficit's drive, and tt leaves the room for it: the bounds stay far above the 1.2 V rows. No per-sample point was made: the way of R12 chosen is the tt point with a large deficit, and every sample's printed vout is in the signoff report. In the signoff run of this change every one of the 60 runs of each cell proved a bound: rect8's samples counted in their first pair, with a least rise of 435 uV or more against the floor of 100 uV; rect16's counted in the first pair in 54 runs and in the second in 6 (one node fell in the first pair by up to 30 uV, and the second pair rose by more than the floor everywhere). The printed vout of the samples spreads by less than 2 mV (rect8 3.4400 to 3.4441 V, rect16 4.2954 to 4.3065 V), because the bound is the start less the deficit plus the rise of one window, and the start is the same tt point for every sample.
+signoff draws the 30 fixed-seed samples at tt only. They start from the tt point less a deficit of 0.3 V (rect8) or 0.8 V (rect16), large enough that the local disturbance of each sample's own steady state (design review R12: several millivolts per node) is small against the deficit's drive, and tt leaves the room for it: the bounds stay far above the 1.2 V rows. No per-sample point was made: the way of R12 chosen is the tt point with a large deficit, and every sample's printed vout is in the signoff report. In the signoff run of this change every one of the 60 runs of each cell proved a bound: rect8's samples counted in their first pair, with a least rise of 435 uV or more against the floor of 100 uV; rect16's counted in the first pair in 53 runs and in the second in 7 (in the first pair one node's rise was between −61 and 96 uV, below the 120 uV floor, and the second pair rose by 251 uV or more everywhere). The printed vout of the samples spreads by less than 2 mV at each band edge (rect8 3.4400 to 3.4441 V, rect16 4.3420 to 4.3535 V), because the bound is the start less the deficit plus the rise of one window, and the start is the same tt point for every sample.
 
 ### Second simulation of vout
 
@@ -164,19 +174,28 @@ signoff draws the 30 fixed-seed samples at tt only. They start from the tt point
 
 (The columns are the windows that start at cycles 0, 20,000, 40,000, 60,000, 80,000 and 84,000.) The steady state of rect8 at ss_cold lies between 1.5454 and 1.6392 V; the stored point (1.5884 V) is inside. The bench's vout of 1.2888 V does not exceed the end of the run from above, as R4 asks, but it lies 16.6 % below the end of the run from below, outside the 5 % that R4 asks: the deficit of 0.3 V that ss_cold needs for the floor costs that much. This is a miss of the bench at ss_cold, open as `study:bracket`.
 
+At ff_hot the same pair ran on 2026-12-23 from the stored point (3.5411 V) scaled by 0.95 and 1.05, for 20,000 cycles (23 us) at 860 MHz (`tclsh cells/rectifier/study/bracket.tcl drive rect8 ff_hot 860e6 20000`, with the step written in 15 digits):
+
+| run | vout at 0 / 4.7 / 9.3 / 14 / 19 / 21 us | last window's change | ngspice and signoff CPU | wall | peak memory |
+|---|---|---|---|---|---|
+| from below | 3.4412 / 3.5245 / 3.5382 / 3.5405 / 3.5410 / 3.54101 V | +0.05 mV | 1,315 s | 21 min 53 s | 155 MB |
+| from above | 3.6447 / 3.5598 / 3.5445 / 3.5417 / 3.5412 / 3.54109 V | −0.06 mV | 1,304 s | 21 min 42 s | 155 MB |
+
+(windows of 2,000 cycles that start at cycles 0, 4,000, 8,000, 12,000, 16,000 and 18,000.) The two ends meet within 0.08 mV, so the steady state at ff_hot is 3.5410 to 3.5411 V, and the stored point is on it. The bench's 3.4453 V at ff_hot and 860 MHz does not exceed the end from above and lies 2.7 % below the end from below, inside R4's 5 %. The pair at the lowest tt sample (rect8, sample 3 at 960 MHz) was not run in this issue.
+
 ### Figures
 
-All from `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 2026-12-23, working tree of this change), which ended `SIGNOFF OPEN`: lock, drc, lvs, pex and faults for lvt_retyped_vout8 pass, 9 of the 10 spec items pass, and vout16 and the fault lvt_retyped_vout16 stay open. Figures at 860 / 960 MHz; the mismatch rows give the worst of the 30 samples at tt.
+All from `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 2026-12-23, working tree of this change, after the two tt points of rect16 were settled), which ended `SIGNOFF OPEN`: lock, drc, lvs, pex and faults for lvt_retyped_vout8 pass, 9 of the 10 spec items pass, and vout16 and the fault lvt_retyped_vout16 stay open. Figures at 860 / 960 MHz; the mismatch rows give the worst of the 30 samples at tt.
 
 | row | tt | ss_cold | ff_hot | worst of 30 samples at tt | limit | status |
 |---|---|---|---|---|---|---|
 | vout8 | 3.6435 / 3.6399 V | 1.2888 / 1.2883 V | 3.4453 / 3.4451 V | 3.4437 / 3.4400 V (sample 3) | at least 1.2 V | met (worst at ss_cold, 960 MHz) |
-| cp8 | 0.4576 / 0.4576 pF | 0.4783 / 0.4783 pF | 0.4787 / 0.4792 pF | 0.4600 / 0.4600 pF (sample 23, 10) | at most 1.0 pF | met (worst at ff_hot, 960 MHz) |
-| vout16 | 4.6047 / 4.5954 V | 0 / 0 V | 5.0311 / 5.0313 V | 4.3048 / 4.2954 V (sample 8) | at least 1.2 V | not met at ss_cold (open) |
-| cp16 | 0.9382 / 0.9383 pF | 0.9653 / 0.9653 pF | 0.9954 / 0.9941 pF | 0.9431 / 0.9432 pF (sample 19, 15) | at most 1.0 pF | met (worst at ff_hot, 860 MHz, 0.5 % inside) |
+| cp8 | 0.4576 / 0.4576 pF | 0.4783 / 0.4783 pF | 0.4787 / 0.4792 pF | 0.4600 / 0.4600 pF (samples 10, 13 and 23 alike) | at most 1.0 pF | met (worst at ff_hot, 960 MHz) |
+| vout16 | 4.6519 / 4.6419 V | 0 / 0 V | 5.0311 / 5.0313 V | 4.3520 / 4.3420 V (sample 8) | at least 1.2 V | not met at ss_cold (open) |
+| cp16 | 0.9374 / 0.9375 pF | 0.9653 / 0.9653 pF | 0.9954 / 0.9941 pF | 0.9424 / 0.9426 pF (sample 19) | at most 1.0 pF | met (worst at ff_hot, 860 MHz, 0.5 % inside) |
 | vout8_2v (stretch) | as vout8 | 1.2888 / 1.2883 V | as vout8 | 3.4400 V | at least 2.0 V | missed at ss_cold |
 | q8 (stretch) | 256 / 280 | 790 / 831 | 6.4 / 7.1 | | at most 15 | missed at tt and ss_cold |
-| q16 (stretch) | 150 / 164 | 1307 / 1322 | 6.8 / 7.6 | | at most 15 | missed at tt and ss_cold |
+| q16 (stretch) | 155 / 170 | 1307 / 1322 | 6.8 / 7.6 | | at most 15 | missed at tt and ss_cold |
 | area8 | | | | | at most 30,000 um2 | met, 22,435 um2 |
 
 | cell | figure | tt | ss_cold | ff_hot |
@@ -184,9 +203,9 @@ All from `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 202
 | rect8 | rp | 103.6 / 101.3 kOhm | 305.8 / 287.9 kOhm | 2.455 / 2.446 kOhm |
 | rect8 | pin_dbm | −31.68 / −31.58 | −36.38 / −36.12 | −15.43 / −15.41 |
 | rect8 | efficiency_pct (vout / 2 N Va) | 60.7 / 60.7 % | 21.5 / 21.5 % | 57.4 / 57.4 % |
-| rect16 | rp | 29.55 / 29.02 kOhm | 250.6 / 227.1 kOhm | 1.268 / 1.264 kOhm |
-| rect16 | pin_dbm | −28.17 / −28.10 | −37.46 / −37.03 | −14.50 / −14.48 |
-| rect16 | efficiency_pct | 48.0 / 47.9 % | 0 % (no bound) | 52.4 / 52.4 % |
+| rect16 | rp | 30.66 / 30.08 kOhm | 250.6 / 227.1 kOhm | 1.268 / 1.264 kOhm |
+| rect16 | pin_dbm | −28.33 / −28.25 | −37.46 / −37.03 | −14.50 / −14.48 |
+| rect16 | efficiency_pct | 48.5 / 48.4 % | 0 % (no bound) | 52.4 / 52.4 % |
 
 The efficiency is equation (3) on the printed bound, so it is a lower bound too. At ff_hot the real input power is 20 times that of tt (Rp 2.5 kOhm against 104 kOhm for rect8): the fast, hot diodes leak in their blocking half-cycles, while vout stays near its tt value.
 
@@ -196,10 +215,10 @@ The ngspice CPU of one bench run (the bench's note, `/usr/bin/time`, with the ki
 
 | bench | tt | ss_cold | ff_hot | 60 samples |
 |---|---|---|---|---|
-| rect8 | 36.0, 36.6 | 35.3, 35.8 | 40.2, 42.2 | 33.1 to 43.1, mean 35.6 |
-| rect16 | 79.7, 80.0 | 78.0, 78.6 | 83.1, 83.2 | 74.0 to 86.2, mean 79.8 |
+| rect8 | 34.7, 34.7 | 36.4, 34.4 | 40.0, 38.1 | 32.5 to 37.7, mean 34.4 |
+| rect16 | 75.1, 75.1 | 74.4, 74.7 | 80.3, 80.5 | 75.2 to 108.6, mean 84.6 |
 
-The whole `make signoff` took 8,358 CPU-s (139 CPU-minutes) and 19 min 30 s under `/usr/bin/time`, the fault copies included.
+The whole `make signoff` took 8,596 CPU-s (143 CPU-minutes) and 19 min 59 s under `/usr/bin/time`, the fault copies included (the run before the tt points of rect16 were settled: 8,358 CPU-s, rect16's samples 74.0 to 86.2 CPU-s). The same samples took 74 to 109 CPU-s from one run to the next; the highest is 10 % under the cap.
 
 ### Faults
 
