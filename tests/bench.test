@@ -260,4 +260,9 @@ test bench-run-6.2 {an unknown cell fails} -body {
     bench::chain rect32
 } -returnCodes error -result {chain: unknown cell "rect32", expected rect8 or rect16}
 
+test bench-run-6.3 {the chain of rect16 runs through mid to vout} -body {
+    set storage [dict get [bench::chain rect16] storage]
+    list [llength $storage] [lindex $storage 7] [lindex $storage end]
+} -result {16 xdut.mid vout}
+
 cleanupTests

@@ -57,7 +57,7 @@ test op-file-3.1 {the written point reads back with its sizing and first line} -
 } -result {1 1 1.600000}
 
 test op-linear-4.1 {the linear start puts pumps between storage levels} -body {
-    dict get [op::linear 2 1.0] pump
+    hold::midpoints [hold::linear_profile 2 1.0]
 } -result {0.25 0.75}
 
 test bracket-parse-5.1 {window means are read in order} -body {

@@ -99,15 +99,6 @@ test study-run-3.2 {a crashed ngspice run fails the measurement} -constraints ng
     dict get $result status
 } -result failed
 
-test study-run-3.3 {the chain of rect16 runs through mid to vout} -body {
-    set storage [dict get [hold::chain rect16] storage]
-    list [llength $storage] [lindex $storage 7] [lindex $storage end]
-} -result {16 xdut.mid vout}
-
-test study-run-3.4 {an unknown cell fails} -body {
-    hold::chain nokit
-} -returnCodes error -match glob -result {*unknown cell*}
-
 test study-run-3.5 {a step with a bad held level fails} -body {
     hold::parse_step 860e6/high/4
 } -returnCodes error -match glob -result {*vout*}

@@ -232,16 +232,16 @@ proc bench::fundamental {first count} {
         "print rf_in_phase" "print rf_quadrature"]
 }
 
-# Values of a run's output. Any printed value that is not a finite number,
-# a missing value or a run that did not finish is an error.
-proc bench::parse {text stages} {
-    variable windows
+# The values that a run printed as "name = value", for the names that
+# pattern matches. A value that is not a finite number, or a run that did
+# not print finished, is an error.
+proc bench::values {text pattern} {
     set values [dict create]
     foreach line [split $text \n] {
         if {![regexp {^\s*([a-z_0-9]+) = (.*)$} $line -> name value]} {
             continue
         }
-        if {![regexp {^[sp]_w\d+_n\d+$|^(grid|rf_in_phase|rf_quadrature|finished)$} $name]} {
+        if {![regexp $pattern $name]} {
             continue
         }
         set value [string trim $value]
@@ -253,6 +253,14 @@ proc bench::parse {text stages} {
     if {![dict exists $values finished]} {
         error "parse: the run did not finish"
     }
+    return $values
+}
+
+# Values of a run's output. Any printed value that is not a finite number,
+# a missing value or a run that did not finish is an error.
+proc bench::parse {text stages} {
+    variable windows
+    set values [values $text {^[sp]_w\d+_n\d+$|^(grid|rf_in_phase|rf_quadrature|finished)$}]
     set needed {grid rf_in_phase rf_quadrature}
     for {set w 0} {$w < $windows} {incr w} {
         for {set n 1} {$n <= $stages} {incr n} {
@@ -326,6 +334,27 @@ proc bench::admittance {amp freq in_phase quadrature} {
     set power [expr {$amp * $amp / (2.0 * $rp)}]
     return [dict create rp_ohm $rp cp_f $cp q [expr {$omega * $cp * $rp}] \
         pin_w $power pin_dbm [expr {10.0 * log10($power / 1e-3)}]]
+}
+
+# A signoff sim configuration that runs one command bench on the extracted
+# rect8 and rect16, for the study scripts that drive this bench outside CI
+# (make op, bracket, floor, softproof); generator is the script that writes it
+proc bench::sim_config {generator name bench cell command minutes} {
+    return "# written by $generator
+include = \"signoff/rectifier.limits.toml\"
+name = \"$name\"
+
+\[library\]
+cells = \[\"rect8\", \"rect16\"\]
+layout = \"build/gds/{cell}.gds\"
+schematic = \"cells/rectifier/{cell}.spice\"
+
+\[\[bench\]\]
+name = \"$bench\"
+cell = \"$cell\"
+command = \"$command\"
+minutes = $minutes
+"
 }
 
 # Runs ngspice in the deck's folder, with a .spiceinit there that keeps it

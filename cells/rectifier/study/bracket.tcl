@@ -53,19 +53,7 @@ proc bracket::deck {cell header netlist amp freq storage_start pump_start cycles
 }
 
 proc bracket::parse {text stages windows} {
-    set values [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(s_w\d+_n\d+|finished) = (.*)$} $line -> name value]} {
-            set value [string trim $value]
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "parse: value of $name is not a number: \"$value\""
-            }
-            dict set values $name $value
-        }
-    }
-    if {![dict exists $values finished]} {
-        error "parse: the run did not finish"
-    }
+    set values [bench::values $text {^(s_w\d+_n\d+|finished)$}]
     set means {}
     for {set w 0} {$w < $windows} {incr w} {
         set row {}
@@ -125,21 +113,8 @@ proc bracket::drive {cell corner freq cycles} {
         set name "bracket-$cell-$corner-$mhz-$side"
         set result build/bracket/${cell}_${corner}_${mhz}_$side.tcl
         set handle [open build/bracket/$name.toml w]
-        puts $handle "# written by cells/rectifier/study/bracket.tcl
-include = \"signoff/rectifier.limits.toml\"
-name = \"$name\"
-
-\[library\]
-cells = \[\"rect8\", \"rect16\"\]
-layout = \"build/gds/{cell}.gds\"
-schematic = \"cells/rectifier/{cell}.spice\"
-
-\[\[bench\]\]
-name = \"bracket\"
-cell = \"$cell\"
-command = \"tclsh cells/rectifier/study/bracket.tcl run $cell $freq $side $factor $cycles $result\"
-minutes = 900
-"
+        puts $handle [bench::sim_config cells/rectifier/study/bracket.tcl $name bracket $cell \
+            "tclsh cells/rectifier/study/bracket.tcl run $cell $freq $side $factor $cycles $result" 900]
         close $handle
         lappend started [open "|/usr/bin/time -v signoff sim build/bracket/$name.toml bracket --corner $corner --samples 0 2>@1" r]
     }

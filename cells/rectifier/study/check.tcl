@@ -32,7 +32,7 @@ proc check::free_deck {header netlist amp freq profile pumps} {
     variable skip
     variable window
     variable windows
-    set nodes [hold::chain rect8]
+    set nodes [bench::chain rect8]
     set storage [dict get $nodes storage]
     set pump [dict get $nodes pump]
     set cycles [expr {$skip + $window * $windows}]

@@ -73,21 +73,8 @@ proc floor::drive {cell freq {op_file {}}} {
     set name "floor-$cell-$mhz"
     file mkdir build/floor
     set handle [open build/floor/$name.toml w]
-    puts $handle "# written by cells/rectifier/study/floor.tcl
-include = \"signoff/rectifier.limits.toml\"
-name = \"$name\"
-
-\[library\]
-cells = \[\"rect8\", \"rect16\"\]
-layout = \"build/gds/{cell}.gds\"
-schematic = \"cells/rectifier/{cell}.spice\"
-
-\[\[bench\]\]
-name = \"floor\"
-cell = \"$cell\"
-command = \"tclsh cells/rectifier/study/floor.tcl $cell $freq build/floor/${cell}_$mhz.tcl\"
-minutes = 120
-"
+    puts $handle [bench::sim_config cells/rectifier/study/floor.tcl $name floor $cell \
+        "tclsh cells/rectifier/study/floor.tcl $cell $freq build/floor/${cell}_$mhz.tcl" 120]
     close $handle
     exec signoff sim build/floor/$name.toml floor --corner ss_cold --samples 0 >@ stdout 2>@ stderr
 }

@@ -1,5 +1,8 @@
 # Soft-hold measurement of the current a rectifier tile delivers at a held output
 
+# the chain of nodes, shared with the short bench
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+
 namespace eval hold {
     # hold resistor, ohm
     variable resistor 100e3
@@ -20,41 +23,6 @@ namespace eval hold {
     variable settle_fraction 0.01
 
     variable reltol 1e-5
-}
-
-# Storage and pump nodes of a cell, upstream first, as the bench reaches them.
-# The last storage node is the output port vout.
-proc hold::chain {cell} {
-    switch -- $cell {
-        rect8 {
-            set storage {}
-            set pump {}
-            for {set k 1} {$k <= 8} {incr k} {
-                lappend pump xdut.p$k
-                lappend storage [expr {$k < 8 ? "xdut.s$k" : "vout"}]
-            }
-        }
-        rect16 {
-            set storage {}
-            set pump {}
-            foreach tile {x1 x2} {
-                for {set k 1} {$k <= 8} {incr k} {
-                    lappend pump xdut.${tile}_p$k
-                    if {$k < 8} {
-                        lappend storage xdut.${tile}_s$k
-                    } elseif {$tile eq "x1"} {
-                        lappend storage xdut.mid
-                    } else {
-                        lappend storage vout
-                    }
-                }
-            }
-        }
-        default {
-            error "chain: unknown cell \"$cell\", expected rect8 or rect16"
-        }
-    }
-    return [dict create storage $storage pump $pump]
 }
 
 # linear profile up to vout, pumps halfway between their neighbours
@@ -91,7 +59,7 @@ proc hold::deck {cell header netlist amp freq profile pumps {offsets {}}} {
     variable windows
     variable reltol
 
-    set nodes [chain $cell]
+    set nodes [bench::chain $cell]
     set storage [dict get $nodes storage]
     set pump [dict get $nodes pump]
     set stages [llength $storage]
@@ -433,7 +401,7 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
             return [dict create status failed reason "missing file $path"]
         }
     }
-    set stages [llength [dict get [chain $cell] storage]]
+    set stages [llength [dict get [bench::chain $cell] storage]]
     set slope [slope $temp]
     set cpu 0.0
     set result [dict create status unsettled]
@@ -545,7 +513,7 @@ proc hold::scale {levels factor} {
 }
 
 proc hold::steps {cell amp steps header netlist folder temp result_folder corner} {
-    set stages [llength [dict get [chain $cell] storage]]
+    set stages [llength [dict get [bench::chain $cell] storage]]
     set profile [linear_profile $stages 1.2]
 
     # a loaded first step starts near the tt steady state of the landed tile
@@ -595,7 +563,7 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
 # capacitor of the pump's size beside the cell gives the pump capacitance
 # at the corner, so the rest is what loads the node.
 proc hold::split_deck {cell header netlist freq profile pump_w pump_l {probe {}}} {
-    set nodes [chain $cell]
+    set nodes [bench::chain $cell]
     set storage [dict get $nodes storage]
     set middle [lindex [dict get $nodes pump] [expr {[llength $storage] / 2 - 1}]]
     if {$probe ne {}} {
@@ -657,7 +625,7 @@ proc hold::main {arguments} {
     if {$mode eq "split" && [llength $arguments] == 7} {
         environment
         lassign [lrange $arguments 1 end] cell freq vout pump_w pump_l result_path
-        set stages [llength [dict get [chain $cell] storage]]
+        set stages [llength [dict get [bench::chain $cell] storage]]
         set base [file join $::env(SIGNOFF_DIR) split]
         set handle [open $base.sp w]
         puts -nonewline $handle [split_deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \

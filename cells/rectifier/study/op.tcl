@@ -21,7 +21,8 @@
 # Each round's extrapolation is kept in RESULT.next, from which a search
 # that was stopped goes on.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+# the linear start; hold.tcl sources the bench
+source [file join [file dirname [file normalize [info script]]] hold.tcl]
 
 namespace eval op {
     variable skip 300
@@ -65,17 +66,6 @@ proc op::extrapolate {m1 m2 r} {
     return [lmap b $m1 c $m2 {expr {$c + ($c - $b) * $r / (1.0 - $r)}}]
 }
 
-# linear profile up to vout, pumps halfway between their neighbours
-proc op::linear {stages vout} {
-    set storage {}
-    set pump {}
-    for {set k 1} {$k <= $stages} {incr k} {
-        lappend storage [expr {$vout * $k / double($stages)}]
-        lappend pump [expr {$vout * ($k - 0.5) / double($stages)}]
-    }
-    return [dict create storage $storage pump $pump]
-}
-
 # The file's text: a first line naming the generator and the sizing, then
 # a Tcl dict that bench::read_op reads
 proc op::text {cell corner freq amp storage pump notes} {
@@ -108,7 +98,9 @@ proc op::search {cell freq start result} {
     set amp [dict get $bench::amplitude $cell]
     set stages [llength [dict get [bench::chain $cell] storage]]
     if {[string is double -strict $start]} {
-        set state [linear $stages $start]
+        # linear profile up to vout, pumps halfway between their neighbours
+        set storage [hold::linear_profile $stages $start]
+        set state [dict create storage $storage pump [hold::midpoints $storage]]
     } else {
         set state [bench::read_op $start]
     }
@@ -166,21 +158,8 @@ proc op::search {cell freq start result} {
 proc op::config_text {cell corner freq start} {
     set name "op-$cell-$corner-[expr {round($freq / 1e6)}]"
     set result build/op/results/\$SIGNOFF_CORNER/$cell-[expr {round($freq / 1e6)}].op
-    return "# written by cells/rectifier/study/op.tcl
-include = \"signoff/rectifier.limits.toml\"
-name = \"$name\"
-
-\[library\]
-cells = \[\"rect8\", \"rect16\"\]
-layout = \"build/gds/{cell}.gds\"
-schematic = \"cells/rectifier/{cell}.spice\"
-
-\[\[bench\]\]
-name = \"op\"
-cell = \"$cell\"
-command = \"sh -c 'mkdir -p build/op/results/\$SIGNOFF_CORNER && tclsh cells/rectifier/study/op.tcl search $cell $freq $start $result'\"
-minutes = 600
-"
+    return [bench::sim_config cells/rectifier/study/op.tcl $name op $cell \
+        "sh -c 'mkdir -p build/op/results/\$SIGNOFF_CORNER && tclsh cells/rectifier/study/op.tcl search $cell $freq $start $result'" 600]
 }
 
 proc op::main {arguments} {

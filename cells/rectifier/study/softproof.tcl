@@ -14,8 +14,8 @@
 # the hold sources changed and the run repeated) and the test is made again.
 
 set here [file dirname [file normalize [info script]]]
+# hold.tcl sources the bench
 source [file join $here hold.tcl]
-source [file join [file dirname $here] benches bench.tcl]
 
 namespace eval softproof {
     variable load 100e6
@@ -92,21 +92,8 @@ proc softproof::drive {cell corner freq height} {
     file mkdir build/softproof
     set result build/softproof/${cell}_${corner}_${mhz}_${tag}mv.tcl
     set handle [open build/softproof/$name.toml w]
-    puts $handle "# written by cells/rectifier/study/softproof.tcl
-include = \"signoff/rectifier.limits.toml\"
-name = \"$name\"
-
-\[library\]
-cells = \[\"rect8\", \"rect16\"\]
-layout = \"build/gds/{cell}.gds\"
-schematic = \"cells/rectifier/{cell}.spice\"
-
-\[\[bench\]\]
-name = \"softproof\"
-cell = \"$cell\"
-command = \"tclsh cells/rectifier/study/softproof.tcl $cell $freq $height $result\"
-minutes = 60
-"
+    puts $handle [bench::sim_config cells/rectifier/study/softproof.tcl $name softproof $cell \
+        "tclsh cells/rectifier/study/softproof.tcl $cell $freq $height $result" 60]
     close $handle
     exec signoff sim build/softproof/$name.toml softproof --corner $corner --samples 0 >@ stdout 2>@ stderr
 }

@@ -101,7 +101,7 @@ An operating point is refused (the run fails) when it names another cell, band e
 | rect8 | 0.1 V | 0.3 V | 0.1 V | 0.3 V |
 | rect16 | 0.5 V | 0.02 V | 0.2 V | 0.8 V |
 
-The height comes off the printed figure, so it is chosen per corner as the smallest that lets every node's rise clear the floor. At ss_cold the chain moves slowly (its slowest time constant is tens of microseconds), and a window pair of 170 cycles sees a rise in proportion to D: for rect8 at ss_cold, 860 MHz, D = 0.3 V gave least rises of 162 and 169 uV per pair of 200-cycle windows (node s7; `make floor`, the bench's own run, with the windows of that time), and D = 0.1 V gave 16 to 22 uV from the same start, below the floor (by hand, `bench::measure` on the provisional start of the bracket runs). For rect16 at ss_cold no height up to vout makes every node rise by the floor within the budget: D = 0.4 V gave least rises of 12.6 and 16.7 uV at x2_s7 (node 30 of 32), a sixth of the floor, from the stored point (the first `make floor` run of rect16, windows of 200 cycles, stopped after its own run). The table's 0.02 V for rect16 at ss_cold is the largest height that could still meet the 1.2 V row from the stored steady state of 1.2247 V; the bench prints 0 V there, and the row stays open (see "Figures").
+The height comes off the printed figure, so it is chosen per corner as the smallest that lets every node's rise clear the floor. At ss_cold the chain moves slowly (its slowest time constant is tens of microseconds), and a window pair of 170 cycles sees a rise in proportion to D: for rect8 at ss_cold, 860 MHz, D = 0.3 V gave least rises of 162 and 169 uV per pair of 200-cycle windows (node s7; `make floor`, the bench's own run, with the windows of that time), and D = 0.1 V gave 16 to 22 uV from the same start, below the floor (`bench::measure` called directly, outside signoff's bench list, on the provisional start of the bracket runs). For rect16 at ss_cold no height up to vout makes every node rise by the floor within the budget: D = 0.4 V gave least rises of 12.6 and 16.7 uV at x2_s7 (node 30 of 32), a sixth of the floor, from the stored point (the first `make floor` run of rect16, windows of 200 cycles, stopped after its own run). The table's 0.02 V for rect16 at ss_cold is the largest height that could still meet the 1.2 V row from the stored steady state of 1.2247 V; the bench prints 0 V there, and the row stays open (see "Figures").
 
 ### Noise floor and time step
 
@@ -165,7 +165,7 @@ signoff draws the 30 fixed-seed samples at tt only. They start from the tt point
 
 ### Second simulation of vout
 
-`make bracket` (`cells/rectifier/study/bracket.tcl`) runs rect8 at ss_cold and 860 MHz free under its load for 86,000 cycles (100 us) from below and from above, through `signoff sim`, and takes the mean of every storage node over windows of 2,000 cycles. The two runs were started by hand with the same `bracket.tcl run` command before `make op` had a settled point, from a provisional point (the last window of a 4,000-cycle free run from a linear 1.6 V profile, vout 1.5998 V) scaled by 0.95 and 1.05; that start is 1.5198 V and 1.6798 V at vout, below and above the stored point of 1.5884 V. The run's script stopped with an error of its ngspice wrapper (since fixed) after ngspice had finished, so the window means were parsed afterwards from the ngspice logs with `bracket::parse`. Those runs passed the step to ngspice with six digits (since fixed), so their windows drift from whole cycles by about a picosecond over the run.
+`make bracket` (`cells/rectifier/study/bracket.tcl`) runs rect8 at ss_cold and 860 MHz free under its load for 86,000 cycles (100 us) from below and from above, through `signoff sim`, and takes the mean of every storage node over windows of 2,000 cycles. The two runs were started with the `bracket.tcl run` command directly, not through `make bracket`, before `make op` had a settled point, from a provisional point (the last window of a 4,000-cycle free run from a linear 1.6 V profile, vout 1.5998 V) scaled by 0.95 and 1.05; that start is 1.5198 V and 1.6798 V at vout, below and above the stored point of 1.5884 V. The run's script stopped with an error of its ngspice wrapper (since fixed) after ngspice had finished, so the window means were parsed afterwards from the ngspice logs with `bracket::parse`. Those runs passed the step to ngspice with six digits (since fixed), so their windows drift from whole cycles by about a picosecond over the run.
 
 | run | vout at 0 / 23 / 47 / 70 / 93 / 100 us | last window's change | ngspice and signoff CPU | wall | peak memory |
 |---|---|---|---|---|---|

@@ -130,7 +130,7 @@ The sizes are in `cells/rectifier/sizing.tcl` and the hand-written `cells/rectif
 
 At four times the step, with the reltol tight enough for it, the currents agree with the study's to well within the 0.1 nA floor, and a ten times tighter reltol at the study's step changes them by about 0.001 nA. Two findings came with it:
 
-- 40 steps a cycle, the step of rounds 1 to 3, is not enough. The first check, on b14p28 at 40 steps, read 38.388 nA where 160 steps read 38.605 nA, a change of 0.22 nA, twice the floor; rect16 moved by up to 5 % between rounds 3 and 4. A probe on the same run (ngspice by hand, rect8 of b14p28 held at 1.2 V, one round from the round-3 profile) gave 38.388, 38.605, 38.605 and 37.968 nA at 40, 80, 160 and 320 steps with reltol 1e-5, and 38.604 and 38.605 nA at 80 and 320 steps with reltol 1e-6. The study therefore runs at 80 steps.
+- 40 steps a cycle, the step of rounds 1 to 3, is not enough. The first check, on b14p28 at 40 steps, read 38.388 nA where 160 steps read 38.605 nA, a change of 0.22 nA, twice the floor; rect16 moved by up to 5 % between rounds 3 and 4. A probe on the same run (ngspice run directly on a deck outside the study, rect8 of b14p28 held at 1.2 V, one round from the round-3 profile) gave 38.388, 38.605, 38.605 and 37.968 nA at 40, 80, 160 and 320 steps with reltol 1e-5, and 38.604 and 38.605 nA at 80 and 320 steps with reltol 1e-6. The study therefore runs at 80 steps.
 - At 320 steps a cycle reltol 1e-5 loses accuracy on rect8: it read 0.64 nA low, where 320 steps at reltol 1e-6 agree with 80 steps at 1e-5. On rect16 the same setting agreed to 0.00002 nA. A finer step alone is therefore not a safe second simulation; the four-times-finer run needs a ten times tighter reltol with it, and the short bench's noise-floor runs of the next issue have to take this into account.
 
 The free run started rect8 from the study's settled profile with vout on its 100 MOhm load, at 80 steps a cycle. A small-signal run puts the vout node's capacitance at 10 MHz, with the other storage nodes on sources. The net current into vout is the delivered current less vout over 100 MOhm, which predicts the rate at which vout rises over the first window of 100 cycles:
