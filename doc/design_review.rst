@@ -75,6 +75,26 @@ Every finding of the design reviews of the plan, and every review case filed aga
      - ideal-source holds misread the delivered current
      - the sizing study holds every storage node and vout through 100 kOhm and reads each current from the resistor; ``make sizing-check`` repeats a held run with a four times finer step and a ten times tighter reltol and runs the tile free under its load, and the study table reports the rf-port DC current of each held rect16 run
      - covered: the free run moved vout in the predicted sense at 0.90 (b14p28) and 0.91 (b14p26) of the predicted rate; 320 steps a cycle with reltol 1e-6, and reltol 1e-6 alone, changed the held currents by at most 0.001 nA from 80 steps; 40 steps read up to 0.22 nA low, so the study runs at 80; 320 steps at reltol 1e-5 read 0.63 nA low on rect8, so a finer step is only a second simulation together with a tighter reltol (``doc/sizing-study.md``, "Second simulations")
+   * - R17
+     - held runs read low before the pump nodes settle
+     - the long held runs of the sizing study (``hold::measure_long``): pumps started 0.3 mV low, read from cycle 4,000 on only once no pump node moves by more than 10 uV a window of 250 cycles, a reading with pumps still rising reported as a lower bound; tests study-pump-1.9 to 1.13 (rising, falling, just inside the floor, both orders) and study-reading-1.14 to 1.20; the baseline re-read of b14p26 in round 5 (``doc/sizing-study.md``)
+     - covered for the study: every binding round-5 reading of rect16 settled with its pumps rising by at most 10.0 uV a window; the baseline reads 12.43 / 12.38 nA at 1.2 V, below the 12.68 / 12.69 nA of round 4's 700-cycle runs once the inner holds are within the floor. ``study:held_vs_free`` stays open until the held proof of the bench stands in ``make op`` and the bench
+   * - R18
+     - the held proof could not prove vout16 within its cap
+     - held-proof runs in CI with their CPU, and the floor run in the notes
+     - open: the held proof is not built yet (``rectifier:spec:vout16``)
+   * - R19
+     - the bracket's 5 % rule cannot pass where the deficit is large
+     - ``study:bracket`` restated with the held bound
+     - open: the held proof is not built yet (``study:bracket``)
+   * - R20
+     - the caps let CI exceed 240 CPU-minutes
+     - ``.ci/run`` under ``/usr/bin/time`` in each closing note, against the plan's sum of 194 CPU-minutes
+     - covered for this landing by the closing note's figures; the rect16 free start is still over its cap of 70 CPU-s (``doc/rectifier.md``, "Figures")
+   * - R21
+     - rect16 meets its rows by 2 %
+     - the margin study, round 5 of ``doc/sizing-study.md`` and ``doc/sizing-study-table.md``, and the signoff figures of vout16 and cp16
+     - partly covered: the chosen b12p30k (stacked storage) holds cp16 within 0.97 pF at every corner of the study's runs (0.961 pF at ff_hot) and delivers 12.52 nA at 1.2 V, 4.3 % over the load, short of the 13.2 nA; three attempts and the analysis are in ``doc/sizing-study.md``, "Why the margin is out of reach", and the row stands in ``signoff/pending`` as ``study:margin16``
 
 Second review of the plan
 -------------------------

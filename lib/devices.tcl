@@ -101,7 +101,8 @@ proc nanotagcells::well_tap {cell side} {
     }
 }
 
-# rectangles of a saved cell, by layer, in internal units
+# Rectangles of a saved cell, by layer, in internal units. Subcells are read
+# from the same folder and their rectangles added where they are placed.
 proc nanotagcells::shapes {cell} {
     variable magdir
     set path [file join $magdir $cell.mag]
@@ -114,15 +115,39 @@ proc nanotagcells::shapes {cell} {
 
     set result [dict create]
     set layer {}
+    set child {}
     foreach line [split $text \n] {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            dict lappend result $layer [list $x1 $y1 $x2 $y2]
+            # checkpaint is Magic's note of where DRC must look again, not paint
+            if {$layer ne "checkpaint"} {
+                dict lappend result $layer [list $x1 $y1 $x2 $y2]
+            }
+        } elseif {[regexp {^use (\S+)} $line -> child]} {
+            continue
+        } elseif {$child ne {} && [regexp {^transform((?: -?\d+){6})$} $line -> transform]} {
+            dict for {name rects} [shapes $child] {
+                foreach rect $rects {
+                    dict lappend result $name [transformed $rect $transform]
+                }
+            }
+            set child {}
         }
     }
     return $result
+}
+
+# a rectangle moved by a Magic transform {a b c d e f}: x' = ax + by + c, y' = dx + ey + f
+proc nanotagcells::transformed {rect transform} {
+    lassign $rect x1 y1 x2 y2
+    lassign $transform a b c d e f
+    set xa [expr {$a * $x1 + $b * $y1 + $c}]
+    set ya [expr {$d * $x1 + $e * $y1 + $f}]
+    set xb [expr {$a * $x2 + $b * $y2 + $c}]
+    set yb [expr {$d * $x2 + $e * $y2 + $f}]
+    return [list [expr {min($xa, $xb)}] [expr {min($ya, $yb)}] [expr {max($xa, $xb)}] [expr {max($ya, $yb)}]]
 }
 
 proc nanotagcells::bounds {rects} {
@@ -296,10 +321,11 @@ proc nanotagcells::terminals {cell side} {
     return [dict create down $down up $up extra $extra well $well]
 }
 
-# place a cell with its origin at (x, y) internal units in the edit cell
-proc nanotagcells::place {cell instance x y} {
+# Place a cell with its origin at (x, y) internal units in the edit cell,
+# turned as getcell takes it (270 is a quarter turn anticlockwise).
+proc nanotagcells::place {cell instance x y {orientation {}}} {
     box values 0 0 0 0
-    getcell $cell child 0 0 parent $x $y
+    getcell $cell {*}$orientation child 0 0 parent $x $y
     identify $instance
     select clear
     return $instance

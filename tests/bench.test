@@ -194,6 +194,25 @@ test bench-op-4.8 {a missing netlist fails} -body {
     bench::measure rect8 ss_cold ss_cold 860e6 [file join $cases other_freq.op] [file join $work none.spice] $work
 } -returnCodes error -match glob -result {missing file *none.spice}
 
+test bench-counts-4.10 {rect8's counts at ss_cold are put back after a run that fails} -body {
+    catch {bench::measure rect8 ss_cold ss_cold 860e6 [file join $cases other_freq.op] [file join $work none.spice] $work}
+    list $bench::skip $bench::window $bench::windows
+} -result {50 170 3}
+
+test bench-counts-4.11 {every cell and corner with counts of its own runs the same cycles as the others} -body {
+    set problems {}
+    dict for {cell corners} $bench::counts {
+        dict for {corner counts} $corners {
+            set run [dict merge [dict create skip $bench::skip window $bench::window windows $bench::windows] $counts]
+            dict with run {}
+            if {$skip + $window * $windows != $bench::skip + $bench::window * $bench::windows || $windows < 2} {
+                lappend problems $cell/$corner
+            }
+        }
+    }
+    set problems
+} -result {}
+
 test bench-op-4.9 {every committed operating point reads, names today's sizing and its own file} -body {
     set problems {}
     set files [glob -nocomplain [file join $root cells rectifier op *.op]]

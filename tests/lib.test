@@ -23,6 +23,10 @@ proc unit {args} {
     nanotagcells::mim_unit [dict merge {w 10 l 10} $args]
 }
 
+proc stack {args} {
+    nanotagcells::mim_stack [dict merge {w 10 l 10} $args]
+}
+
 set ring_count 0
 proc ring {args} {
     incr ::ring_count
@@ -202,6 +206,81 @@ test mim-type {a side that is not a number} -body {
 test mim-missing {a missing side} -body {
     nanotagcells::mim_unit {w 10}
 } -returnCodes error -result {mim_unit: missing parameter l}
+
+# mim_stack
+
+test stack-valid {a valid call draws capm, capm2 and metal5} -body {
+    set shapes [nanotagcells::shapes [stack]]
+    list [dict exists $shapes mimcap] [dict exists $shapes mimcap2] [dict exists $shapes metal5]
+} -result {1 1 1}
+
+test stack-cover {capm2 is as large as capm and covers the m3_1's top contact} -body {
+    set shapes [nanotagcells::shapes [stack w 20 l 12]]
+    lassign [nanotagcells::bounds [dict get $shapes mimcap]] mx1 my1 mx2 my2
+    lassign [nanotagcells::bounds [dict get $shapes mimcap2]] qx1 qy1 qx2 qy2
+    lassign [nanotagcells::bounds [dict get $shapes mimcapcontact]] cx1 cy1 cx2 cy2
+    list [expr {$qx2 - $qx1 == $mx2 - $mx1}] [expr {$qy2 - $qy1 == $my2 - $my1}] \
+        [expr {$qx1 <= $cx1 && $qy1 <= $cy1 && $qx2 >= $cx2 && $qy2 >= $cy2}]
+} -result {1 1 1}
+
+test stack-plates {the plates of a stack: one metal4 middle plate, one landing, metal5 inside the outline} -body {
+    set cell [stack]
+    set plates [nanotagcells::plates $cell]
+    lassign [dict get $plates outline] ox1 oy1 ox2 oy2
+    lassign [nanotagcells::bounds [dict get [nanotagcells::shapes $cell] metal5]] x1 y1 x2 y2
+    list [expr {[dict get $plates stub] ne {}}] [expr {$x1 >= $ox1 && $y1 >= $oy1 && $x2 <= $ox2 && $y2 <= $oy2}]
+} -result {1 1}
+
+proc full_drc {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}
+
+test stack-drc {the smallest, the largest and an unequal stack draw clean in the full rules} -body {
+    lmap size {{2 2} {30 30} {7.5 12.25}} {
+        lassign $size w l
+        full_drc [stack w $w l $l]
+    }
+} -result {0 0 0}
+
+test stack-w-below {W just under the kit's 2 um} -body {
+    stack w 1.995
+} -returnCodes error -match glob -result {mim_stack: parameter w = 1.995 um is below*}
+
+test stack-w-above {W just over the kit's 30 um} -body {
+    stack w 30.005
+} -returnCodes error -match glob -result {mim_stack: parameter w = 30.005 um is above*}
+
+test stack-l-below {L just under the kit's 2 um} -body {
+    stack l 1.995
+} -returnCodes error -match glob -result {mim_stack: parameter l = 1.995 um is below*}
+
+test stack-l-above {L just over the kit's 30 um} -body {
+    stack l 30.005
+} -returnCodes error -match glob -result {mim_stack: parameter l = 30.005 um is above*}
+
+test stack-off-grid {a side off the grid} -body {
+    stack l 10.001
+} -returnCodes error -match glob -result {mim_stack: parameter l = 10.001 um is off the*grid}
+
+test stack-type {a side that is not a number} -body {
+    stack w ten
+} -returnCodes error -match glob -result {mim_stack: parameter w must be a length*}
+
+test stack-missing {a missing side} -body {
+    nanotagcells::mim_stack {l 10}
+} -returnCodes error -result {mim_stack: missing parameter w}
+
+test stack-extra {an unknown parameter} -body {
+    stack layers 2
+} -returnCodes error -result {mim_stack: unknown parameter layers}
 
 # guard_ring
 

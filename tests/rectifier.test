@@ -177,6 +177,89 @@ test tile-missing-plate {a sizing without pump_plate} -body {
     rectifier::tile tile_plate_missing [dict remove $base pump_plate]
 } -returnCodes error -match glob -result {*pump_plate*}
 
+# stacked storage capacitors
+
+test tile-stack-drc {stacked storage capacitors at the committed sizes draw clean} -body {
+    rectifier::tile tile_stack [dict merge $base {store_stack 1}]
+    full_drc tile_stack
+} -result 0
+
+test tile-stack-pitch {at the committed sizes the stack's outline and the capacitor gap set the stage pitch} -body {
+    set stack [nanotagcells::mim_stack [dict create w [dict get $base store_w] l [dict get $base store_l]]]
+    lassign [dict get [nanotagcells::plates $stack] outline] x1 - x2 -
+    set least [expr {$x2 - $x1 + [rectifier::um $rectifier::cap_gap]}]
+    lassign [origin tile_stack xcs1] first
+    lassign [origin tile_stack xcs2] second
+    expr {$second - $first - $least}
+} -match regexp -result {^[01]$}
+
+# capacitors of an extracted cell as {model top bottom}, from Magic's flat netlist
+proc extracted_caps {cell} {
+    set folder $nanotagcells::magdir
+    set netlist [file join $folder $cell.ext.spice]
+    file delete $netlist
+    load $cell
+    extract path $folder
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice -p $folder -o $netlist
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+
+    set caps {}
+    foreach {- top bottom model} [regexp -all -inline -line \
+            {^X\S* (\S+) (\S+) sky130_fd_pr__cap_mim_(m3_[12]) } $text] {
+        lappend caps [list $model $top $bottom]
+    }
+    return $caps
+}
+
+test tile-stack-netlist {each storage node has an m3_1 with its bottom plate on vss and an m3_2 with its top plate on vss} -body {
+    set caps [extracted_caps tile_stack]
+    set store {}
+    foreach cap $caps {
+        if {"vss" in $cap} {
+            lappend store $cap
+        }
+    }
+    list [llength [lsearch -all -index 0 $caps m3_1]] [llength [lsearch -all -index 0 $caps m3_2]] [lsort $store]
+} -result [list 16 8 [lsort [concat \
+    [lmap node {s1 s2 s3 s4 s5 s6 s7 vout} {list m3_1 $node vss}] \
+    [lmap node {s1 s2 s3 s4 s5 s6 s7 vout} {list m3_2 vss $node}]]]]
+
+test tile-bad-stack {store_stack other than 0 or 1} -body {
+    rectifier::tile tile_stack_two [dict merge $base {store_stack 2}]
+} -returnCodes error -match glob -result {tile: parameter store_stack must be one of 0, 1*}
+
+test tile-missing-stack {a sizing without store_stack} -body {
+    rectifier::tile tile_stack_missing [dict remove $base store_stack]
+} -returnCodes error -result {tile: missing parameter store_stack}
+
+# stacked pump capacitors
+
+test tile-pump-stack-drc {stacked pump and storage capacitors at the committed sizes draw clean} -body {
+    rectifier::tile tile_pump_stack [dict merge $base {store_stack 1 pump_stack 1}]
+    full_drc tile_pump_stack
+} -result 0
+
+test tile-pump-stack-netlist {with the bottom plate on rf each pump node has an m3_1 and an m3_2 whose outer plates are on rf} -body {
+    set pumps {}
+    foreach cap [extracted_caps tile_pump_stack] {
+        if {"rf" in $cap} {
+            lappend pumps $cap
+        }
+    }
+    lsort $pumps
+} -result [lsort [concat \
+    [lmap node {p1 p2 p3 p4 p5 p6 p7 p8} {list m3_1 $node rf}] \
+    [lmap node {p1 p2 p3 p4 p5 p6 p7 p8} {list m3_2 rf $node}]]]
+
+test tile-missing-pump-stack {a sizing without pump_stack} -body {
+    rectifier::tile tile_pump_stack_missing [dict remove $base pump_stack]
+} -returnCodes error -result {tile: missing parameter pump_stack}
+
 # two tiles in a chain, as rect16
 
 # port labels with their numbers, in port order

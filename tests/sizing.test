@@ -99,6 +99,26 @@ test sizing-3.5 {every tile puts the top or the bottom pump plate on rf} -body {
     set bad
 } -result {}
 
+test sizing-3.6 {every tile says whether its storage capacitors are stacked} -body {
+    set bad {}
+    dict for {name size} $sizing::cells {
+        if {![dict exists $size tile] && (![dict exists $size store_stack] || [dict get $size store_stack] ni {0 1})} {
+            lappend bad $name
+        }
+    }
+    set bad
+} -result {}
+
+test sizing-3.7 {every tile says whether its pump capacitors are stacked} -body {
+    set bad {}
+    dict for {name size} $sizing::cells {
+        if {![dict exists $size tile] && (![dict exists $size pump_stack] || [dict get $size pump_stack] ni {0 1})} {
+            lappend bad $name
+        }
+    }
+    set bad
+} -result {}
+
 # capacitance
 test sizing-4.1 {10 x 10 um MiM is 200 + 7.6 fF, hand calculation} -body {
     near [sizing::mim_cap 10 10] 207.6 0.1

@@ -51,6 +51,83 @@ test study-settle-1.8 {windows of unequal length fail} -body {
     hold::settled {0.0 18.0} {0.0 0.0 18.0}
 } -returnCodes error -match glob -result {*unequal*}
 
+# pump trend of long held runs: floor 10 uV a window
+test study-pump-1.9 {pumps still rising just past the floor make a lower bound} -body {
+    set trend [hold::pump_trend {0.5 0.7 0.9} {0.500005 0.7000101 0.9}]
+    list [dict get $trend rise_node] [dict get $trend reasons]
+} -result {2 {{pump 2 still rises 10.1 uV a window}}}
+
+test study-pump-1.10 {a pump falling just past the floor is named} -body {
+    set trend [hold::pump_trend {0.5 0.7 0.9} {0.5 0.7 0.8999899}]
+    list [dict get $trend fall_node] [dict get $trend reasons]
+} -result {3 {{pump 3 falls 10.1 uV a window}}}
+
+test study-pump-1.11 {pumps just inside the floor either way count} -body {
+    dict get [hold::pump_trend {0.5 0.7 0.9} {0.5000099 0.7 0.8999901}] reasons
+} -result {}
+
+test study-pump-1.12 {the largest rise is found in either order of unequal rises} -body {
+    list [dict get [hold::pump_trend {0 0 0} {2e-5 5e-5 0}] rise_node] \
+        [dict get [hold::pump_trend {0 0 0} {5e-5 2e-5 0}] rise_node]
+} -result {2 1}
+
+test study-pump-1.13 {windows of unequal length fail} -body {
+    hold::pump_trend {0 0} {0 0 0}
+} -returnCodes error -match glob -result {*unequal*}
+
+# reading of a long run: windows of hold currents (h) and pump means (p)
+proc long_values {holds pumps} {
+    set values [dict create]
+    set w 0
+    foreach window_holds $holds window_pumps $pumps {
+        set n 0
+        foreach h $window_holds p $window_pumps {
+            incr n
+            dict set values h_w${w}_n$n $h
+            dict set values p_w${w}_n$n $p
+        }
+        incr w
+    }
+    return $values
+}
+
+test study-reading-1.14 {pumps that stop rising give a settled reading at the first quiet pair} -body {
+    set values [long_values {{0.02 12.0} {0.02 12.4} {0.03 12.5} {0.03 12.5}} \
+        {{0.5 1.0} {0.5003 1.0002} {0.500305 1.000205} {0.50031 1.00021}}]
+    set reading [hold::reading $values 2 4 1]
+    list [dict get $reading state] [dict get $reading window] [lindex [dict get $reading holds] end]
+} -result {settled 2 12.5}
+
+test study-reading-1.15 {pumps still rising at the last pair give a lower bound} -body {
+    set values [long_values {{0.02 12.0} {0.02 12.3} {0.02 12.4}} {{0.5 1.0} {0.5003 1.0002} {0.50045 1.0003}}]
+    set reading [hold::reading $values 2 3 1]
+    list [dict get $reading state] [dict get $reading window]
+} -result {lower_bound 2}
+
+test study-reading-1.16 {a pump that falls voids the reading} -body {
+    set values [long_values {{0.02 12.5} {0.02 12.5}} {{0.5 1.0} {0.5 0.9998}}]
+    dict get [hold::reading $values 2 2 1] state
+} -result unsettled
+
+test study-reading-1.17 {quiet pumps with an inner hold over the floor do not settle} -body {
+    set values [long_values {{0.15 12.5} {0.15 12.5}} {{0.5 1.0} {0.5 1.0}}]
+    dict get [hold::reading $values 2 2 1] state
+} -result unsettled
+
+test study-reading-1.18 {a pair before the first judged window is never read} -body {
+    set values [long_values {{0.02 12.0} {0.02 12.5} {0.02 12.6}} {{0.5 1.0} {0.5 1.0} {0.50002 1.0}}]
+    set reading [hold::reading $values 2 3 2]
+    list [dict get $reading state] [dict get $reading window]
+} -result {lower_bound 2}
+
+test study-reading-1.19 {no pair to judge fails} -body {
+    hold::reading [long_values {{0.0 12.0}} {{0.5 1.0}}] 2 1 1
+} -returnCodes error -match glob -result {*no window pair*}
+
+test study-reading-1.20 {a missing window value fails} -body {
+    hold::reading [dict remove [long_values {{0.0 12.0} {0.0 12.0}} {{0.5 1.0} {0.5 1.0}}] p_w1_n2] 2 2 1
+} -returnCodes error -match glob -result {*p_w1_n2*}
+
 # deck output
 test study-parse-2.1 {a settled run parses and settles} -body {
     set values [hold::parse [case settled.txt] 8]
@@ -98,6 +175,27 @@ test study-run-3.2 {a crashed ngspice run fails the measurement} -constraints ng
         "" $header [file join $cases broken.spice] $folder -40 1]
     dict get $result status
 } -result failed
+
+test study-run-3.9 {a missing netlist fails the long held measurement} -body {
+    set folder [makeDirectory study_long_missing]
+    set profile [hold::linear_profile 8 1.2]
+    dict get [hold::measure_long rect8 0.375 860e6 $profile [hold::midpoints $profile] \
+        [file join $cases settled.txt] [file join $folder no_such_netlist.spice] $folder -40 1] status
+} -result failed
+
+test study-run-3.10 {a crashed ngspice run fails the long held measurement} -constraints ngspice -body {
+    set folder [makeDirectory study_long_crash]
+    set header [makeFile "* empty header" header.spice $folder]
+    set profile [hold::linear_profile 8 1.2]
+    dict get [hold::measure_long rect8 0.375 860e6 $profile [hold::midpoints $profile] \
+        $header [file join $cases broken.spice] $folder -40 1] status
+} -result failed
+
+test study-run-3.11 {a start point for the other cell fails the steps} -body {
+    set folder [makeDirectory study_start_cell]
+    hold::steps rect16 0.3 {860e6/1.2/1} [file join $cases settled.txt] [file join $cases broken.spice] \
+        $folder -40 $folder ss_cold [file join $root cells rectifier op rect8_ss_cold_860.op]
+} -returnCodes error -match glob -result {*for rect8, not rect16*}
 
 test study-run-3.5 {a step with a bad held level fails} -body {
     hold::parse_step 860e6/high/4
@@ -226,20 +324,43 @@ test study-extrapolate-4.10 {a run that turns back is not extrapolated} -body {
 
 # candidates
 test study-candidates-5.1 {a listed candidate reads} -body {
-    dict get [lindex [study::read_candidates "# name ...\nbase 3 8 0.35 15 16 top\n"] 0] plate
+    dict get [lindex [study::read_candidates "# name ...\nbase 3 8 0.35 15 16 top 0 0\n"] 0] plate
 } -result top
 
 test study-candidates-5.2 {a short line fails} -body {
-    study::read_candidates "base 3 8 0.35 15 16\n"
+    study::read_candidates "base 3 8 0.35 15 16 top 0\n"
 } -returnCodes error -match glob -result {*line 1*}
 
 test study-candidates-5.3 {a bad plate fails} -body {
-    study::read_candidates "base 3 8 0.35 15 16 middle\n"
+    study::read_candidates "base 3 8 0.35 15 16 middle 0 0\n"
 } -returnCodes error -match glob -result {*plate*}
 
 test study-candidates-5.4 {a name listed twice fails} -body {
-    study::read_candidates "base 3 8 0.35 15 16 top\nbase 3 12 0.35 15 16 top\n"
+    study::read_candidates "base 3 8 0.35 15 16 top 0 0\nbase 3 12 0.35 15 16 top 1 0\n"
 } -returnCodes error -match glob -result {*twice*}
+
+test study-candidates-5.7 {a stack other than 0 or 1 fails} -body {
+    study::read_candidates "base 3 8 0.35 15 16 top 2 0\n"
+} -returnCodes error -match glob -result {*stack*}
+
+test study-netlist-5.8 {a stacked candidate's netlist has an m3_2 with its top plate on vss over every storage node} -body {
+    set sizes [study::sizes [lindex [study::read_candidates "base 3 14 0.35 26 30 bottom 1 0\n"] 0]]
+    regexp -all -inline -line {^XCT\d+ .*$} [study::netlist $sizes]
+} -result {{XCT1 vss s1 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT2 vss s2 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT3 vss s3 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT4 vss s4 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT5 vss s5 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT6 vss s6 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT7 vss s7 sky130_fd_pr__cap_mim_m3_2 W=30 L=30} {XCT8 vss vout sky130_fd_pr__cap_mim_m3_2 W=30 L=30}}
+
+test study-candidates-5.9 {a pump stack other than 0 or 1 fails} -body {
+    study::read_candidates "base 3 8 0.35 15 16 top 1 yes\n"
+} -returnCodes error -match glob -result {*pstack*}
+
+test study-netlist-5.10 {a stacked pump has an m3_2 with its top plate on rf, for either plate on rf} -body {
+    set lines {}
+    foreach plate {bottom top} {
+        set sizes [study::sizes [lindex [study::read_candidates "base 3 14 0.35 22 30 $plate 1 1\n"] 0]]
+        lappend lines [regexp -inline -line {^XC[PQ]1 .*$} [study::netlist $sizes]] \
+            [regexp -inline -line {^XCQ1 .*$} [study::netlist $sizes]]
+    }
+    set lines
+} -result {{{XCP1 p1 rf sky130_fd_pr__cap_mim_m3_1 W=22 L=22}} {{XCQ1 rf p1 sky130_fd_pr__cap_mim_m3_2 W=22 L=22}} {{XCP1 rf p1 sky130_fd_pr__cap_mim_m3_1 W=22 L=22}} {{XCQ1 p1 rf sky130_fd_pr__cap_mim_m3_2 W=22 L=22}}}
 
 test study-candidates-5.5 {an empty list fails} -body {
     study::read_candidates "# nothing\n"
@@ -296,6 +417,27 @@ test study-rank-6.4 {among candidates that miss, the higher worse current ranks 
         [lmap s [study::rank [list $b $a]] {dict get $s name}]
 } -result {{b a} {b a}}
 
+test study-rank-6.6 {the margin met ranks ahead of more current with cp16 just over 0.97 pF, in both orders} -body {
+    set a [summary a 15.0 40.0 0.9701 20000]
+    set b [summary b 13.2 30.0 0.97 20000]
+    list [lmap s [study::rank [list $a $b]] {dict get $s name}] \
+        [lmap s [study::rank [list $b $a]] {dict get $s name}]
+} -result {{b a} {b a}}
+
+test study-rank-6.7 {rect16 just under 13.2 nA misses the margin, in both orders} -body {
+    set a [summary a 13.19 40.0 0.90 20000]
+    set b [summary b 13.2 13.0 0.97 20000]
+    list [lmap s [study::rank [list $a $b]] {dict get $s name}] \
+        [lmap s [study::rank [list $b $a]] {dict get $s name}]
+} -result {{b a} {b a}}
+
+test study-rank-6.8 {with the margin missed, cp16 within 0.97 pF ranks ahead of 13.2 nA, in both orders} -body {
+    set a [summary a 13.5 40.0 0.98 20000]
+    set b [summary b 12.5 30.0 0.96 20000]
+    list [lmap s [study::rank [list $a $b]] {dict get $s name}] \
+        [lmap s [study::rank [list $b $a]] {dict get $s name}]
+} -result {{b a} {b a}}
+
 test study-rank-6.5 {area just past 30,000 um2 ranks behind} -body {
     set a [summary a 13.0 13.0 0.9 30000.1]
     set b [summary b 12.5 12.5 0.9 30000.0]
@@ -313,26 +455,38 @@ test study-wiring-7.2 {a garbled capacitor value fails} -body {
     study::wiring "Cw0 p4 vss 1e-1x5\n" p4
 } -returnCodes error -match glob -result {*bad capacitor*}
 
+test study-split-7.4 {a stacked pump counts twice the reference capacitor, so the loading is the same either way} -body {
+    set folder [makeDirectory study_split]
+    set well [makeFile "magic\n<< nwell >>\nrect 0 0 200 200\n<< end >>" well.mag $folder]
+    set extracted "C1 p4 rf 60e-15\nC2 p4 vss 10e-15\n"
+    set single [study::pump_split {node_ff 1610.0 pump_ff 1500.0} $extracted $well {} bottom 0]
+    set stacked [study::pump_split {node_ff 3110.0 pump_ff 1500.0} $extracted $well {} bottom 1]
+    list [dict get $single total_ff] [dict get $stacked total_ff] [dict get $stacked pump_ff]
+} -result {50.0 50.0 3000.0}
+
 test study-extent-7.3 {overlapping rectangles count once} -body {
     study::layer_extent {{0 0 2 2} {1 1 3 3}}
 } -result {7.0 12.0}
 
 # runs at another time step than the study's
-proc stale_case {steps} {
+proc stale_case {steps {method long}} {
     set folder [makeDirectory study_stale_$steps]
     set saved $study::folder
     set study::folder $folder
-    set candidate [lindex [study::read_candidates "c1 3 14 0.35 28 30 bottom"] 0]
+    set candidate [lindex [study::read_candidates "c1 3 14 0.35 28 30 bottom 0 0"] 0]
     file mkdir $folder/c1/results
     set run [dict create status settled delivered_na 12.9 cp_pf 0.98 vout 1.2]
     if {$steps ne ""} {
         dict set run steps_per_cycle $steps
     }
+    if {$method ne ""} {
+        dict set run method $method
+    }
     set handle [open $folder/c1/results/rect16_ss_cold_860_1.2.tcl w]
     puts $handle $run
     close $handle
     set summary [study::summary $candidate 20000]
-    set done [study::job_done $candidate [dict create id rect16_ss_cold cell rect16 corner ss_cold steps {860e6/1.2/8}]]
+    set done [study::job_done $candidate [dict create id rect16_ss_cold_860 cell rect16 corner ss_cold steps {860e6/1.2/3}]]
     set study::folder $saved
     set status [dict get [dict get $summary runs] rect16_ss_cold_860_1.2 status]
     set problem [expr {[lsearch -glob [dict get $summary problems] "rect16_ss_cold_860_1.2: *"] >= 0}]
@@ -354,5 +508,17 @@ test study-stale-8.3 {a run with no step count on record is stale} -body {
 test study-stale-8.4 {a run at the study's step counts, and its job is done} -body {
     stale_case $hold::steps_per_cycle
 } -result {settled 0 1}
+
+test study-stale-8.5 {a held run read by the rule of 700-cycle runs is stale} -body {
+    stale_case $hold::steps_per_cycle ""
+} -result {stale 1 0}
+
+test study-stale-8.6 {a free run at the short bench's step is not stale} -body {
+    study::stale [dict create method free steps_per_cycle $bench::steps_per_cycle]
+} -result 0
+
+test study-stale-8.7 {a free run at the study's held step is} -body {
+    study::stale [dict create method free steps_per_cycle [expr {2 * $bench::steps_per_cycle}]]
+} -result 1
 
 cleanupTests

@@ -57,6 +57,8 @@ proc rectifier::tile {name sizes} {
 
     set stages [dict get $sizes stages]
     set pump_plate [nanotagcells::choice tile $sizes pump_plate {top bottom}]
+    set store_stack [nanotagcells::choice tile $sizes store_stack {0 1}]
+    set pump_stack [nanotagcells::choice tile $sizes pump_stack {0 1}]
     set bus_layer [dict get {top metal4 bottom metal3} $pump_plate]
     set device [dict create device [dict get $sizes device] \
         w [dict get $sizes w] l [dict get $sizes l] nf [dict get $sizes nf]]
@@ -64,10 +66,18 @@ proc rectifier::tile {name sizes} {
     # cells: diode with its gate side up (A) and down (B), pump and storage caps
     set cell_a [nanotagcells::device [dict merge $device {side top}]]
     set cell_b [nanotagcells::device [dict merge $device {side bottom}]]
-    set cell_pump [nanotagcells::mim_unit [dict create \
-        w [dict get $sizes pump_w] l [dict get $sizes pump_l]]]
-    set cell_store [nanotagcells::mim_unit [dict create \
-        w [dict get $sizes store_w] l [dict get $sizes store_l]]]
+    set pump_size [dict create w [dict get $sizes pump_w] l [dict get $sizes pump_l]]
+    if {$pump_stack} {
+        set cell_pump [nanotagcells::mim_stack $pump_size]
+    } else {
+        set cell_pump [nanotagcells::mim_unit $pump_size]
+    }
+    set store_size [dict create w [dict get $sizes store_w] l [dict get $sizes store_l]]
+    if {$store_stack} {
+        set cell_store [nanotagcells::mim_stack $store_size]
+    } else {
+        set cell_store [nanotagcells::mim_unit $store_size]
+    }
 
     set term_a [nanotagcells::terminals $cell_a top]
     set term_b [nanotagcells::terminals $cell_b bottom]
@@ -191,7 +201,7 @@ proc rectifier::tile {name sizes} {
             draw metal3 [list [expr {$centre - 100}] [expr {$by2 - 80}] [expr {$centre + 100}] [lindex $bus 0]]
         }
 
-        # storage capacitor, top plate (metal4) up to the bar
+        # storage capacitor, metal4 plate up to the bar
         lassign [dict get $store top] stx1 - stx2 -
         set store_centre [expr {$centre + $pitch / 2}]
         set store_x [expr {$store_centre - ($stx1 + $stx2) / 2}]

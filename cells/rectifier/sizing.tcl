@@ -1,22 +1,26 @@
 namespace eval sizing {
-    # device and capacitor sizes in um, and the pump plate on rf
+    # Device and capacitor sizes in um, and the pump plate on rf. With
+    # store_stack 1 each storage capacitor is a cap_mim_m3_2 stacked on the
+    # cap_mim_m3_1, both store_w by store_l, and pump_stack 1 does the same
+    # for the pump capacitors. The m3_2's top plate is tied to the m3_1's
+    # bottom plate, so the stack has the terminals of the m3_1.
     variable cells {
         rect8 {
             stages 8 device sky130_fd_pr__pfet_01v8_lvt
-            w 3 nf 14 l 0.35
-            pump_w 26 pump_l 26 store_w 30 store_l 30
-            pump_plate bottom
+            w 3 nf 12 l 0.35
+            pump_w 30 pump_l 30 store_w 30 store_l 30
+            pump_plate bottom store_stack 1 pump_stack 0
         }
         rect16 {tile rect8 tiles 2}
         rect8_nvt {
             stages 8 device sky130_fd_pr__nfet_03v3_nvt
             w 3 nf 8 l 0.5
             pump_w 15 pump_l 15 store_w 16 store_l 16
-            pump_plate top
+            pump_plate top store_stack 0 pump_stack 0
         }
     }
 
-    # cap_mim_m3_1, fF/um2 and fF/um
+    # cap_mim_m3_1 and cap_mim_m3_2 alike, fF/um2 and fF/um
     # Taken from the kit's Magic device defaults. The ngspice model in libs.tech/combined
     # has 2.0 fF/um2 on (w + 0.15)(l + 0.15) and no perimeter term, which gives 206.0 fF
     # for 10 x 10 um against 207.6 fF here.
@@ -104,8 +108,8 @@ proc sizing::report {cell amplitude vd} {
     dict with size {}
     set ideal [vout_ideal $stages $amplitude]
     set estimate [vout_estimate $stages $amplitude $vd]
-    set pump [mim_cap $pump_w $pump_l]
-    set store [mim_cap $store_w $store_l]
+    set pump [expr {(1 + $pump_stack) * [mim_cap $pump_w $pump_l]}]
+    set store [expr {(1 + $store_stack) * [mim_cap $store_w $store_l]}]
     set gate [expr {$w * $nf * $l}]
     set budget [cp_budget]
 
@@ -115,8 +119,10 @@ proc sizing::report {cell amplitude vd} {
     if {$estimate <= 0} {
         puts "  Va is below Vd, so the devices conduct in subthreshold where eq. (2) does not hold"
     }
-    puts [format "  pump capacitor     %7.1f fF  (%g x %g um)" $pump $pump_w $pump_l]
-    puts [format "  storage capacitor  %7.1f fF  (%g x %g um)" $store $store_w $store_l]
+    puts [format "  pump capacitor     %7.1f fF  (%g x %g um%s)" $pump $pump_w $pump_l \
+        [expr {$pump_stack ? ", stacked" : ""}]]
+    puts [format "  storage capacitor  %7.1f fF  (%g x %g um%s)" $store $store_w $store_l \
+        [expr {$store_stack ? ", stacked" : ""}]]
     puts [format "  gate area          %7.2f um2 per device, %.1f um2 per tile" \
         $gate [expr {2 * $stages * $gate}]]
     puts [format "  input Cp budget    %7.2f pF per tile, %.1f fF per stage" \

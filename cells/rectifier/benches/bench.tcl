@@ -30,6 +30,11 @@ namespace eval bench {
     variable windows 3
     variable reltol 1e-5
 
+    # Counts of a cell at one corner that differ from the above. rect8's
+    # stacked storage capacitors halve how far the chain rises in a window
+    # at ss_cold, so there the same cycles form one pair of longer windows.
+    variable counts {rect8 {ss_cold {window 255 windows 2}}}
+
     # A node counts as rising when its window mean rises by more than this,
     # V, by cell. It is at least the largest change of any window mean of
     # the bench at ss_cold between its own step and reltol and a four times
@@ -404,6 +409,23 @@ proc bench::cpu_seconds {log_path} {
 # One bench run. kind is the corner name, or "sample" for a mismatch sample
 # (which starts from the tt point). Returns a dict of figures and notes.
 proc bench::measure {cell corner kind freq header netlist folder {op_file {}} {sizing_file {}}} {
+    variable counts
+    set saved [dict create skip $bench::skip window $bench::window windows $bench::windows]
+    if {[dict exists $counts $cell $kind]} {
+        dict for {name value} [dict get $counts $cell $kind] {
+            set bench::$name $value
+        }
+    }
+    try {
+        return [measure_run $cell $corner $kind $freq $header $netlist $folder $op_file $sizing_file]
+    } finally {
+        dict for {name value} $saved {
+            set bench::$name $value
+        }
+    }
+}
+
+proc bench::measure_run {cell corner kind freq header netlist folder op_file sizing_file} {
     variable deficit
     variable amplitude
     set amp [dict get $amplitude $cell]

@@ -23,6 +23,17 @@ namespace eval hold {
     variable settle_fraction 0.01
 
     variable reltol 1e-5
+
+    # Held runs at ss_cold (make sizing-study): pump nodes start this far
+    # below their levels, and a run of long_windows windows of long_window
+    # cycles is read at the first window pair from judged_from on in which
+    # no pump node's mean moves by more than pump_floor (V a window).
+    variable long_window 250
+    variable long_windows 18
+    variable judged_from 16
+    variable long_rounds 3
+    variable pump_floor 10e-6
+    variable pump_below 0.3e-3
 }
 
 # linear profile up to vout, pumps halfway between their neighbours
@@ -51,13 +62,16 @@ proc hold::midpoints {profile} {
 # the round before drops across the resistor (offsets, V). Started at the
 # held level alone, a node with a large hold current charges through the
 # resistor for several hold time constants (160 cycles with 1.9 pF).
-proc hold::deck {cell header netlist amp freq profile pumps {offsets {}}} {
+proc hold::deck {cell header netlist amp freq profile pumps {offsets {}} {counts {}}} {
     variable resistor
     variable steps_per_cycle
     variable skip
     variable window
     variable windows
     variable reltol
+    if {$counts ne {}} {
+        dict with counts {}
+    }
 
     set nodes [bench::chain $cell]
     set storage [dict get $nodes storage]
@@ -82,13 +96,8 @@ proc hold::deck {cell header netlist amp freq profile pumps {offsets {}}} {
         set offset [expr {[llength $offsets] ? [lindex $offsets $k] : 0.0}]
         lappend ics "v($node)=[expr {[lindex $profile $k] + $offset}]" "v([lindex $pump $k])=[lindex $pumps $k]"
     }
-    lappend lines "" ".ic [join $ics]" ".options reltol=$reltol" ".save [join $saves]" "" \
-        ".control" \
-        "let period = 1/$freq" \
-        "let step = period/$steps_per_cycle" \
-        "let stop = $cycles*period" \
-        "tran \$&step \$&stop 0 \$&step" \
-        "linearize"
+    lappend lines "" ".ic [join $ics]" ".options reltol=$reltol interp" ".save [join $saves]" "" \
+        ".control" {*}[bench::timing $freq $steps_per_cycle $cycles]
 
     # window means, nA into each hold and V at each pump node
     for {set w 0} {$w < $windows} {incr w} {
@@ -130,8 +139,10 @@ proc hold::fundamental {first count} {
 # Values printed by the deck as "name = number". Any other line that looks
 # like an assignment, a value that is not a finite number, or a missing
 # value is an error, so a garbled run never reads as a result.
-proc hold::parse {text stages} {
-    variable windows
+proc hold::parse {text stages {windows {}}} {
+    if {$windows eq {}} {
+        set windows $hold::windows
+    }
     set values [dict create]
     foreach line [split $text \n] {
         set line [string trim $line]
@@ -200,6 +211,79 @@ proc hold::settled {before after {floor {}} {fraction {}}} {
         }
     }
     return $reasons
+}
+
+# Pump trend between two windows of one run (V, upstream first): the
+# largest rise and the largest fall with their nodes (1-based), and what
+# keeps the pair from counting as settled. A pump still rising by more than
+# floor means the reading is a lower bound; one falling by more than floor
+# means it started above its level, so the reading bounds nothing.
+proc hold::pump_trend {before after {floor {}}} {
+    if {$floor eq {}} {set floor $hold::pump_floor}
+    if {[llength $before] != [llength $after] || [llength $after] < 1} {
+        error "pump_trend: windows of unequal or no length"
+    }
+    set rise -Inf
+    set rise_node 0
+    set fall -Inf
+    set fall_node 0
+    set node 0
+    foreach a $before b $after {
+        incr node
+        if {$b - $a > $rise} {
+            set rise [expr {$b - $a}]
+            set rise_node $node
+        }
+        if {$a - $b > $fall} {
+            set fall [expr {$a - $b}]
+            set fall_node $node
+        }
+    }
+    set reasons {}
+    if {$rise > $floor} {
+        lappend reasons [format "pump %d still rises %.1f uV a window" $rise_node [expr {1e6 * $rise}]]
+    }
+    if {$fall > $floor} {
+        lappend reasons [format "pump %d falls %.1f uV a window" $fall_node [expr {1e6 * $fall}]]
+    }
+    return [dict create rise $rise rise_node $rise_node fall $fall fall_node $fall_node reasons $reasons]
+}
+
+# Reading of a long held run: the first window pair from judged_from on
+# whose pumps neither rise nor fall by more than the floor, else the last
+# pair. Returns a dict: window (index of the pair's second window), state
+# settled, lower_bound (pumps still rise, holds settled), or unsettled,
+# reasons, holds of that window and the pump trend.
+proc hold::reading {values stages windows {first {}}} {
+    if {$first eq {}} {set first $hold::judged_from}
+    if {$first < 1 || $first >= $windows} {
+        error "reading: no window pair from $first in $windows windows"
+    }
+    for {set w $first} {$w < $windows} {incr w} {
+        set trend [pump_trend [window_values $values p [expr {$w - 1}] $stages] \
+            [window_values $values p $w $stages]]
+        if {[llength [dict get $trend reasons]] == 0} {
+            break
+        }
+    }
+    if {$w == $windows} {
+        incr w -1
+    }
+    set before [window_values $values h [expr {$w - 1}] $stages]
+    set after [window_values $values h $w $stages]
+    set hold_reasons [settled $before $after]
+    set rising [expr {[dict get $trend rise] > $hold::pump_floor}]
+    set falling [expr {[dict get $trend fall] > $hold::pump_floor}]
+    if {$falling || [llength $hold_reasons]} {
+        set state unsettled
+    } elseif {$rising} {
+        set state lower_bound
+    } else {
+        set state settled
+    }
+    return [dict create window $w state $state holds $after \
+        reasons [concat $hold_reasons [dict get $trend reasons]] trend $trend \
+        pumps [window_values $values p $w $stages]]
 }
 
 # Stage currents from the hold currents: stage k feeds storage node k, and
@@ -487,6 +571,93 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
     return $result
 }
 
+# Held measurement at ss_cold: rounds of one long run each. The first
+# round starts every pump pump_below under its given level, so the pumps
+# rise as they settle and a reading taken while they still rise is a lower
+# bound. A round whose inner holds are not within the floor corrects the
+# profile for the next; one whose pumps still rise goes on from its end.
+proc hold::measure_long {cell amp freq profile pumps header netlist folder temp rounds {offsets {}}} {
+    variable long_window
+    variable long_windows
+    variable resistor
+    variable steps_per_cycle
+    variable reltol
+    variable pump_below
+    foreach path [list $header $netlist] {
+        if {![file readable $path]} {
+            return [dict create status failed reason "missing file $path"]
+        }
+    }
+    set stages [llength [dict get [bench::chain $cell] storage]]
+    set slope [slope $temp]
+    set counts [dict create skip 0 window $long_window windows $long_windows]
+    set last [expr {$long_windows - 1}]
+    set pumps [lmap level $pumps {expr {$level - $pump_below}}]
+    set cpu 0.0
+    set result [dict create status unsettled]
+
+    for {set round 1} {$round <= $rounds} {incr round} {
+        set base [file join $folder [format "%s_%d_%.4g_long%d" $cell [expr {round($freq / 1e6)}] [lindex $profile end] $round]]
+        set handle [open $base.sp w]
+        puts -nonewline $handle [deck $cell $header $netlist $amp $freq $profile $pumps $offsets $counts]
+        close $handle
+        if {[catch {
+            set text [run_ngspice $base.sp $base.log]
+            set values [parse $text $stages $long_windows]
+            set reading [reading $values $stages $long_windows]
+        } message]} {
+            return [dict create status failed reason $message rounds $round cpu_s $cpu]
+        }
+        set cpu [expr {$cpu + [cpu_seconds $base.log]}]
+
+        set holds [dict get $reading holds]
+        set trend [dict get $reading trend]
+        set series {}
+        for {set w 0} {$w < $long_windows} {incr w} {
+            lappend series [format %.4f [dict get $values h_w${w}_n$stages]]
+        }
+        set omega [expr {2 * acos(-1) * $freq}]
+        set in_phase [dict get $values rf_in_phase]
+        set result [dict create status [dict get $reading state] reasons [dict get $reading reasons] \
+            rounds $round cpu_s $cpu vout [lindex $profile end] \
+            delivered_na [lindex $holds end] holds $holds profile $profile pumps $pumps \
+            window [dict get $reading window] cycles [expr {([dict get $reading window] + 1) * $long_window}] \
+            pump_rise_uv [expr {1e6 * [dict get $trend rise]}] pump_rise_node [dict get $trend rise_node] \
+            pump_fall_uv [expr {1e6 * [dict get $trend fall]}] pump_fall_node [dict get $trend fall_node] \
+            delivered_series $series \
+            cp_pf [expr {1e12 * [dict get $values rf_quadrature] / ($amp * $omega)}] \
+            rp_kohm [expr {$in_phase == 0 ? "Inf" : 1e-3 * $amp / $in_phase}] \
+            rf_dc_na [dict get $values rf_dc_na] \
+            steps_per_cycle $steps_per_cycle reltol $reltol method long]
+        if {[dict get $reading state] eq "settled"} {
+            break
+        }
+
+        # next round from the end of this one
+        set end_holds [window_values $values h $last $stages]
+        set end_pumps [window_values $values p $last $stages]
+        if {[llength [settled [window_values $values h [expr {$last - 1}] $stages] $end_holds]]} {
+            set next [correct $profile $end_holds $slope]
+            set new_pumps {}
+            set below_shift 0.0
+            foreach level $end_pumps held $profile moved $next {
+                set shift [expr {$moved - $held}]
+                lappend new_pumps [expr {$level + ($below_shift + $shift) / 2.0 - $pump_below}]
+                set below_shift $shift
+            }
+            set profile $next
+            set pumps $new_pumps
+        } else {
+            set pumps $end_pumps
+        }
+        set offsets [lmap current $end_holds {expr {1e-9 * $current * $resistor}}]
+    }
+    dict set result next_profile $profile
+    dict set result next_pumps [lmap level $pumps {expr {$level + $pump_below}}]
+    dict set result next_offsets [lmap current [dict get $result holds] {expr {1e-9 * $current * $resistor}}]
+    return $result
+}
+
 # A step is FREQUENCY/VOUT/ROUNDS, with VOUT a held level in V or "load"
 # for vout free against 100 MOhm. Each step starts where the one before
 # ended, scaled to its own held level.
@@ -512,7 +683,7 @@ proc hold::scale {levels factor} {
     return [lmap level $levels {expr {$level * $factor}}]
 }
 
-proc hold::steps {cell amp steps header netlist folder temp result_folder corner} {
+proc hold::steps {cell amp steps header netlist folder temp result_folder corner {start {}}} {
     set stages [llength [dict get [bench::chain $cell] storage]]
     set profile [linear_profile $stages 1.2]
 
@@ -521,6 +692,16 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
         set profile [linear_profile $stages [expr {0.45 * 2 * $stages * $amp}]]
     }
     set pumps [midpoints $profile]
+
+    # or from a stored operating point, scaled to the first held level
+    if {$start ne {}} {
+        set point [bench::read_op $start]
+        if {[dict get $point cell] ne $cell} {
+            error "start point $start is for [dict get $point cell], not $cell"
+        }
+        set profile [dict get $point storage]
+        set pumps [dict get $point pump]
+    }
     set offsets {}
     set failed 0
     foreach step $steps {
@@ -533,7 +714,11 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
             set profile [scale $profile $factor]
             set pumps [scale $pumps $factor]
         }
-        set result [measure $cell $amp $freq $profile $pumps $load $header $netlist $folder $temp $rounds $offsets]
+        if {$load eq ""} {
+            set result [measure_long $cell $amp $freq $profile $pumps $header $netlist $folder $temp $rounds $offsets]
+        } else {
+            set result [measure $cell $amp $freq $profile $pumps $load $header $netlist $folder $temp $rounds $offsets]
+        }
         dict set result cell $cell
         dict set result corner $corner
         dict set result amp $amp
@@ -620,16 +805,16 @@ proc hold::environment {} {
 }
 
 proc hold::main {arguments} {
-    set usage "usage: hold.tcl steps CELL AMPLITUDE RESULT_FOLDER STEP...\n       hold.tcl split CELL FREQUENCY VOUT PUMP_W PUMP_L RESULT"
+    set usage "usage: hold.tcl steps CELL AMPLITUDE RESULT_FOLDER \[-start OPERATING_POINT\] STEP...\n       hold.tcl split CELL FREQUENCY VOUT PUMP_W PUMP_L RESULT \[NODE\]"
     set mode [lindex $arguments 0]
-    if {$mode eq "split" && [llength $arguments] == 7} {
+    if {$mode eq "split" && [llength $arguments] in {7 8}} {
         environment
-        lassign [lrange $arguments 1 end] cell freq vout pump_w pump_l result_path
+        lassign [lrange $arguments 1 end] cell freq vout pump_w pump_l result_path probe
         set stages [llength [dict get [bench::chain $cell] storage]]
         set base [file join $::env(SIGNOFF_DIR) split]
         set handle [open $base.sp w]
         puts -nonewline $handle [split_deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
-            $freq [linear_profile $stages $vout] $pump_w $pump_l]
+            $freq [linear_profile $stages $vout] $pump_w $pump_l $probe]
         close $handle
         if {[catch {split_values [run_ngspice $base.sp $base.log]} values]} {
             puts stderr "hold: $values"
@@ -650,10 +835,16 @@ proc hold::main {arguments} {
     }
     environment
     lassign [lrange $arguments 1 3] cell amp result_folder
+    set steps [lrange $arguments 4 end]
+    set start {}
+    if {[lindex $steps 0] eq "-start"} {
+        set start [lindex $steps 1]
+        set steps [lrange $steps 2 end]
+    }
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "none"}]
-    if {[catch {steps $cell $amp [lrange $arguments 4 end] $::env(SIGNOFF_HEADER) \
+    if {[catch {steps $cell $amp $steps $::env(SIGNOFF_HEADER) \
             $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_DIR) $::env(SIGNOFF_TEMP) \
-            $result_folder $corner} failed]} {
+            $result_folder $corner $start} failed]} {
         puts stderr "hold: $failed"
         exit 1
     }

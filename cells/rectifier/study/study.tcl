@@ -14,8 +14,13 @@ namespace eval study {
     variable held {1.2 1.25}
     variable rounds 8
 
+    # rounds of long held runs a step, by cell and held level
+    variable long_rounds {rect16 {1.2 3 1.25 2} rect8 {1.2 3 1.25 2}}
+
     # targets in the order they rank, nA and pF
     variable current_limit 12.0
+    variable current_margin 13.2
+    variable cp_margin 0.97
     variable current_aim 18.0
     variable cp_limit 1.0
     variable cp_aim 0.8
@@ -26,7 +31,7 @@ namespace eval study {
     variable metal3_area_af 12.37
     variable metal3_perimeter_af 40.99
 
-    variable columns {name w nf l pump store plate}
+    variable columns {name w nf l pump store plate stack pstack}
 }
 
 # One candidate a line: name, finger width and count, L, pump and storage
@@ -68,6 +73,11 @@ proc study::read_candidates {text} {
         if {$plate ni {top bottom}} {
             error "candidates line $number: plate must be top or bottom, got \"$plate\""
         }
+        foreach key {stack pstack} {
+            if {[dict get $candidate $key] ni {0 1}} {
+                error "candidates line $number: $key must be 0 or 1, got \"[dict get $candidate $key]\""
+            }
+        }
         lappend names $name
         lappend result $candidate
     }
@@ -80,7 +90,8 @@ proc study::read_candidates {text} {
 proc study::sizes {candidate} {
     dict with candidate {}
     return [dict create stages 8 device sky130_fd_pr__pfet_01v8_lvt \
-        w $w nf $nf l $l pump_w $pump pump_l $pump store_w $store store_l $store pump_plate $plate]
+        w $w nf $nf l $l pump_w $pump pump_l $pump store_w $store store_l $store pump_plate $plate \
+        store_stack $stack pump_stack $pstack]
 }
 
 # sizing file of a candidate: the committed one with rect8 replaced
@@ -107,8 +118,14 @@ proc study::netlist {sizes} {
         lappend lines "" \
             "XMA$k $pump $pump $up $pump $device W=$total L=$l nf=$nf" \
             "XMB$k $down $down $pump $down $device W=$total L=$l nf=$nf" \
-            "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l" \
-            "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"
+            "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l"
+        if {[dict exists $sizes pump_stack] && $pump_stack} {
+            lappend lines "XCQ$k [lreverse $plates] sky130_fd_pr__cap_mim_m3_2 W=$pump_w L=$pump_l"
+        }
+        lappend lines "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"
+        if {[dict exists $sizes store_stack] && $store_stack} {
+            lappend lines "XCT$k vss $down sky130_fd_pr__cap_mim_m3_2 W=$store_w L=$store_l"
+        }
     }
     lappend lines "" ".ends rect8"
     return [join $lines \n]\n
@@ -129,26 +146,32 @@ proc study::read_file {path} {
 }
 
 # Runs of a candidate, one signoff sim each. At ss_cold the delivered
-# current is measured at both band edges and held levels in turn, each
-# step starting from where the one before settled. At tt and ff_hot vout
-# is left free against the 100 MOhm load, for Cp near the steady state.
-proc study::jobs {} {
+# current is measured with long held runs at each band edge, starting from
+# the stored point of the committed sizing scaled to the held level, and
+# each held level starting where the one before ended. At tt and ff_hot
+# the short bench runs free from the committed sizing's stored points, for
+# Cp near the steady state.
+proc study::jobs {{levels {}}} {
     variable amplitudes
     variable frequencies
     variable held
-    variable rounds
+    variable long_rounds
+    if {$levels eq {}} {
+        set levels $held
+    }
     set result {}
     dict for {cell amp} $amplitudes {
-        set steps {}
-        foreach vout $held {
-            foreach freq $frequencies {
-                lappend steps $freq/$vout/$rounds
+        foreach freq $frequencies {
+            set mhz [expr {round($freq / 1e6)}]
+            set steps {}
+            foreach vout $levels {
+                lappend steps $freq/$vout/[dict get $long_rounds $cell $vout]
             }
+            lappend result [dict create id ${cell}_ss_cold_$mhz cell $cell corner ss_cold amp $amp \
+                start [bench::op_path $cell ss_cold $freq] steps $steps]
         }
-        lappend result [dict create id ${cell}_ss_cold cell $cell corner ss_cold amp $amp steps $steps]
         foreach corner {tt ff_hot} {
-            lappend result [dict create id ${cell}_$corner cell $cell corner $corner amp $amp \
-                steps [list [lindex $frequencies 0]/load/5 [lindex $frequencies 1]/load/3]]
+            lappend result [dict create id ${cell}_$corner cell $cell corner $corner amp $amp free 1]
         }
     }
     lappend result [dict create id split cell rect8 corner ss_cold split 1]
@@ -174,12 +197,14 @@ proc study::config_text {candidate job} {
         set command [list tclsh cells/rectifier/study/check.tcl \
             $here/results/[result_name $cell ss_cold [lindex $study::frequencies 0] [lindex $study::held 0]].tcl \
             [dict get $candidate pump] [dict get $candidate pump] $here/results/[check_name $cell].tcl]
+    } elseif {[dict exists $job free]} {
+        set command [list tclsh cells/rectifier/study/study.tcl free [dict get $job cell] $here/results]
     } elseif {[dict exists $job split]} {
         set command [list tclsh cells/rectifier/study/hold.tcl split rect8 [lindex $study::frequencies 0] \
             [lindex $study::held 0] [dict get $candidate pump] [dict get $candidate pump] $here/results/split.tcl]
     } else {
         set command [list tclsh cells/rectifier/study/hold.tcl steps [dict get $job cell] \
-            [dict get $job amp] $here/results {*}[dict get $job steps]]
+            [dict get $job amp] $here/results -start [file join $study::root [dict get $job start]] {*}[dict get $job steps]]
     }
     return "# written by cells/rectifier/study/study.tcl
 include = \"signoff/rectifier.limits.toml\"
@@ -361,14 +386,16 @@ proc study::mag_layers {path} {
 # Pump-node capacitance to AC ground split by source. node_ff and pump_ff
 # come from the small-signal run, the rest from the extracted netlist and
 # the drawn well and plate with Magic's coefficients.
-proc study::pump_split {split extracted well_mag mim_mag plate} {
+proc study::pump_split {split extracted well_mag mim_mag plate {stacked 0}} {
     variable nwell_area_af
     variable metal3_area_af
     variable metal3_perimeter_af
     set coupled [wiring $extracted p4]
     set to_rf [expr {[dict exists $coupled rf] ? [dict get $coupled rf] : 0.0}]
     set extracted_ff [expr {[tcl::mathop::+ 0.0 {*}[dict values $coupled]] - $to_rf}]
-    set loading [expr {[dict get $split node_ff] - [dict get $split pump_ff] - $to_rf}]
+    # a stacked pump is two kit capacitors of the reference's size and density
+    set pump_ff [expr {(1 + $stacked) * [dict get $split pump_ff]}]
+    set loading [expr {[dict get $split node_ff] - $pump_ff - $to_rf}]
 
     lassign [layer_extent [dict get [mag_layers $well_mag] nwell]] well_area -
     set well_ff [expr {1e-3 * $nwell_area_af * $well_area}]
@@ -387,7 +414,21 @@ proc study::pump_split {split extracted well_mag mim_mag plate} {
     return [dict create total_ff $loading \
         wiring_ff [expr {$extracted_ff - $well_ff - $plate_ff}] \
         device_ff [expr {$loading - $extracted_ff}] \
-        plate_ff $plate_ff well_ff $well_ff to_rf_ff $to_rf pump_ff [dict get $split pump_ff]]
+        plate_ff $plate_ff well_ff $well_ff to_rf_ff $to_rf pump_ff $pump_ff]
+}
+
+# A held run at another time step than the study's, or read by the rule
+# of 700-cycle runs, is not compared; nor is a free run at another step
+# than the short bench's.
+proc study::stale {run} {
+    if {![dict exists $run steps_per_cycle]} {
+        return 1
+    }
+    if {[dict exists $run method] && [dict get $run method] eq "free"} {
+        return [expr {[dict get $run steps_per_cycle] != $bench::steps_per_cycle}]
+    }
+    return [expr {[dict get $run steps_per_cycle] != $hold::steps_per_cycle
+        || ![dict exists $run method] || [dict get $run method] ne "long"}]
 }
 
 # Figures of one candidate from its result files. A run that is missing,
@@ -408,7 +449,7 @@ proc study::summary {candidate area} {
     dict for {cell amp} $amplitudes {
         foreach freq $frequencies {
             foreach vout $held {
-                lappend expected [result_name $cell ss_cold $freq $vout] 1
+                lappend expected [result_name $cell ss_cold $freq $vout] [expr {$vout == [lindex $held 0]}]
             }
             foreach corner {tt ff_hot} {
                 lappend expected [result_name $cell $corner $freq load] 0
@@ -418,7 +459,9 @@ proc study::summary {candidate area} {
     foreach {id binding} $expected {
         set path $here/results/$id.tcl
         if {![file readable $path]} {
-            dict lappend result problems "$id: no result"
+            if {$binding} {
+                dict lappend result problems "$id: no result"
+            }
             dict set result runs $id [dict create status missing]
             continue
         }
@@ -427,9 +470,7 @@ proc study::summary {candidate area} {
             dict set result runs $id [dict create status failed]
             continue
         }
-        # a run at another time step than the study's is not compared
-        if {[dict get $run status] ne "failed" && (![dict exists $run steps_per_cycle]
-                || [dict get $run steps_per_cycle] != $hold::steps_per_cycle)} {
+        if {[dict get $run status] ne "failed" && [stale $run]} {
             dict set run status stale
         }
         dict set result runs $id $run
@@ -444,7 +485,7 @@ proc study::summary {candidate area} {
             set worst {}
             foreach freq $frequencies {
                 set run [dict get $result runs [result_name $cell ss_cold $freq $vout]]
-                if {[dict get $run status] ni {settled unsettled}} {
+                if {[dict get $run status] ni {settled lower_bound unsettled}} {
                     set worst {}
                     break
                 }
@@ -479,7 +520,7 @@ proc study::summary {candidate area} {
         set mags [glob -nocomplain -directory $here/mag *.mag]
         set well_mag [lsearch -inline -glob $mags *pfet*]
         set mim_mag {}
-        foreach path [lsearch -all -inline -glob $mags *cap_mim*] {
+        foreach path [lsearch -all -inline -glob $mags *cap_mim_m3_1*] {
             set layers [mag_layers $path]
             set xs {}
             foreach layer {mimcap mimcapcontact} {
@@ -493,7 +534,7 @@ proc study::summary {candidate area} {
             }
         }
         if {[catch {pump_split [read_file $split_path] [read_file $here/results/split.spice] \
-                $well_mag $mim_mag [dict get $candidate plate]} split]} {
+                $well_mag $mim_mag [dict get $candidate plate] [dict get $candidate pstack]} split]} {
             dict lappend result problems "split: $split"
         } else {
             dict set result split $split
@@ -506,10 +547,15 @@ proc study::summary {candidate area} {
 
 # Ranking key, best first. The limits of cp16 and area8 are spec rows a
 # candidate must hold, so they come first. Then the current targets in
-# order (rect16, then rect8), then the aims, then the worse delivered
-# current.
+# order (rect16, then rect8), then the margin (13.2 nA of rect16 together
+# with cp16 at most 0.97 pF, else the Cp half of it, else the current
+# half), then the aims, then the worse delivered current. The Cp half
+# ranks first: a candidate over it is within 3 % of failing cp16, while
+# one under 13.2 nA but over 12 nA still holds vout16 above 1.2 V.
 proc study::key {summary} {
     variable current_limit
+    variable current_margin
+    variable cp_margin
     variable current_aim
     variable cp_limit
     variable cp_aim
@@ -523,12 +569,15 @@ proc study::key {summary} {
     set met [list \
         [expr {$complete && $r16 ne {} && $r16 >= $current_limit}] \
         [expr {$complete && $r8 ne {} && $r8 >= $current_limit}]]
+    set cp_kept [expr {$complete && $cp16 ne {} && $cp16 <= $cp_margin}]
+    set current_kept [expr {$complete && $r16 ne {} && $r16 >= $current_margin}]
+    set margin [list [expr {$cp_kept && $current_kept}] $cp_kept $current_kept]
     set aims [list \
         [expr {$complete && $r16 ne {} && $r16 >= $current_aim}] \
         [expr {$complete && $r8 ne {} && $r8 >= $current_aim}] \
         [expr {$complete && $cp16 ne {} && $cp16 <= $cp_aim}]]
     set worse [expr {$r16 eq {} || $r8 eq {} ? -Inf : min($r16, $r8)}]
-    return [list $complete $within {*}$met {*}$aims $worse]
+    return [list $complete $within {*}$met {*}$margin {*}$aims $worse]
 }
 
 proc study::compare {a b} {
@@ -564,7 +613,8 @@ cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | rf-port DC, r
         set candidate [dict get $summary candidate]
         set row [list $rank [dict get $summary name] \
             "[dict get $candidate w] x [dict get $candidate nf]" \
-            "[dict get $candidate pump] / [dict get $candidate store]" \
+            "[dict get $candidate pump][expr {[dict get $candidate pstack] ? " stacked" : ""}] /\
+ [dict get $candidate store][expr {[dict get $candidate stack] ? " stacked" : ""}]" \
             [dict get $candidate plate] [number [dict get $summary area_um2] %.0f]]
         foreach cell {rect16 rect8} {
             foreach vout {1.2 1.25} {
@@ -575,6 +625,9 @@ cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | rf-port DC, r
                         set text [format %.2f [dict get $run delivered_na]]
                         if {[dict get $run status] ne "settled"} {
                             append text " ([dict get $run status])"
+                        }
+                        if {[dict exists $run pump_rise_uv]} {
+                            append text [format " (pumps %+.1f uV)" [dict get $run pump_rise_uv]]
                         }
                     } else {
                         set text [dict get $run status]
@@ -642,14 +695,22 @@ proc study::job_done {candidate job} {
     if {[dict exists $job check]} {
         return [file exists $here/[check_name [dict get $job cell]].tcl]
     }
-    foreach step [dict get $job steps] {
-        lassign [split $step /] freq vout
-        set path $here/[result_name [dict get $job cell] [dict get $job corner] $freq $vout].tcl
+    set paths {}
+    if {[dict exists $job free]} {
+        foreach freq $study::frequencies {
+            lappend paths $here/[result_name [dict get $job cell] [dict get $job corner] $freq load].tcl
+        }
+    } else {
+        foreach step [dict get $job steps] {
+            lassign [split $step /] freq vout
+            lappend paths $here/[result_name [dict get $job cell] [dict get $job corner] $freq $vout].tcl
+        }
+    }
+    foreach path $paths {
         if {![file exists $path] || [catch {dict get [read_file $path] status} status] || $status eq "failed"} {
             return 0
         }
-        set run [read_file $path]
-        if {![dict exists $run steps_per_cycle] || [dict get $run steps_per_cycle] != $hold::steps_per_cycle} {
+        if {[stale [read_file $path]]} {
             return 0
         }
     }
@@ -657,18 +718,39 @@ proc study::job_done {candidate job} {
 }
 
 # jobs of every candidate, longest first, as {candidate job} pairs
-proc study::all_jobs {candidates} {
+proc study::all_jobs {candidates {levels {}}} {
     set result {}
-    foreach id {rect16_ss_cold rect16_tt rect16_ff_hot rect8_ss_cold rect8_tt rect8_ff_hot split} {
+    foreach id {rect16_ss_cold_* rect8_ss_cold_* rect16_tt rect16_ff_hot rect8_tt rect8_ff_hot split} {
         foreach candidate $candidates {
-            foreach job [jobs] {
-                if {[dict get $job id] eq $id} {
+            foreach job [jobs $levels] {
+                if {[string match $id [dict get $job id]]} {
                     lappend result [list $candidate $job]
                 }
             }
         }
     }
     return $result
+}
+
+# Free runs of the short bench at the corner signoff names, at both band
+# edges, from the committed sizing's stored points, for Cp near the steady
+# state of a candidate. The bench's vout is kept only as a note, since the
+# point was made for other sizes.
+proc study::free {cell result_folder} {
+    variable frequencies
+    set corner $::env(SIGNOFF_CORNER)
+    file mkdir $result_folder
+    foreach freq $frequencies {
+        set base [file join $::env(SIGNOFF_DIR) free_[expr {round($freq / 1e6)}]]
+        file mkdir $base
+        set run [bench::measure $cell $corner $corner $freq $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $base]
+        set result [dict create status free method free cell $cell corner $corner freq $freq \
+            cp_pf [expr {1e12 * [dict get $run cp_f]}] rp_kohm [expr {1e-3 * [dict get $run rp_ohm]}] \
+            bench_vout [dict get $run vout] start_vout [dict get $run start_vout] \
+            cpu_s [dict get $run cpu_s] steps_per_cycle $bench::steps_per_cycle]
+        write_file [file join $result_folder [result_name $cell $corner $freq load].tcl] $result\n
+        puts [format "%s_%d_cp_pf = %.5f" $cell [expr {round($freq / 1e6)}] [dict get $result cp_pf]]
+    }
 }
 
 proc study::main {arguments} {
@@ -681,10 +763,12 @@ proc study::main {arguments} {
     set check 0
     set redraw 0
     set missing 0
+    set levels {}
     for {set i 0} {$i < [llength $arguments]} {incr i} {
         set word [lindex $arguments $i]
         switch -- $word {
             -jobs {set parallel [lindex $arguments [incr i]]}
+            -level {lappend levels [lindex $arguments [incr i]]}
             -only {lappend only [lindex $arguments [incr i]]}
             -report {set report 1}
             -check {set check 1}
@@ -749,7 +833,7 @@ proc study::main {arguments} {
             puts "[dict get $candidate name]: drawn, rect8 $area um2"
             flush stdout
         }
-        set pairs [all_jobs $chosen]
+        set pairs [all_jobs $chosen $levels]
         if {$missing} {
             set pairs [lmap pair $pairs {
                 if {[job_done {*}$pair]} continue
@@ -800,6 +884,17 @@ proc study::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    if {[lindex $::argv 0] eq "free"} {
+        if {[llength $::argv] != 3} {
+            puts stderr "usage: study.tcl free CELL RESULT_FOLDER"
+            exit 2
+        }
+        if {[catch {study::free {*}[lrange $::argv 1 end]} message]} {
+            puts stderr "study: $message"
+            exit 1
+        }
+        exit 0
+    }
     cd $study::root
     if {[catch {study::main $::argv} message]} {
         puts stderr "study: $message"

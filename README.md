@@ -30,7 +30,7 @@ The versions are those reported by the tools installed on the development machin
 
 ## Status
 
-rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-study`, `doc/sizing-study.md`): 14 fingers of 3 um, 26 um pump capacitors with their bottom plate on rf and 30 um storage capacitors (candidate b14p26). The short benches (`cells/rectifier/benches/bench.tcl`) run in every `signoff run signoff/rectifier.toml` on the extracted rect8 and rect16 at tt, ss_cold and ff_hot, both band edges, and on 30 mismatch samples at tt, from the operating points that `make op` stores in `cells/rectifier/op/`. `make signoff` (signoff 1.6c, 2026-12-23) ends with `SIGNOFF OPEN`: lock, drc, lvs and pex pass for rect8 and rect16, area8 reads 22,435 um2, vout8, cp8, cp16 and all four mismatch rows are met (vout8 at least 1.2883 V at ss_cold; cp16 at most 0.9954 pF at ff_hot), and the fault lvt_retyped_vout8 is caught. vout16 is not met: the bench proves no bound for rect16 at ss_cold, whose stored steady state is 1.2247 V, so vout16 and the fault lvt_retyped_vout16 stay in `signoff/pending`, as do rect8_nvt and the study items. The tile and its benches are described in `doc/rectifier.md`.
+rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-study`, `doc/sizing-study.md`): 12 fingers of 3 um, 30 um pump capacitors with their bottom plate on rf, and 30 um storage capacitors stacked as a cap_mim_m3_1 under a cap_mim_m3_2 (candidate b12p30k, sizing keys `store_stack 1` and `pump_stack 0`). Held at 1.2 V at ss_cold, with its pump nodes settled, rect16 delivers 12.52 nA against the 12.00 nA of its load, and cp16 reads 0.962 pF at ff_hot in the study; the plan's margin of 13.2 nA is not reached (`study:margin16`). The short benches (`cells/rectifier/benches/bench.tcl`) run in every `signoff run signoff/rectifier.toml` on the extracted rect8 and rect16 at tt, ss_cold and ff_hot, both band edges, and on 30 mismatch samples at tt, from the operating points that `make op` stores in `cells/rectifier/op/`. vout16 is not met: the free start proves no bound for rect16 at ss_cold, so vout16 and the fault lvt_retyped_vout16 stay in `signoff/pending`, as do rect8_nvt and the study items. The figures of the last signoff run are in `doc/rectifier.md`, "Figures".
 
 ## Layout
 

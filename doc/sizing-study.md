@@ -1,6 +1,6 @@
 # Sizing study of the rectifier tile
 
-The study finds the sizes of rect8 on extracted layouts at the worst corner. It is product code: `make sizing-study` runs it, `cells/rectifier/study/candidates.txt` lists the candidates, and `doc/sizing-study-table.md` is the table that it writes. The result is the rect8 entry of `cells/rectifier/sizing.tcl`: 14 fingers of 3 um, L 0.35 um, 26 x 26 um pump capacitors with their bottom plate on rf, and 30 x 30 um storage capacitors (candidate b14p26). The study runs outside CI. Its runs are in `build/study/`, which git ignores.
+The study finds the sizes of rect8 on extracted layouts at the worst corner. It is product code: `make sizing-study` runs it, `cells/rectifier/study/candidates.txt` lists the candidates, and `doc/sizing-study-table.md` is the table that it writes. The result is the rect8 entry of `cells/rectifier/sizing.tcl`: 12 fingers of 3 um, L 0.35 um, 30 x 30 um pump capacitors with their bottom plate on rf, and 30 x 30 um storage capacitors stacked as a cap_mim_m3_1 under a cap_mim_m3_2 (candidate b12p30k, round 5). The study runs outside CI. Its runs are in `build/study/`, which git ignores.
 
 ## Targets
 
@@ -12,21 +12,31 @@ In the order they rank (`study::key` in `study.tcl`):
 4. The aims: 18 nA for rect16 and for rect8, and cp16 at most 0.8 pF.
 5. Then the higher of the lower of the two currents.
 
+Since round 5 the margins of the plan rank between 3 and 4: rect16 at least 13.2 nA held at 1.2 V (10 % over its load) together with cp16 at most 0.97 pF at every corner, then the Cp margin alone, then the current margin alone.
+
 A candidate with a missing, failed or unsettled binding run ranks behind every complete one.
 
 ## Method
 
 Every candidate is drawn by our generator (`cells/rectifier/build.tcl` with the candidate's sizing file) and measured through `signoff sim`, so the netlist is signoff's Magic extraction of the candidate's GDS, the same extraction that `signoff run` uses. Corners are signoff's: ss_cold is ss, −40 °C, high MiM capacitance; ff_hot is ff, 85 °C, low MiM capacitance. Each ngspice run has one thread, reltol 1e-5 and 80 time steps a cycle. Rounds 1 to 3 ran at 40 steps a cycle; the second simulations showed that 40 steps read the delivered current low, so the figures that the choice rests on were run again at 80 (round 4 below).
 
-The measurement is the soft hold of the architecture ("Sizing"): every storage node and vout is tied through 100 kOhm to a DC source, vin is at 0 V, and the DC current into each node is the mean voltage across its resistor. A run skips 100 cycles and then takes three windows of 200 whole cycles on a fixed-phase grid (the simulator's points are linearised onto 80 points a cycle). After each round the inner levels are corrected (in log space, with the slope of two subthreshold diodes at the corner), the pump nodes are started where their window means were heading, and each storage node's source is offset by its last hold current times 100 kOhm. A run counts as settled only when the delivered current changed by less than 1 % between the last two windows and every inner hold current is below the floor of 0.1 nA in both, with no inner hold moving by the floor (`hold::settled`, tests study-settle-1.1 to 1.8). Agreement of the vin and vout currents alone never counts (study-parse-2.2). Ideal-source holds are not used (design review R16).
+The measurement is the soft hold of the architecture ("Sizing"): every storage node and vout is tied through 100 kOhm to a DC source, vin is at 0 V, and the DC current into each node is the mean voltage across its resistor. Ideal-source holds are not used (design review R16). Agreement of the vin and vout currents alone never counts (study-parse-2.2).
+
+Since round 5 a held run at ss_cold is a long run (`hold::measure_long`). It has 18 windows of 250 whole cycles (4,500 cycles) on a fixed-phase grid of 80 points a cycle, with no cycles skipped. Each storage node starts at its source level plus its last hold drop, so no node has to charge through its 100 kOhm, and every pump node starts 0.3 mV below its level, so the pumps rise as they settle. The reading is taken at the first window pair from window 16 on (the pair ending at cycle 4,250) in which no pump node's mean moves by more than 10 uV between the two windows (`hold::reading`, `hold::pump_trend`). A reading counts as settled when, in that pair, the delivered current changed by less than 1 %, every inner hold current is below the floor of 0.1 nA and moved by less than it (`hold::settled`), and no pump node rose or fell by more than 10 uV. A reading whose pumps still rise at the last pair is recorded as `lower_bound` with the pump trend beside it, and one whose pump falls, or whose inner holds are off, as `unsettled`. Up to three rounds are run per step: a round whose inner holds are off corrects the profile (in log space, with the slope of two subthreshold diodes at the corner) and starts the next run from the end of the last one, with the pumps again 0.3 mV low; a round whose pumps still rise goes on from its end. Tests study-pump-1.9 to 1.13 and study-reading-1.14 to 1.20 cover the rule, with a case just past and just inside the floor in each direction.
+
+The first step of each held job starts from the operating point that `make op` stored for the committed sizing at that band edge (a free run under 100 MOhm), scaled to the held level. A uniform scale changes every stage's step alike, so the inner holds start near zero and the first correction is small. The next held level starts from the settled profile of the one before, scaled.
+
+The pump floor of 10 uV a window was chosen from the current it can hide. In the baseline's settled rect16 run at 860 MHz (round 2 of b14p26) the pump means rose by 4.0 to 4.6 uV a window at the reading and by about 0.86 of that from one window to the next, and the delivered current rose by 0.0022 nA a window with the same ratio, so 10 uV a window goes with about 0.005 nA a window and a remaining rise of about 0.03 nA, under a third of the 0.1 nA current floor. The rises fall off smoothly from window to window down to a few tenths of a uV, so the floor is far above the numerical noise of the window means. The baseline's reading at cycle 4,250 (12.434 nA) lies about 0.015 nA under the end its geometric tail points to.
+
+Rounds 1 to 4 used 700-cycle runs (100 cycles skipped, three windows of 200) read by the 1 % rule alone. Such a reading is taken while the pumps still rise, which is why the held runs disagreed with the free runs (design review R17). Results of that rule are refused by the study as stale (`study::stale`, study-stale-8.5).
 
 For each candidate the study runs, as separate signoff sims:
 
-| job | what | settled rule |
+| job | what | rule |
 |---|---|---|
-| rect16_ss_cold | rect16 at 300 mV, vout held at 1.2 V then 1.25 V, each at 860 and 960 MHz, up to 8 rounds a step | binding |
-| rect8_ss_cold | rect8 at 375 mV, the same | binding |
-| rect16_tt, rect16_ff_hot, rect8_tt, rect8_ff_hot | vout free against 100 MOhm, moved each round toward the point where the delivered current equals vout over the load (5 rounds at 860 MHz, then 3 at 960 MHz), for Cp near the steady state | not binding; Cp is read from the last round |
+| rect16_ss_cold_860, rect16_ss_cold_960 | rect16 at 300 mV, long held runs at 1.2 V (3 rounds at most), and at 1.25 V for the baseline (2 rounds) | binding at 1.2 V |
+| rect8_ss_cold_860, rect8_ss_cold_960 | rect8 at 375 mV, the same | binding at 1.2 V |
+| rect16_tt, rect16_ff_hot, rect8_tt, rect8_ff_hot | the short bench (`bench::measure`, 40 steps a cycle, 560 cycles) free under 100 MOhm from the committed sizing's stored points at both band edges, for Cp near the steady state | not binding; the bench's vout is not a figure of the candidate |
 | split | the capacitance of pump node p4 of rect8 to AC ground at ss_cold, from a small-signal run with a kit MiM capacitor of the pump's size as reference, split into wiring, device, MiM bottom plate and n-well | |
 
 Cp is the quadrature part of the fundamental of the rf source's current over the last window, at fixed phases of the RF period (R15). Held at 1.25 V, the tile shows how much current is left for the short bench's start deficit (R11).
@@ -88,33 +98,67 @@ What the round shows:
 - Storage helps at no cost in Cp per nA, but cap_mim_m3_1 in our generator is at most 30 um a side (the generator refuses 32 um), and 30 um is what the chosen sizing uses. A larger storage capacitor would need two capacitors in parallel, which the generator does not draw.
 - At 80 steps ff_hot, not ss_cold, gives the highest cp16 of every complete candidate (table). b14p28 reads 1.002 pF at ff_hot, above the 1.0 pF limit.
 
+### Round 5, generator of this change, long held runs
+
+Round 5 reads the landed sizing again with the long held runs and then tries the stacked capacitors that `store_stack` and `pump_stack` draw (`nanotagcells::mim_stack`: a cap_mim_m3_2 over the cap_mim_m3_1, the metal4 between them the shared plate, the metal3 under and the metal5 over tied together). The runs were `tclsh cells/rectifier/study/study.tcl -jobs 6 b14p26` for the baseline (its layouts copied from the build of 0a54092, which the generator redraws unchanged), then `-level 1.2` with the candidates, on 2026-12-23, 8 cores shared with up to 16 runs at once; `-report` wrote `doc/sizing-study-table.md`. The round-4 figures above are kept only in this text, because their result files are gone.
+
+The targets of this round are the margins of the plan: rect16 at least 13.2 nA held at 1.2 V at ss_cold (10 % over its load) and cp16 at most 0.97 pF at every corner, with area8 kept. `study::key` ranks a candidate that meets both first, then one that keeps the Cp margin, then one that keeps the current margin (tests study-rank-6.6 to 6.8).
+
+Worst band edge of each figure (rect16 at 960 MHz, cp16 at ff_hot):
+
+| candidate | change against b14p26 | rect16 at 1.2 V (nA) | cp16 tt / ss_cold / ff_hot (pF) | rect8 area (um2, Magic) |
+|---|---|---|---|---|
+| b14p26 | baseline: 14 fingers, 26 um pump, 30 um storage | 12.38, settled | 0.938 / 0.965 / 0.995 | 22,344 |
+| b14p26k | stacked storage | 13.37, settled | 0.949 / 0.976 / 1.005 | 23,826 |
+| b14p24k | stacked storage, 24 um pump | 12.80, settled | 0.939 / 0.966 / 0.997 | 23,155 |
+| b12p30k | stacked storage, 12 fingers, 30 um pump | 12.52, settled | 0.907 / 0.929 / 0.962 | 25,182 |
+| b12p28k | stacked storage, 12 fingers, 28 um pump | 12.28, settled | 0.886 / 0.909 / 0.942 | 24,502 |
+| b14p26kk | stacked storage and pump | 14.79, unsettled after 3 rounds (inner holds 0.16 nA) | 1.048 / 1.074 / 1.121 | 24,692 |
+| b12p26kk | stacked storage and pump, 12 fingers | 12.84, lower bound (pumps +10.3 uV a window after 3 rounds; 13.07 unsettled at 860 MHz) | 0.959 / 0.981 / 1.023 | 24,692 |
+| b12p22kk | stacked storage and pump, 12 fingers, 22 um pump | 12.54, settled | 0.916 / 0.938 / 0.973 | 23,346 |
+
+The baseline settles in two rounds at 12.43 and 12.38 nA at 1.2 V and at 11.76 and 11.70 nA at 1.25 V, and rect8 at 37.03 nA at 1.2 V and 33.44 nA at 1.25 V. Its rect16 figures lie 0.26 to 0.31 nA under round 4's 700-cycle readings: round 4 corrected the profile on readings taken while the pumps still rose, and once the pumps have settled the same profile leaves the first inner holds taking 0.34 nA, which the correction gives back to the chain. The first long round of every candidate read 0.40 to 0.65 nA more than its settled round for the same reason. So the baseline has 3.2 % of current over its load at 1.2 V, and its steady state lies near 1.22 V.
+
+What the round shows:
+
+- The stacked storage capacitor is the one lever off the line: it raises rect16's current by 8 % (12.38 to 13.37 nA) for 0.010 pF of cp16. The stack about doubles every storage node's capacitance (3,817 fF at vout at tt against 2 x 1,818 fF of MiM, "Second simulations"), which takes less of the ripple that the diodes couple onto the node. It costs 6.6 % of area, because the m3_2's own plate landing and the tie of its top plate widen and heighten the storage outline.
+- At ff_hot every candidate's cp16 is 0.03 to 0.06 pF above its ss_cold figure, so the ff_hot figure decides the Cp margin.
+- Fingers cost Cp; pump capacitance costs Cp at 12 fingers. Two more fingers with 6 um less pump (b12p30k to b14p24k) add 0.28 nA and 0.035 pF; from 28 to 30 um of pump at 12 fingers by 0.24 nA and 0.020 pF. The kit's cap_mim_m3_1 stops at 30 um a side, so b12p30k is the largest single pump at 12 fingers.
+- The stacked pump buys current through the swing ratio only. The split puts 41.4 fF on the pump node of b12p22kk and 39.4 fF on b12p30k, so their ratios of pump capacitor to total (2,207 fF and 2,040 fF of pump) are 0.982 and 0.981, and they deliver the same current (12.54 and 12.52 nA). At tt and ff_hot, where the diodes conduct for part of the cycle, the pump capacitor itself appears in series at the rf port, so cp16 grows with the pump capacitance too: b12p26kk (3,072 fF) gains at least 0.32 nA over b12p30k for 0.061 pF of cp16, and b14p26kk lands 0.12 pF over the row.
+
 ## The choice
 
-b14p26 ranks first. b14p28 delivers more (13.17 nA) but its cp16 at ff_hot reads 1.002 pF, so by the study's order (`study::key`) it ranks behind every complete candidate that holds cp16. That figure is read at 860 MHz from the last round of an unsettled loaded run, with vout at 5.50 V and still 248 nA above its load, below the steady state where Cp is lower; at 960 MHz the same job overshot to 7.71 V and read 0.940 pF, and at 40 steps the 860 MHz run had read 0.980 pF at the same 5.50 V. The reading is therefore uncertain by about 2 %, but the limit is not eased for it: the study ranks by the figure it has, and b14p26 holds 1.0 pF by its own reading with 1 % to spare. Which of the two is right at the steady state is for the cp16 row of the next issue, which measures at stored operating points.
+b12p30k ranks first: the only complete candidate that keeps the Cp margin, with 12 fingers of 3 um, L 0.35 um, a 30 x 30 um pump capacitor with its bottom plate on rf and a stacked 30 x 30 um storage capacitor (cap_mim_m3_1 under cap_mim_m3_2). It keeps cp16 at 0.962 pF at ff_hot (3.8 % under the row) and delivers 12.52 nA at 1.2 V, 4.3 % over the load, so the current margin of 13.2 nA is missed. Against the baseline it gains in both: 1.1 % more current and 3.3 % less cp16, for 2,838 um2 more area. b14p26k meets the current margin (13.37 nA) but its cp16 reads 1.005 pF at ff_hot, over the row itself, so it could not be signed off. b12p22kk is as good as b12p30k in current and 0.011 pF worse in cp16, and its rect8 runs were stopped to free cores for `make op`.
 
-Figures of b14p26 from round 4 (`make sizing-study`, signoff 1.6c, 80 steps a cycle, ss_cold unless named):
+Figures of b12p30k from round 5 (`make sizing-study`, signoff 1.6c, 80 steps a cycle for the held runs, the short bench's 40 for tt and ff_hot):
 
 | figure | value | limit or aim |
 |---|---|---|
-| rect16, 300 mV, vout held at 1.2 V, 860 / 960 MHz | 12.68 / 12.69 nA, settled | at least 12 nA, aim 18 nA |
-| rect16 at 1.25 V | 12.03 / 12.02 nA | 12.5 nA would hold 1.25 V |
-| rect8, 375 mV, vout held at 1.2 V, 860 / 960 MHz | 37.08 / 37.09 nA, settled | at least 12 nA, aim 18 nA |
-| rect8 at 1.25 V | 33.39 / 33.40 nA | |
-| cp16 at tt / ss_cold / ff_hot, the higher of the two band edges | 0.935 / 0.965 / 0.990 pF | at most 1.0 pF, aim 0.8 pF |
-| cp8 at tt / ss_cold / ff_hot | 0.465 / 0.479 / 0.491 pF | at most 1.0 pF |
-| rect8 area | 22,344 um2 (Magic), 22,435 um2 (signoff, from the GDS) | at most 30,000 um2 |
+| rect16, 300 mV, vout held at 1.2 V, 860 / 960 MHz | 12.62 / 12.52 nA, settled (pumps rising 8.5 / 10.0 uV a window) | at least 12 nA; margin 13.2 nA |
+| rect8, 375 mV, vout held at 1.2 V, 860 / 960 MHz | 39.07 / 39.05 nA, settled | at least 12 nA |
+| cp16 at tt / ss_cold / ff_hot | 0.907 / 0.929 / 0.962 pF | at most 1.0 pF; margin 0.97 pF |
+| cp8 at tt / ss_cold / ff_hot | 0.443 / 0.461 / 0.454 pF | at most 1.0 pF |
+| rect8 area | 25,182 um2 (Magic), 25,278 um2 (signoff) | at most 30,000 um2 |
 
-The inner hold currents of the settled rect16 run at 860 MHz are all within 0.066 nA of zero, and the rf source's window mean is 1.7 nA (the rf port can carry no DC, so this is the step error of the means through an ideal source, as in the architecture's "Sizing").
+With the current of rect16 rising by 13.6 nA/V less its load's 10 nA/V below its steady state (the baseline's two held levels), 12.52 nA at 1.2 V puts the steady state at ss_cold near 1.22 V, which is where `make op` found it (1.2244 V).
 
-Between the held levels the delivered current of rect16 falls from 12.68 to 12.03 nA while the load's rises from 12.0 to 12.5 nA, so by linear interpolation the steady state at ss_cold is near 1.23 V. The short bench of the next issue can therefore afford a start deficit of about 30 mV before its printed bound falls below 1.2 V. b14p28 would have left about 50 mV.
+### Why the margin is out of reach
 
-### Why the aims are out of reach
+Three distinct attempts were made on the extracted tile, each a direction of the plan's levers:
 
-The aim of 18 nA for rect16 and the aim of 0.8 pF for cp16 are not met, and the limit of 12 nA is met with 5.7 % to spare. On the line that fingers and pump size follow (about 12.5 nA per pF of cp16 at ss_cold), 18 nA would need about 0.4 pF more than b14p26, or cp16 near 1.4 pF. The other directions searched were worse at equal cp16 (width, orientation, odd counts) or are at their limit (storage at the 30 um largest MiM). The pump-node load that sets cp16 is now mostly the diodes' own capacitance (31.6 of 45.3 fF), which grows with the devices that make the current. What would move the line is a different circuit or a parallel storage array, which this issue does not build.
+1. The stacked storage capacitor alone (b14p26k): 13.37 nA, the current margin met, but cp16 1.005 pF at ff_hot.
+2. The stack's current traded for Cp with fewer fingers or a smaller pump (b12p30k, b12p28k, b14p24k): the Cp margin is met by b12p30k (0.962 pF) and b12p28k (0.942 pF) at 12.52 and 12.28 nA; a smaller pump at 14 fingers keeps the current (12.80 nA) but not the Cp (0.997 pF).
+3. The stacked pump capacitor, to raise the swing at the pump node without the metal3 plate area (b14p26kk, b12p26kk, b12p22kk): 14.79 nA at 1.121 pF, at least 12.84 nA at 1.023 pF, and 12.54 nA at 0.973 pF.
+
+Between b12p30k and b14p26k, the current grows by 0.85 nA for 0.043 pF of cp16 at ff_hot, about 20 nA per pF, and every other direction lies on or below that line. Meeting 13.2 nA from b12p30k would take 0.68 nA more, about 0.034 pF, which lands cp16 near 0.996 pF, at the row itself rather than 3 % under it. The reason is that the current and the Cp come from the same two things, the diode width and the pump capacitance, which set both how much charge a cycle moves and how much capacitance the rf port sees through the pump node. The storage capacitance was the one input that moves current without Cp, and it is now the largest stack of the kit's largest MiM that the storage row holds. A second stacked storage capacitor per stage in a second row would add about 34 um to the tile's height of 87 um, about 35,000 um2 in all, over the 30,000 um2 of area8. The margin stands in `signoff/pending` as `study:margin16` with these figures.
 
 ### rect8 with the chosen sizes
 
-The sizes are in `cells/rectifier/sizing.tcl` and the hand-written `cells/rectifier/rect8.spice` follows them (test study-netlist-5.6 compares it with the study's netlist writer). `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 2026-12-23, working tree of this change) ends with `SIGNOFF OPEN` and passes lock, drc, lvs and pex for rect8 and rect16: LVS matches 32 devices and 4 ports for rect8 and 64 devices and 4 ports for rect16; pex extracts 1,456 fF of wiring for rect8 and 2,913 fF for rect16; area8 reads 22,435 um2 and rect16 44,850 um2. The b14p28 sizing of round 3 had passed the same checks with 23,089 um2.
+The sizes are in `cells/rectifier/sizing.tcl` and the hand-written `cells/rectifier/rect8.spice` follows them (test study-netlist-5.6 compares it with the study's netlist writer). `signoff run signoff/rectifier.toml --only lock,drc,lvs,pex` (signoff 1.6c, 2026-12-23, working tree of this change) passes lock, drc, lvs and pex for rect8 and rect16: LVS matches 40 devices and 4 ports for rect8 and 80 devices and 4 ports for rect16; pex extracts 2,211 fF of wiring for rect8 and 4,422 fF for rect16 (the storage node's metal4 and metal5 plates add most of the 755 fF over b14p26); area8 reads 25,278 um2 and rect16 50,534 um2.
+
+### Why the aims are out of reach (round 4)
+
+The aim of 18 nA for rect16 and the aim of 0.8 pF for cp16 are not met, and the limit of 12 nA is met with 5.7 % to spare. On the line that fingers and pump size follow (about 12.5 nA per pF of cp16 at ss_cold), 18 nA would need about 0.4 pF more than b14p26, or cp16 near 1.4 pF. The other directions searched were worse at equal cp16 (width, orientation, odd counts) or are at their limit (storage at the 30 um largest MiM). The pump-node load that sets cp16 is now mostly the diodes' own capacitance (31.6 of 45.3 fF), which grows with the devices that make the current. What would move the line is a different circuit or a parallel storage array, which this issue does not build.
 
 ## Second simulations
 
@@ -142,15 +186,25 @@ The free run started rect8 from the study's settled profile with vout on its 100
 
 In both, vout moved in the predicted sense at 0.90 and 0.91 of the predicted rate, within the 20 % that the issue asks. It slows from window to window as vout climbs toward its steady state, so the first window reads below the rate at the start.
 
+### Round 5
+
+The second simulations of `make sizing-check` were not run on round 5. Two other comparisons were made:
+
+- The stacked storage capacitor, by a hand calculation. `hold.tcl split` with the node vout (`signoff sim` of a configuration whose command is `tclsh cells/rectifier/study/hold.tcl split rect8 10e6 1.2 30 30 build/stackcheck/vout.tcl vout`, at tt, on the extracted b12p30k rect8) puts 3,817.1 fF on vout at 10 MHz, with the kit's 30 x 30 um cap_mim_m3_1 beside it at 1,818.0 fF. Two kit capacitors of that size (the m3_2 has the same density in the models) and the 167.9 fF that the extracted netlist couples to vout give 3,803.9 fF, and diode B8's junctions the rest. A stack that Magic or the netlist read as one capacitor would show about 2,000 fF. The unstacked vout node read 2,151 fF in round 4.
+- Cp of the free runs against the bench in CI. The free run of round 5 on the baseline reads cp16 0.9953 pF at ff_hot and 860 MHz, and the CI bench of c2496cb read 0.9954 pF for the same tile and point. They share the bench's code, so this shows only that the run is the bench's.
+
 ## Cost
 
-The held runs of round 4 took 9.0 CPU-hours of ngspice in 100 measurements (the foot of `doc/sizing-study-table.md`), run 7 at a time on the eight-core machine in 105 minutes, with drawing and extraction of the 13 candidates besides. The checks took, in CPU-s of ngspice for the five held runs at the study's setting, 320 steps at 1e-5, 320 steps at 1e-6, 20 steps and 80 steps at 1e-6: rect8 of b14p28 68, 291, 261, 47 and 80; rect16 of b14p28 159, 575, 643, 114 and 185; rect8 of b14p26 72, 282, 280, 44 and 80. The node and free runs are not in these figures.
+The runs of round 5 on record took 12.9 CPU-hours of ngspice in 84 results (the foot of `doc/sizing-study-table.md`), about two hours on the eight-core machine with up to 16 runs at once; a long held round of rect16 takes 800 to 1,000 CPU-s and one of rect8 about 400 CPU-s. Runs that were stopped (the rect8 runs of b12p22kk, the first tries of the baseline's rect8 at one round) are not in the figure. The held runs of round 4 took 9.0 CPU-hours of ngspice in 100 measurements (the foot of `doc/sizing-study-table.md`), run 7 at a time on the eight-core machine in 105 minutes, with drawing and extraction of the 13 candidates besides. The checks took, in CPU-s of ngspice for the five held runs at the study's setting, 320 steps at 1e-5, 320 steps at 1e-6, 20 steps and 80 steps at 1e-6: rect8 of b14p28 68, 291, 261, 47 and 80; rect16 of b14p28 159, 575, 643, 114 and 185; rect8 of b14p26 72, 282, 280, 44 and 80. The node and free runs are not in these figures.
 
 ## What was not run
 
-- The tt and ff_hot runs do not settle in their 5 and 3 rounds: above threshold the windows drift by 5 to 10 % after each move of vout, and the delivered current of one round can have the wrong sign for its level (b14p26 at ff_hot read +218 nA at 5.49 V and −227 nA at 5.25 V). Their Cp is read from the last round, with vout at the level named in the result file. Cp falls as vout rises, so a run left below its steady state reads Cp high; the readings at the same level differed by about 2 % between the 40-step and the 80-step run of b14p28. A better figure needs runs that reach the steady state at these corners, which `make op` of the next issue provides.
+- In rounds 1 to 4 the tt and ff_hot runs did not settle in their 5 and 3 rounds: above threshold the windows drift by 5 to 10 % after each move of vout, and the delivered current of one round can have the wrong sign for its level (b14p26 at ff_hot read +218 nA at 5.49 V and −227 nA at 5.25 V). Their Cp is read from the last round, with vout at the level named in the result file. Cp falls as vout rises, so a run left below its steady state reads Cp high; the readings at the same level differed by about 2 % between the 40-step and the 80-step run of b14p28. Round 5 reads these corners with the short bench from stored points instead.
 - The candidates that probe one direction have only their rect16 ss_cold job and the split; they have no rect8 runs and no tt or ff_hot runs.
 - LVS was run by the study on no candidate; it was run through signoff on t15p28 (round 3) and on the chosen sizing.
 - Mismatch was not simulated. The mismatch rows are judged at tt, where the held currents are far above the load (rect16 delivers about 90 nA at 4.8 V).
 - An attempt to hold rect16 of b14p28 and b14p26 at ff_hot at fixed levels near the steady state (5.6 and 5.9 V) from a linear profile failed in its first round (`correct: no stage carries current forward`: the linear profile put the last stages above the chain's steady state), and was stopped; it is not part of the study.
 - The rect16 check of b14p26 (`make sizing-check CANDIDATE=b14p26`, rect16 part) was cut by a shutdown of the machine and not run again; the rect16 check stands on b14p28 only.
+- Round 5 ran the rect8 held runs only for the baseline and b12p30k, and 1.25 V only for the baseline. The rect8 runs of b12p22kk were stopped to free cores for `make op`.
+- The free runs of round 5 start from the committed sizing's stored points, so for a candidate far from it they are not near its own steady state. rect8 of b14p26kk and b12p26kk at tt took no real power from rf over the last window (the bench refuses such a run), so their cp8 at tt is missing.
+- b14p26kk and b12p26kk did not settle in three rounds: the third correction left inner holds of 0.15 to 0.16 nA, and b12p26kk's pumps still rose by 10.3 uV a window at 960 MHz. Their figures are reported as they stand.
