@@ -1,7 +1,8 @@
 package require tcltest 2
 namespace import ::tcltest::*
 
-source [file join [file dirname [file normalize [info script]]] .. cells rectifier sizing.tcl]
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root cells rectifier sizing.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
@@ -131,5 +132,10 @@ test sizing-4.2 {MiM side below the kit minimum fails} -body {
 test sizing-4.3 {input Cp budget is 0.5 pF per tile} -body {
     near [dict get [sizing::cp_budget] tile_pf] 0.5 1e-12
 } -result 1
+
+# fault patches must still apply after a change of sizes
+test sizing-5.1 {the lvt fault patch applies to the committed sizing and netlist} -body {
+    exec patch --dry-run --batch -p1 -d $root -i [file join $root tests faults lvt_retyped.patch]
+} -match glob -result {checking file cells/rectifier/rect8.spice*checking file cells/rectifier/sizing.tcl}
 
 cleanupTests

@@ -38,8 +38,9 @@ namespace eval bench {
     # A node counts as rising when its window mean rises by more than this,
     # V, by cell. It is at least the largest change of any window mean of
     # the bench at ss_cold between its own step and reltol and a four times
-    # finer step or a ten times tighter reltol (make floor: 63 uV for rect8,
-    # 108 uV for rect16; doc/rectifier.md).
+    # finer step or a ten times tighter reltol (make floor: 34 uV for rect8
+    # on the stacked tile, 108 uV for rect16 on the tile before it;
+    # doc/rectifier.md).
     variable floor {rect8 100e-6 rect16 120e-6}
 
     # Height of the start deficit at vout, V, by cell and corner; mismatch
@@ -48,7 +49,7 @@ namespace eval bench {
     # the floor within a window pair is large.
     variable deficit {
         rect8 {tt 0.1 ss_cold 0.3 ff_hot 0.1 sample 0.3}
-        rect16 {tt 0.5 ss_cold 0.02 ff_hot 0.2 sample 0.8}
+        rect16 {tt 0.5 ss_cold 0.02 ff_hot 0.2 sample 1.6}
     }
 }
 
