@@ -90,7 +90,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R20
      - the caps let CI exceed 240 CPU-minutes
      - ``.ci/run`` under ``/usr/bin/time`` in each closing note, against the plan's sum of 194 CPU-minutes
-     - covered for this landing by the closing note's figures; the rect16 free start is still over its cap of 70 CPU-s (``doc/rectifier.md``, "Figures")
+     - covered for this landing: ``.ci/run`` on a clean clone of a4b2d27 took 8,378 CPU-s (140 CPU-minutes) and 20 min 55 s; the rect16 free start took 67.8 to 103.2 CPU-s a run, over its cap of 70, and rect8 up to 44.5 against 40 (``doc/rectifier.md``, "Figures")
    * - R21
      - rect16 meets its rows by 2 %
      - the margin study, round 5 of ``doc/sizing-study.md`` and ``doc/sizing-study-table.md``, and the signoff figures of vout16 and cp16

@@ -120,26 +120,26 @@ The changes grow along the run, as the runs at different settings drift apart, a
 
 `make op` (`cells/rectifier/study/op.tcl`) finds each steady state with free runs of the extracted tile under its load, through `signoff sim` at the corner, in rounds. A round skips 300 cycles and takes the mean of every node over three windows of 2,000 cycles; one common decay ratio from the two differences of the means (least squares over all nodes) extrapolates every node to the end of its geometric tail, and the next round starts there. A round in which every node's move between its last two windows, scaled to the bench's window, is less than the bench's floor of 100 uV is a free run that meets the settling rule, and its last window's means are written as the point. The first line of each file names the generator and the sizing line it was made for.
 
-The first searches used windows of 1,000 and then 500 cycles and a settling test on the raw move between windows; at ss_cold the slowest mode then moved every round by a few tenths of a millivolt, and at tt the one-mode extrapolation fell short round after round, so the searches were stopped, the method was changed to the one above, and the searches went on from the states the stopped ones had reached (the guesses in `op.tcl` are those states' vout). All twelve points in `cells/rectifier/op/` come from a round that met the rule: ten from the invocation of 2026-12-23 that ran all twelve searches, and the two tt points of rect16 from a second invocation on the same day (`tclsh cells/rectifier/study/op.tcl -jobs 2 -only rect16_tt_860 -only rect16_tt_960`), which went on from the points that the first had reached after its round 2, when it was stopped for time:
+The points in `cells/rectifier/op/` are those of the b12p30k tile, from `make op` of 2026-12-23 (`JOBS=6`), each search started from the point of the b14p26 tile before it; the two rect8 points at ss_cold were first found by `tclsh cells/rectifier/study/op.tcl -jobs 2 -only rect8_ss_cold_860 -only rect8_ss_cold_960` and then found again, in one round from those, by `make op`:
 
 | cell | corner | vout at 860 / 960 MHz | rounds | largest move in the last round (2,000-cycle windows) |
 |---|---|---|---|---|
-| rect8 | tt | 3.7432 / 3.7395 V | 4 | 0.94 / 0.92 mV |
-| rect8 | ss_cold | 1.5884 / 1.5880 V | 1 | 0.16 / 0.14 mV |
-| rect8 | ff_hot | 3.5411 / 3.5413 V | 1 | 0.01 / 0.09 mV |
-| rect16 | tt | 5.1513 / 5.1413 V | 2 + 5 | 1.05 / 1.07 mV |
-| rect16 | ss_cold | 1.2247 / 1.2247 V | 1 | 0.37 / 0.36 mV |
-| rect16 | ff_hot | 5.2291 / 5.2295 V | 2 | 0.23 / 0.27 mV |
+| rect8 | tt | 3.7700 / 3.7661 V | 2 / 2 | 1.14 / 1.16 mV |
+| rect8 | ss_cold | 1.5894 / 1.5889 V | 1 / 1 | 0.16 / 0.15 mV |
+| rect8 | ff_hot | 3.6523 / 3.6522 V | 2 / 2 | 0.19 / 0.24 mV |
+| rect16 | tt | 5.1796 / 5.1646 V | 3 / 2 | 0.98 / 1.10 mV |
+| rect16 | ss_cold | 1.2245 / 1.2244 V | 1 / 1 | 0.19 / 0.19 mV |
+| rect16 | ff_hot | 5.4009 / 5.3985 V | 4 / 4 | 0.70 / 0.89 mV |
 
-The rule scales the largest move to the bench's window (then 200 cycles; 170 for the searches started after the bench's windows were shortened), so a point passes at a move below 1.0 mV (1.18 mV) per 2,000 cycles.
+The rule scales the largest move to the bench's window of 170 cycles, so a point passes at a move below 1.18 mV per 2,000 cycles. At ss_cold the chain's slowest mode is of the order of a millisecond, and with the stacked storage capacitors it is twice as slow as before, so a round there moves by a few tenths of a millivolt wherever it starts: the ss_cold points passed in their first round from the old tile's points, and rect16's is 0.3 mV under the b14p26 point it started from. They are points that meet the rule, not proven steady states. The held runs of the sizing study put rect16's steady state near 1.22 V by another way (`doc/sizing-study.md`, "The choice").
 
-At ss_cold the extrapolation of the last round still pointed 2 to 3 mV lower for both cells (rect8 1.5864 V, rect16 1.2216 V at 860 MHz): the slowest mode had not died out, and the stored point is above the steady state by about that much in the shape of that mode. The bench's deficit covers it at rect8 (0.3 V). The two tt points of rect16 moved slowly: the moves are not one mode (between windows they peak at storage nodes 6 and 13 and change shape from window to window), so the one-mode extrapolation fell short every round, as at rect8's tt. Their largest move fell from 1.83 / 1.75 mV to 1.55, 1.45, 1.26, 1.19 and 1.05 mV over the rounds, and vout rose by 47 mV from the point of round 2 (5.1040 / 5.0946 V), which had stood in `cells/rectifier/op/` until then. The extrapolation of the last round still points about 9 mV higher (5.1601 / 5.1505 V), so these points are below the steady state by about that.
+The invocation took 17,300 CPU-s of ngspice over the 25 rounds that are on disk, 1 h 29 min of wall time, with up to 16 runs of the sizing study on the machine during its first hour; a round of rect16 took 790 to 2,800 s and one of rect8 330 to 970 s of wall time, and peak memory was 300 MB per run. The first two searches of rect8 at ss_cold (two rounds of about 960 s each) are not in the figure; their folders were reused by `make op`.
 
-The invocation of all twelve searches took 16,075 CPU-s of ngspice (4.5 CPU-hours), rect16 at 1,072 to 2,287 CPU-s a point and rect8 at 450 to 1,851; peak memory was 334 MB per rect16 run and 181 MB per rect8 run (`/usr/bin/time` of each round). The second invocation took 4,227 and 4,221 CPU-s of ngspice for the two tt points of rect16 (5 rounds each, 820 to 1,064 s a round), 1 h 15 min of wall time with both at once, and 334 MB at most per run. The earlier invocations that were stopped while the method changed are not in these figures; their rounds were lost with their run folders, and by their wall time they took about as much again.
+The points of the b14p26 tile, found in the same way in two invocations (16,075 and 8,448 CPU-s of ngspice, 334 MB at most per run), are in the history of this file.
 
 ### The soft-hold proof
 
-The second way of the plan was measured with `make softproof` (`cells/rectifier/study/softproof.tcl`) on the stored points, in the soft-hold deck of the sizing study (80 steps a cycle, reltol 1e-5, 100 kOhm holds, three windows of 200 cycles after 100), with one correction of the holds of the nodes that drew current and one more test. It was measured at ss_cold and 860 MHz only:
+This section and the bracket runs below were measured on the b14p26 tile, before the stacked storage capacitors; they were not repeated on b12p30k. The second way of the plan was measured with `make softproof` (`cells/rectifier/study/softproof.tcl`) on the stored points, in the soft-hold deck of the sizing study (80 steps a cycle, reltol 1e-5, 100 kOhm holds, three windows of 200 cycles after 100), with one correction of the holds of the nodes that drew current and one more test. It was measured at ss_cold and 860 MHz only:
 
 | cell | D | result | ngspice CPU-s |
 |---|---|---|---|
@@ -163,7 +163,7 @@ Along the stored point's shape the held current into vout hardly changes with th
 
 ### Mismatch samples
 
-signoff draws the 30 fixed-seed samples at tt only. They start from the tt point less a deficit of 0.3 V (rect8) or 0.8 V (rect16), large enough that the local disturbance of each sample's own steady state (design review R12: several millivolts per node) is small against the deficit's drive, and tt leaves the room for it: the bounds stay far above the 1.2 V rows. No per-sample point was made: the way of R12 chosen is the tt point with a large deficit, and every sample's printed vout is in the signoff report. In the signoff run of this change every one of the 60 runs of each cell proved a bound: rect8's samples counted in their first pair, with a least rise of 435 uV or more against the floor of 100 uV; rect16's counted in the first pair in 53 runs and in the second in 7 (in the first pair one node's rise was between −61 and 96 uV, below the 120 uV floor, and the second pair rose by 251 uV or more everywhere). The printed vout of the samples spreads by less than 2 mV at each band edge (rect8 3.4400 to 3.4441 V, rect16 4.3420 to 4.3535 V), because the bound is the start less the deficit plus the rise of one window, and the start is the same tt point for every sample.
+signoff draws the 30 fixed-seed samples at tt only. They start from the tt point less a deficit of 0.3 V (rect8) or 1.6 V (rect16), large enough that the local disturbance of each sample's own steady state (design review R12: several millivolts per node) is small against the deficit's drive, and tt leaves the room for it: the bounds stay far above the 1.2 V rows. No per-sample point was made: the way of R12 chosen is the tt point with a large deficit, and every sample's printed vout is in the signoff report. The figures of the samples are in "Figures" below.
 
 ### Second simulation of vout
 
@@ -187,40 +187,40 @@ At ff_hot the same pair ran on 2026-12-23 from the stored point (3.5411 V) scale
 
 ### Figures
 
-All from `make signoff` (`signoff run signoff/rectifier.toml`, signoff 1.6c, 2026-12-23, working tree of this change, after the two tt points of rect16 were settled), which ended `SIGNOFF OPEN`: lock, drc, lvs, pex and faults for lvt_retyped_vout8 pass, 9 of the 10 spec items pass, and vout16 and the fault lvt_retyped_vout16 stay open. Figures at 860 / 960 MHz; the mismatch rows give the worst of the 30 samples at tt.
+All from `.ci/run` on a clean clone of a4b2d27 with an empty HOME (`make test`, whose `signoff run signoff/rectifier.toml` is signoff 1.6c, 2026-12-23, the b12p30k tile), which ended `SIGNOFF OPEN`: lock, drc, lvs, pex and faults for lvt_retyped_vout8 pass, 9 of the 10 spec items pass, and vout16 and the fault lvt_retyped_vout16 stay open. Figures at 860 / 960 MHz; the mismatch rows give the worst of the 30 samples at tt.
 
 | row | tt | ss_cold | ff_hot | worst of 30 samples at tt | limit | status |
 |---|---|---|---|---|---|---|
-| vout8 | 3.6435 / 3.6399 V | 1.2888 / 1.2883 V | 3.4453 / 3.4451 V | 3.4437 / 3.4400 V (sample 3) | at least 1.2 V | met (worst at ss_cold, 960 MHz) |
-| cp8 | 0.4576 / 0.4576 pF | 0.4783 / 0.4783 pF | 0.4787 / 0.4792 pF | 0.4600 / 0.4600 pF (samples 10, 13 and 23 alike) | at most 1.0 pF | met (worst at ff_hot, 960 MHz) |
-| vout16 | 4.6519 / 4.6419 V | 0 / 0 V | 5.0311 / 5.0313 V | 4.3520 / 4.3420 V (sample 8) | at least 1.2 V | not met at ss_cold (open) |
-| cp16 | 0.9374 / 0.9375 pF | 0.9653 / 0.9653 pF | 0.9954 / 0.9941 pF | 0.9424 / 0.9426 pF (sample 19) | at most 1.0 pF | met (worst at ff_hot, 860 MHz, 0.5 % inside) |
-| vout8_2v (stretch) | as vout8 | 1.2888 / 1.2883 V | as vout8 | 3.4400 V | at least 2.0 V | missed at ss_cold |
-| q8 (stretch) | 256 / 280 | 790 / 831 | 6.4 / 7.1 | | at most 15 | missed at tt and ss_cold |
-| q16 (stretch) | 155 / 170 | 1307 / 1322 | 6.8 / 7.6 | | at most 15 | missed at tt and ss_cold |
-| area8 | | | | | at most 30,000 um2 | met, 22,435 um2 |
+| vout8 | 3.6702 / 3.6663 V | 1.2896 / 1.2891 V | 3.5543 / 3.5540 V | 3.4663 V (sample 9, 960 MHz) | at least 1.2 V | met (worst at ss_cold, 960 MHz, 7.4 % over) |
+| cp8 | 0.4427 / 0.4428 pF | 0.4608 / 0.4608 pF | 0.4689 / 0.4689 pF | 0.4455 pF (sample 5) | at most 1.0 pF | met (worst at ff_hot, 960 MHz) |
+| vout16 | 4.6799 / 4.6650 V | 0 / 0 V | 5.2019 / 5.1994 V | 3.5653 V (sample 4, 960 MHz) | at least 1.2 V | not met at ss_cold (open) |
+| cp16 | 0.9061 / 0.9063 pF | 0.9294 / 0.9294 pF | 0.9507 / 0.9501 pF | 0.9232 pF (sample 22) | at most 1.0 pF | met (worst at ff_hot, 860 MHz, 4.9 % inside) |
+| vout8_2v (stretch) | as vout8 | 1.2896 / 1.2891 V | as vout8 | 3.4663 V | at least 2.0 V | missed at ss_cold |
+| q8 (stretch) | 256 / 280 | 749 / 795 | 7.6 / 8.4 | | at most 15 | missed at tt and ss_cold |
+| q16 (stretch) | 153 / 167 | 1282 / 1309 | 7.2 / 8.0 | | at most 15 | missed at tt and ss_cold |
+| area8 | | | | | at most 30,000 um2 | met, 25,278 um2 |
 
 | cell | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| rect8 | rp | 103.6 / 101.3 kOhm | 305.8 / 287.9 kOhm | 2.455 / 2.446 kOhm |
-| rect8 | pin_dbm | −31.68 / −31.58 | −36.38 / −36.12 | −15.43 / −15.41 |
-| rect8 | efficiency_pct (vout / 2 N Va) | 60.7 / 60.7 % | 21.5 / 21.5 % | 57.4 / 57.4 % |
-| rect16 | rp | 30.66 / 30.08 kOhm | 250.6 / 227.1 kOhm | 1.268 / 1.264 kOhm |
-| rect16 | pin_dbm | −28.33 / −28.25 | −37.46 / −37.03 | −14.50 / −14.48 |
-| rect16 | efficiency_pct | 48.5 / 48.4 % | 0 % (no bound) | 52.4 / 52.4 % |
+| rect8 | rp | 107.2 / 104.8 kOhm | 301.0 / 286.0 kOhm | 2.982 / 2.972 kOhm |
+| rect8 | pin_dbm | −31.83 / −31.73 | −36.32 / −36.09 | −16.28 / −16.26 |
+| rect8 | efficiency_pct (vout / 2 N Va) | 61.2 / 61.1 % | 21.5 / 21.5 % | 59.2 / 59.2 % |
+| rect16 | rp | 31.25 / 30.49 kOhm | 255.2 / 233.5 kOhm | 1.404 / 1.400 kOhm |
+| rect16 | pin_dbm | −28.42 / −28.31 | −37.54 / −37.15 | −14.94 / −14.93 |
+| rect16 | efficiency_pct | 48.7 / 48.6 % | 0 % (no bound) | 54.2 / 54.2 % |
 
-The efficiency is equation (3) on the printed bound, so it is a lower bound too. At ff_hot the real input power is 20 times that of tt (Rp 2.5 kOhm against 104 kOhm for rect8): the fast, hot diodes leak in their blocking half-cycles, while vout stays near its tt value.
+The efficiency is equation (3) on the printed bound, so it is a lower bound too. The cp figures are read from the bench's state, the stored point less the deficit, where Cp is a little higher than at the steady state; the samples, which start 1.6 V under the tt point, read cp16 0.017 pF above the tt corner. At ss_cold the bench reads cp16 0.9294 pF and the sizing study's held run 0.9295 pF (`doc/sizing-study.md`, round 5). cp16 at ff_hot reads 0.9507 pF here against 0.962 pF in the study's free run, which started from the points of the tile before.
 
-The cp figures are read from the bench's state, the stored point less the deficit, where Cp is a little higher than at the steady state. They agree with the sizing study's held runs at ss_cold (cp8 0.479 pF, cp16 0.965 pF, `doc/sizing-study.md`), a second simulation by another method: 0.4783 and 0.9653 pF here. At ff_hot cp16 reads 0.9954 pF against the study's 0.990 pF from an unsettled run.
-
-The ngspice CPU of one bench run (the bench's note, `/usr/bin/time`, with the kit's models loaded) in this signoff run, against the plan's caps of 60 and 120 CPU-s:
+The ngspice CPU of one bench run (the bench's note, `/usr/bin/time`, with the kit's models loaded) in this run, against the plan's caps of 40 (rect8) and 70 (rect16) CPU-s:
 
 | bench | tt | ss_cold | ff_hot | 60 samples |
 |---|---|---|---|---|
-| rect8 | 34.7, 34.7 | 36.4, 34.4 | 40.0, 38.1 | 32.5 to 37.7, mean 34.4 |
-| rect16 | 75.1, 75.1 | 74.4, 74.7 | 80.3, 80.5 | 75.2 to 108.6, mean 84.6 |
+| rect8 | 36.1, 36.2 | 35.4, 39.0 | 38.3, 41.0 | 32.7 to 44.5, mean 36.1 |
+| rect16 | 75.4, 77.9 | 75.4, 77.2 | 80.4, 85.2 | 67.8 to 103.2, mean 77.6 |
 
-The whole `make signoff` took 8,596 CPU-s (143 CPU-minutes) and 19 min 59 s under `/usr/bin/time`, the fault copies included (the run before the tt points of rect16 were settled: 8,358 CPU-s, rect16's samples 74.0 to 86.2 CPU-s). The same samples took 74 to 109 CPU-s from one run to the next; the highest is 10 % under the cap.
+rect8 exceeds its cap of 40 CPU-s in one corner run and some samples, and rect16 is over its cap of 70 CPU-s in almost every run; the cheaper rect16 free start is for the held-proof issue. The whole `.ci/run` took 8,320 s user and 58 s system (8,378 CPU-s, 140 CPU-minutes) and 20 min 55 s of wall time under `/usr/bin/time -v`, with a peak of 672 MB, within the 200 CPU-minutes of the plan.
+
+Every one of the 60 sample runs of each cell proved a bound: rect8's counted in their first pair in 52 runs and in the second in 8; rect16's all in the first pair, with a least rise of 288 uV against the 120 uV floor. In the clean-clone run before (same tile, rect16's samples 0.8 V under the tt point), four of rect16's 60 sample runs printed 0 V (samples 13 and 27 at 860 MHz, 13 and 15 at 960 MHz: a node fell, or rose by 117 uV at most, in both pairs); the stacked storage capacitors halve how far the chain rises in a window. Run again from their own sample headers with the bench's other counts unchanged, 1.2 V gave least rises of 139 to 284 uV and 1.6 V 368 to 608 uV, so the samples now start 1.6 V low.
 
 ### Faults
 
@@ -228,7 +228,7 @@ Under the patch `tests/faults/lvt_retyped.patch` the stored points name the lvt 
 
 ### vout16 at ss_cold
 
-vout16 is not met: the bench proves no bound at ss_cold. The stored steady state there is 1.2247 V, so a deficit of at most 24.7 mV leaves a bound at 1.2 V, and at ss_cold the 32 nodes of rect16 move too slowly for any deficit to make them all rise by the floor within a run the budget allows. Three attempts, each recorded above:
+vout16 is not met: the bench proves no bound at ss_cold. The attempts below were made on the b14p26 tile; on the b12p30k tile the bench's D = 0.02 V prints 0 V as well, from a stored point of 1.2244 V. On b14p26 the stored steady state was 1.2247 V, so a deficit of at most 24.7 mV leaves a bound at 1.2 V, and at ss_cold the 32 nodes of rect16 move too slowly for any deficit to make them all rise by the floor within a run the budget allows. Three attempts, each recorded above:
 
 | attempt | result |
 |---|---|
