@@ -38,7 +38,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R7
      - Cp budget sized against rect8
      - ``tclsh cells/rectifier/sizing.tcl`` prints the budget of 0.5 pF per tile (``tests/sizing.test``), and the sizing study gives cp16 for every candidate it ran, and ranks any candidate over 1.0 pF behind every one within it (``doc/sizing-study-table.md``, test study-rank-6.2)
-     - covered by the study: the chosen sizing reads 0.990 pF at ff_hot, its worst corner, from an unsettled run; b14p28 read 1.002 pF there and ranks behind it. The cp16 row is measured by the bench in CI: 0.9382, 0.9653 and 0.9954 pF at tt, ss_cold and ff_hot (860 MHz), met
+     - covered by the study: every round-5 candidate has cp16 at tt, ss_cold and ff_hot (``doc/sizing-study-table.md``); the chosen b12p30k reads 0.907, 0.929 and 0.962 pF there. The CI bench reads cp16 0.9061, 0.9294 and 0.9507 pF at tt, ss_cold and ff_hot (860 MHz), met
    * - R8
      - long runs did not fit an issue or memory
      - peak memory and CPU time of ``make settle`` in the study notes
@@ -58,7 +58,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R12
      - mismatch samples can't all rise from the one tt point
      - vout8_mc and vout16_mc in every CI run, with every sample's value in the signoff report, and the way chosen for the samples in ``doc/rectifier.md``
-     - covered: the samples start from the tt point less 0.3 V (rect8) or 0.8 V (rect16); all 60 runs of each cell proved a bound in the signoff run (vout8_mc at least 3.4400 V, vout16_mc at least 4.3420 V); no per-sample points were made (``doc/rectifier.md``, "Mismatch samples")
+     - covered: the samples start from the tt point less 0.3 V (rect8) or 1.6 V (rect16); in the clean-clone run of a4b2d27 all 60 runs of each cell proved a bound (vout8_mc at least 3.4663 V, vout16_mc at least 3.5653 V); with 0.8 V four rect16 samples of the stacked tile printed 0 V, which is why the deficit grew (``doc/rectifier.md``, "Figures")
    * - R13
      - the settling rule passed unsettled runs
      - ``tests/study.test``: study-settle-1.1 to 1.8 (just inside and just past the 1 % and floor limits), study-parse-2.1 and study-parse-2.2 (vin and vout currents agree while inner holds drift, which must not count)
@@ -66,7 +66,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R14
      - cp16 judged at a corner that hardly moves it
      - the sizing study gives cp8 and cp16 at tt, ss_cold and ff_hot for every candidate with all its jobs (``doc/sizing-study-table.md``)
-     - covered by the study for the four complete candidates, the chosen one among them (0.935, 0.965 and 0.990 pF); at 80 steps a cycle ff_hot gives the highest cp16 of each, and b14p28 ranks behind b14p26 for its 1.002 pF there. The tt and ff_hot runs behind these do not settle, and Cp is read from their last round (``doc/sizing-study.md``, "What was not run"). The rows are now measured by the bench in CI at every corner: cp16 0.9382, 0.9653 and 0.9954 pF, cp8 0.4576, 0.4783 and 0.4792 pF at most, both met
+     - covered by the study for round 5: ff_hot gives the highest cp16 of every candidate, 0.03 to 0.06 pF over ss_cold, and decides the Cp margin (``doc/sizing-study.md``, round 5). The rows are measured by the bench in CI at every corner: cp16 0.9061, 0.9294 and 0.9507 pF, cp8 0.4428, 0.4608 and 0.4689 pF at most, both met
    * - R15
      - the Rp and Cp check could not pass at the tile's Q
      - ``tests/bench.test``: bench-admittance-3.1, 3.2 and 3.6 run the bench's own fundamental lines on a plain R parallel C at Q 1,300, at the Q of rect16 and at Q 6; 3.3 gives the sign of an inductor
