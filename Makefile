@@ -4,10 +4,13 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LIBRARY := $(wildcard lib/*.tcl)
 RECTIFIER_CELLS := rect8 rect16 rect8_nvt
 RECTIFIER_SOURCES := cells/rectifier/sizing.tcl cells/rectifier/rectifier.tcl cells/rectifier/build.tcl
+PRIMITIVE_CELLS := tgate tgate_small tgate_large pair_n pair_n_small pair_p \
+	mirror_p mirror_p_2 mirror_n mim_array mim_array_small mim_array_10
+PRIMITIVE_SOURCES := cells/primitives/sizes.tcl cells/primitives/build.tcl
 
-all: $(RECTIFIER_CELLS:%=build/gds/%.gds)
+all: $(RECTIFIER_CELLS:%=build/gds/%.gds) $(PRIMITIVE_CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds build/mag/%.mag: $(LIBRARY) $(RECTIFIER_SOURCES)
+$(RECTIFIER_CELLS:%=build/gds/%.gds): build/gds/%.gds: $(LIBRARY) $(RECTIFIER_SOURCES)
 	mkdir -p build/gds build/mag
 	rm -f build/mag/$*.mag build/gds/$*.gds
 	CELL=$* $(MAGIC) cells/rectifier/build.tcl </dev/null >build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
@@ -16,6 +19,17 @@ build/gds/%.gds build/mag/%.mag: $(LIBRARY) $(RECTIFIER_SOURCES)
 # rect16 redraws rect8 into build/mag, so the builds that share it run one at a time
 build/gds/rect16.gds: build/gds/rect8.gds
 build/gds/rect8_nvt.gds: build/gds/rect16.gds
+
+$(PRIMITIVE_CELLS:%=build/gds/%.gds): build/gds/%.gds: $(LIBRARY) $(PRIMITIVE_SOURCES)
+	mkdir -p build/gds build/mag
+	rm -f build/gds/$*.gds
+	CELL=$* $(MAGIC) cells/primitives/build.tcl </dev/null >build/$*.magic.log 2>&1 || (cat build/$*.magic.log; exit 1)
+	test -s build/gds/$*.gds
+
+# kit device cells of equal sizes are shared in build/mag, so every build
+# waits for the one before it
+PREVIOUS := build/gds/rect8_nvt.gds
+$(foreach cell,$(PRIMITIVE_CELLS),$(eval build/gds/$(cell).gds: | $(PREVIOUS))$(eval PREVIOUS := build/gds/$(cell).gds))
 
 test: all
 	tclsh tests/run.tcl
@@ -26,6 +40,7 @@ unit: all
 
 signoff: all
 	signoff run signoff/rectifier.toml
+	signoff run signoff/primitives.toml
 
 sizing:
 	tclsh cells/rectifier/sizing.tcl

@@ -46,7 +46,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R9
      - primitives configuration could never pass
      - signoff run of the primitives configuration
-     - open: the primitives are not built and their table is not locked yet (``primitives:*``)
+     - partly covered: ``signoff/primitives.toml`` holds the locked table with a binding row per generator, and its lock, drc, lvs, pex, spec:rings and faults checks run in every ``make test``; the four bench rows (tg_ron, pair_offset_mc, mirror_error and mirror_error_mc, mim_ratio) stand item by item in ``signoff/pending`` until their benches are written, so the run ends ``SIGNOFF OPEN``
    * - R10
      - chopper amplifier without DC bias or output common mode
      - power-up run of chopper_amp in the study notes, and the amp bench solving its own operating point
@@ -95,6 +95,26 @@ Every finding of the design reviews of the plan, and every review case filed aga
      - rect16 meets its rows by 2 %
      - the margin study, round 5 of ``doc/sizing-study.md`` and ``doc/sizing-study-table.md``, the held states of ``make op`` and the signoff figures of vout16 and cp16
      - partly covered: the chosen b12p30k (stacked storage) holds cp16 within 0.97 pF at every corner of the study's runs and of CI (cp16 at most 0.9600 pF, at ff_hot and 860 MHz in the clean-clone run of e39fd06), and its held steady state at ss_cold is 1.2229 V, 1.9 % over the row; the 10 % margin is out of reach after three attempts (``doc/sizing-study.md``, "Why the margin is out of reach"), and the row stands in ``signoff/pending`` as ``study:margin16``
+   * - R22
+     - the offset could be read before the loop settles from rst
+     - amp bench tests (two groups that agree and two that don't); the power-up run's settling time in the design notes
+     - open: the chopper amplifier is not built (``chopper:*``)
+   * - R23
+     - static_clock was caught by a rail, not by the offset
+     - the fault's 30 samples, each printing its figure with its sign beside the sign of its pair offset
+     - open: the chopper amplifier and its fault are not built (``chopper:*``)
+   * - R24
+     - no run joins mismatch with the corners where the residual offset is largest
+     - the crossing table of chopper_amp (``make crossings``, offset and PSRR over the same 30 seeds at ss_cold and ff_hot)
+     - open: the chopper amplifier is not built (``chopper:*``)
+   * - R25
+     - the second simulation ran the same arithmetic twice
+     - the make target of the known-input checks, its figures in the design notes
+     - open: the chopper amplifier is not built (``chopper:*``)
+   * - R26
+     - the amp's cap could not hold its run
+     - the amp runs' CPU-s in the signoff notes and the closing note, against the table
+     - open: the chopper amplifier is not built (``chopper:*``)
 
 Second review of the plan
 -------------------------

@@ -1,4 +1,5 @@
-# guard ring of tap on locali and metal1, drawn as four named segments
+# guard ring of tap on locali and metal1, drawn as four named segments:
+# p+ tap to vss, or n+ tap in n-well to vdd
 
 # Draws cell NAME holding the segments NAME_north, _south, _east and _west
 # around the inner box (um, in the parent's coordinates). The ring's outer
@@ -14,9 +15,6 @@ proc nanotagcells::guard_ring {params} {
 
     # the tap must hold a 0.17 um contact with 0.12 um of tap around it
     set width [length $who $params width 0.41 10.0]
-    if {$type eq "ntap"} {
-        error "$who: parameter type: the n+ ring in an n-well is not drawn yet"
-    }
 
     set x1 [units $x1]; set y1 [units $y1]; set x2 [units $x2]; set y2 [units $y2]
     set ring [units $width]
@@ -43,7 +41,7 @@ proc nanotagcells::guard_ring {params} {
     dict for {side segment} $segments {
         set cell ${name}_$side
         load $cell
-        tap_segment {*}$segment
+        tap_segment $type {*}$segment
         cellname filepath $cell $magdir
         writeall force $cell
     }
@@ -60,11 +58,15 @@ proc nanotagcells::guard_ring {params} {
     return $name
 }
 
-# One straight piece of p+ tap with contacts, locali and metal1. The contact
+# One straight piece of tap with contacts, locali and metal1. The contact
 # rows stop 0.3 um short of the piece's ends, so that abutting pieces only
-# meet in tap and metal.
-proc nanotagcells::tap_segment {x1 y1 x2 y2 direction} {
-    paint_box psubdiff $x1 $y1 $x2 $y2
+# meet in tap and metal. An n+ piece sits in n-well 0.18 um larger all round.
+proc nanotagcells::tap_segment {type x1 y1 x2 y2 direction} {
+    set diffusion [dict get {ptap psubdiff ntap nsubdiff} $type]
+    if {$type eq "ntap"} {
+        paint_box nwell [expr {$x1 - 36}] [expr {$y1 - 36}] [expr {$x2 + 36}] [expr {$y2 + 36}]
+    }
+    paint_box $diffusion $x1 $y1 $x2 $y2
     paint_box locali $x1 $y1 $x2 $y2
     paint_box metal1 $x1 $y1 $x2 $y2
 
@@ -78,6 +80,6 @@ proc nanotagcells::tap_segment {x1 y1 x2 y2 direction} {
         set a [expr {$middle - $cut / 2}]; set b [expr {$y1 + 60}]
         set c [expr {$a + $cut}]; set d [expr {$y2 - 60}]
     }
-    paint_box psubdiffcont $a $b $c $d
+    paint_box ${diffusion}cont $a $b $c $d
     paint_box viali $a $b $c $d
 }

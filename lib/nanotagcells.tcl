@@ -10,7 +10,7 @@ namespace eval nanotagcells {
     variable magdir build/mag
 }
 
-foreach part {params devices mim_array guard_ring} {
+foreach part {params devices mim_array guard_ring diff_pair mirror tgate} {
     source [file join $nanotagcells::libdir $part.tcl]
 }
 

@@ -92,3 +92,13 @@ proc nanotagcells::paint_box {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
+
+# a label on metal; with index, the cell's port of that number
+proc nanotagcells::port_label {text layer rect {index {}}} {
+    box values {*}$rect
+    label $text c $layer
+    if {$index ne {}} {
+        port make $index
+        port class inout
+    }
+}

@@ -469,15 +469,15 @@ test bench-held-7.19 {a run that did not finish fails} -body {
 } -returnCodes error -result {parse: the run did not finish}
 
 test bench-held-7.20 {a held state for another corner fails} -body {
-    bench::read_held [file join $held_cases other_corner.held]
+    bench::read_held [file join $held_cases other_corner.held] ss_cold
 } -returnCodes error -match glob -result {held state *other_corner.held is for tt, not ss_cold}
 
 test bench-held-7.21 {a held state with a short list fails} -body {
-    bench::read_held [file join $held_cases short.held]
+    bench::read_held [file join $held_cases short.held] ss_cold
 } -returnCodes error -match glob -result {*storage has 7 levels, 8 expected}
 
 test bench-held-7.22 {a missing held state fails} -body {
-    bench::read_held [file join $held_cases nothing.held]
+    bench::read_held [file join $held_cases nothing.held] ss_cold
 } -returnCodes error -match glob -result {no operating point *nothing.held}
 
 # measure_held with ngspice replaced by a canned output (proves.txt)
@@ -508,6 +508,15 @@ test bench-held-7.24 {a held state made for other sizes prints 0 V} -body {
     list [dict get $result vout] [dict get $result stale] [format %.4f [dict get $result proven_vout]]
 } -result {0.0 1 1.6000}
 
+test bench-held-7.30 {a held state made for another corner prints 0 V} -body {
+    set result [held_measure [file join $held_cases other_corner.held]]
+    list [dict get $result vout] [dict get $result stale] [dict get $result stale_why]
+} -result {0.0 1 {the held state was made for tt, not ss_cold}}
+
+test bench-held-7.31 {read_held with no corner takes a state of any corner} -body {
+    dict get [bench::read_held [file join $held_cases other_corner.held] {}] corner
+} -result tt
+
 test bench-held-7.29 {a held state made for other sizes runs two windows, today's the bench's count} -body {
     set counts {}
     foreach name {other_sizing today} {
@@ -522,7 +531,7 @@ test bench-held-7.29 {a held state made for other sizes runs two windows, today'
 
 test bench-held-7.25 {the held deck starts storage at source plus drop and pumps below their level less the deficit} -body {
     set d [bench::deficits 8 [dict get $bench::deficit rect8 ss_cold]]
-    set held [bench::read_held [file join $held_cases today.held]]
+    set held [bench::read_held [file join $held_cases today.held] ss_cold]
     rename bench::run_ngspice saved_run_ngspice
     proc bench::run_ngspice {deck log} {
         set handle [open [file join $::held_cases proves.txt]]
@@ -551,23 +560,23 @@ test bench-held-7.25 {the held deck starts storage at source plus drop and pumps
 } -result {0.0000000 0.0016000 0.0000000 0.0000000}
 
 # the free start with ngspice replaced by a canned output in which every
-# node rises by 1 mV a window (cases that kill the survivors of the
-# mutation draw of issue 11, item 8)
-proc free_output {stages windows} {
+# node rises by 1 mV a window, or by the rise named (cases that kill the
+# survivors of the mutation draw of issue 11, item 8)
+proc free_output {stages windows {rise 1e-3}} {
     set lines {}
     for {set w 0} {$w < $windows} {incr w} {
         for {set n 1} {$n <= $stages} {incr n} {
-            lappend lines "s_w${w}_n$n = [expr {0.4 * $n + 1e-3 * $w}]" "p_w${w}_n$n = [expr {0.4 * $n - 0.2 + 1e-3 * $w}]"
+            lappend lines "s_w${w}_n$n = [expr {0.4 * $n + $rise * $w}]" "p_w${w}_n$n = [expr {0.4 * $n - 0.2 + $rise * $w}]"
         }
     }
     lappend lines "grid = 0" "rf_in_phase = 1e-6" "rf_quadrature = 1e-3" "finished = 1"
     return [join $lines \n]
 }
-proc free_measure {op_file} {
+proc free_measure {op_file {rise 1e-3}} {
     rename bench::run_ngspice saved_run_ngspice
-    proc bench::run_ngspice {deck log} {
-        return [free_output 8 $bench::windows]
-    }
+    proc bench::run_ngspice {deck log} [format {
+        return [free_output 8 $bench::windows %s]
+    } $rise]
     try {
         set dummy [file join $::cases other_freq.op]
         return [bench::measure rect8 tt sample 860e6 $dummy $dummy $::work $op_file]
@@ -629,5 +638,76 @@ test bench-report-8.5 {the report prints cp in pF, rp in kOhm and the efficiency
     set lines [split [string trim [with_output {bench::report $result}]] \n]
     lrange $lines 0 4
 } -result {{vout = 1.50000} {cp = 0.45000} {rp = 300.000} {q = 700.000} {efficiency_pct = 25.000}}
+
+
+# deficit against hand values
+test bench-deficit-9.1 {the deficit is D (1 - (1 - x)^2) with x = i / 2N (pump 1, storage 4, pump 8)} -body {
+    set d [bench::deficits 8 0.1]
+    lmap level [list [lindex [dict get $d pump] 0] [lindex [dict get $d storage] 3] [lindex [dict get $d pump] 7]] {
+        format %.9f $level
+    }
+} -result {0.012109375 0.075000000 0.099609375}
+
+test bench-deficit-9.2 {the same on rect16's chain of 32 nodes (pump 1, storage 8, storage 16)} -body {
+    set d [bench::deficits 16 1.0]
+    lmap level [list [lindex [dict get $d pump] 0] [lindex [dict get $d storage] 7] [lindex [dict get $d storage] 15]] {
+        format %.9f $level
+    }
+} -result {0.061523438 0.750000000 1.000000000}
+
+# held windows in the deck
+proc held_windows {counts} {
+    set levels {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
+    set deck [bench::held_deck rect8 header.spice rect8.spice 0.375 860e6 $levels $levels $levels $counts]
+    set spans {}
+    foreach {line w first last} [regexp -all -inline -line {^let v_w(\d+) = mean\(v\(vout\)\[(\d+),(\d+)\]\)$} $deck] {
+        lappend spans [list $first $last]
+    }
+    return $spans
+}
+
+# the held deck takes 80 steps a cycle
+test bench-held-9.3 {each held window starts at skip plus w windows, in steps} -body {
+    held_windows {skip 3 window 5 windows 3}
+} -result {{240 639} {640 1039} {1040 1439}}
+
+test bench-held-9.4 {the last of rect8's twelve held windows starts at cycle 1,375} -body {
+    lindex [held_windows [dict get $bench::held_counts rect8]] end
+} -result {110000 119999}
+
+# rect8's rise floor
+test bench-floor-9.5 {a free start of rect8 in which every node rises 102 uV a window proves} -body {
+    set result [free_measure [bench::op_path rect8 tt 860e6] 102e-6]
+    list [dict get $result pair] [format %.4f [dict get $result vout]]
+} -result {0 3.2000}
+
+test bench-floor-9.6 {a rise of 98 uV a window is under rect8's 100 uV floor and prints 0 V} -body {
+    set result [free_measure [bench::op_path rect8 tt 860e6] 98e-6]
+    list [dict get $result pair] [dict get $result vout]
+} -result {-1 0.0}
+
+# command line
+proc bench_command {arguments} {
+    set saved [array get ::env SIGNOFF_*]
+    foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}
+    try {
+        set code [catch {exec tclsh [file join $::root cells rectifier benches bench.tcl] {*}$arguments} message options]
+    } finally {
+        array set ::env $saved
+    }
+    return [list $code [lindex [dict get $options -errorcode] 2] $message]
+}
+
+test bench-main-9.7 {no arguments exit with status 2 and the usage} -body {
+    bench_command {}
+} -result {1 2 {usage: bench.tcl CELL [OPERATING_POINT]}}
+
+test bench-main-9.8 {three arguments are one too many} -body {
+    bench_command {rect8 a.op b.op}
+} -result {1 2 {usage: bench.tcl CELL [OPERATING_POINT]}}
+
+test bench-main-9.9 {two arguments get past the usage to the environment} -body {
+    bench_command {rect8 a.op}
+} -result {1 2 {bench: SIGNOFF_HEADER is not set}}
 
 cleanupTests

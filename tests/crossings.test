@@ -119,25 +119,21 @@ test crossings-command-2.8 {an unknown step fails} -body {
 } -returnCodes error -result {command: unknown step "settle"}
 
 # held states
-test crossings-held-3.1 {a held state is tagged with its corner, and its copy reads as the bench needs} -body {
+test crossings-held-3.1 {a held state written at sf_cold says so, and only sf_cold reads it} -body {
     set path [file join $work rect8-860.held]
     set handle [open $path w]
     set levels {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
-    puts -nonewline $handle [op::held_text rect8 860e6 0.375 [dict create source $levels storage $levels \
+    puts -nonewline $handle [op::held_text rect8 sf_cold 860e6 0.375 [dict create source $levels storage $levels \
         drop {0 0 0 0 0 0 0 0.0016} pump {0.1 0.3 0.5 0.7 0.9 1.1 1.3 1.5} current_na {0 0 0 0 0 0 0 16}] "a test"]
     close $handle
-    crossings::retag $path sf_cold
-    set tagged [bench::read_op $path]
-    set refused [catch {bench::read_held $path}]
-    file mkdir [file join $work run]
-    set copy [bench::read_held [crossings::held_copy $path [file join $work run]]]
+    set refused [catch {bench::read_held $path ss_cold}]
+    set held [bench::read_held $path sf_cold]
     set handle [open $path]
-    set first [gets $handle]
+    gets $handle
     set second [gets $handle]
     close $handle
-    list [dict get $tagged corner] $refused [dict get $copy corner] [lindex [dict get $copy source] end] \
-        [string match "*(make crossings)*" $first] [string match "# held state at sf_cold:*" $second]
-} -result {sf_cold 1 ss_cold 1.6000000 1 1}
+    list $refused [dict get $held corner] [lindex [dict get $held source] end] [string match "# held state at sf_cold:*" $second]
+} -result {1 sf_cold 1.6000000 1}
 
 # run logs
 test crossings-log-4.1 {a free proof's figures are read} -body {

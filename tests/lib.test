@@ -375,9 +375,14 @@ test ring-type {an unknown ring type} -body {
     ring type nokit
 } -returnCodes error -match glob -result {guard_ring: parameter type must be one of*}
 
-test ring-ntap {the n+ ring is not drawn yet} -body {
-    ring type ntap
-} -returnCodes error -match glob -result {guard_ring: parameter type: the n+ ring*}
+test ring-ntap {the n+ ring is n-tap in an n-well 0.18 um wider all round} -body {
+    set cell [ring type ntap]
+    set shapes [nanotagcells::shapes $cell]
+    lassign [nanotagcells::bounds [nanotagcells::matching $shapes {^nsubdiff(cont)?$}]] x1 y1 x2 y2
+    lassign [nanotagcells::bounds [dict get $shapes nwell]] wx1 wy1 wx2 wy2
+    list [dict exists $shapes psubdiff] [expr {$x1 - $wx1}] [expr {$wy2 - $y2}] \
+        [expr {$x1 * 0.005}] [expr {$x2 * 0.005}]
+} -result {0 36 36 -0.8 20.8}
 
 test ring-missing {a missing width} -body {
     nanotagcells::guard_ring {name lonely box {0 0 20 10} type ptap}

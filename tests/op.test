@@ -163,11 +163,78 @@ test op-held-9.6 {a held state is written with its sizing and read back by the b
     set path [file join $work rect8_ss_cold_860.held]
     set handle [open $path w]
     set levels {0.2 0.4 0.6 0.8 1.0 1.2 1.4 1.6}
-    puts -nonewline $handle [op::held_text rect8 860e6 0.375 [dict create source $levels storage $levels \
+    puts -nonewline $handle [op::held_text rect8 ss_cold 860e6 0.375 [dict create source $levels storage $levels \
         drop {0 0 0 0 0 0 0 0.0016} pump {0.1 0.3 0.5 0.7 0.9 1.1 1.3 1.5} current_na {0 0 0 0 0 0 0 16}] "a test"]
     close $handle
-    set held [bench::read_held $path]
+    set held [bench::read_held $path ss_cold]
     list [expr {[dict get $held sizing] eq [bench::sizing_line rect8]}] [lindex [dict get $held drop] end]
 } -result {1 0.0016000}
+
+
+# ratio limit
+test op-ratio-10.1 {a ratio of 0.994, just under the limit, is kept} -body {
+    format %.4f [op::ratio {0.0 1.0} {1.0 2.0} {1.994 2.994}]
+} -result 0.9940
+
+test op-ratio-10.2 {a ratio of 0.996, just past it, is held at 0.995} -body {
+    format %.4f [op::ratio {0.0 1.0} {1.0 2.0} {1.996 2.996}]
+} -result 0.9950
+
+test op-ratio-10.3 {a held ratio bounds the tail at 199 times the last difference} -body {
+    set r [op::ratio {0.0} {1.0} {1.996}]
+    format %.3f [lindex [op::extrapolate {1.0} {1.996} $r] 0]
+} -result 200.200
+
+# held state after one round
+proc held_output {inner} {
+    set lines {}
+    for {set w 0} {$w < $op::held_windows} {incr w} {
+        for {set n 1} {$n <= 8} {incr n} {
+            lappend lines "h_w${w}_n$n = [expr {$n < 8 ? $inner : 16.016}]" "p_w${w}_n$n = [expr {0.2 * $n - 0.1}]"
+        }
+    }
+    lappend lines "rf_in_phase = 1e-6" "rf_quadrature = 1e-3" "rf_dc_na = 16.0" "finished = 1"
+    return [join $lines \n]
+}
+
+# One round of the held search from tests/cases/held/today.held, with a
+# canned run in place of ngspice whose inner holds carry inner nA and whose
+# vout hold meets the load. Returns the held state the round wrote, the
+# result if it was accepted, else the start of the next round.
+proc held_round {inner} {
+    set result [file join $::work round.held]
+    file delete -force $result $result.next
+    set saved_env [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_HEADER header.spice SIGNOFF_NETLIST rect8.spice SIGNOFF_DIR $::work SIGNOFF_TEMP -40 SIGNOFF_CORNER ss_cold]
+    set saved_rounds $op::held_rounds
+    set op::held_rounds 1
+    rename bench::run_ngspice saved_run_ngspice
+    proc bench::run_ngspice {deck log} [list held_output $inner]
+    try {
+        catch {op::held rect8 860e6 [file join $::root tests cases held today.held] $result}
+    } finally {
+        rename bench::run_ngspice {}
+        rename saved_run_ngspice bench::run_ngspice
+        set op::held_rounds $saved_rounds
+        foreach name [array names ::env SIGNOFF_*] {unset ::env($name)}
+        array set ::env $saved_env
+    }
+    foreach path [list $result $result.next] {
+        if {[file exists $path]} {
+            return [list [file extension $path] [bench::read_held $path ss_cold]]
+        }
+    }
+    error "held_round: the round wrote no held state"
+}
+
+test op-held-10.4 {a round with inner holds just inside the floor writes its own currents} -body {
+    lassign [held_round 0.0019] kind held
+    list $kind [dict get $held current_na]
+} -output "vout = 1.601602\nrounds = 1\n" -result {.held {0.00190 0.00190 0.00190 0.00190 0.00190 0.00190 0.00190 16.01600}}
+
+test op-held-10.5 {a round with an inner hold just past the floor starts the next from zero currents} -body {
+    lassign [held_round 0.0021] kind held
+    list $kind [dict get $held current_na]
+} -result {.next {0.00000 0.00000 0.00000 0.00000 0.00000 0.00000 0.00000 0.00000}}
 
 cleanupTests

@@ -292,7 +292,7 @@ test settle-main-10.3 {the default runs stop at counts of cycles, at tt no earli
         lassign $entry cell corner freq cycles
         expr {[string is integer -strict $cycles] && ($corner ne "tt" || $cycles / $freq >= $settle::row)}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test settle-options-10.4 {options are read, and a setting off the default names the run} -body {
     set options [settle::options {-steps 80 -reltol 1e-5 -check}]

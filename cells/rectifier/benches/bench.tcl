@@ -212,15 +212,16 @@ proc bench::op_path {cell corner freq} {
     return [file join $root cells rectifier op [format "%s_%s_%d.op" $cell $corner [expr {round($freq / 1e6)}]]]
 }
 
-# the held state of a cell at ss_cold (make op)
-proc bench::held_path {cell freq} {
+# the held state of a cell at a corner (make op writes ss_cold's)
+proc bench::held_path {cell freq {corner ss_cold}} {
     variable root
-    return [file join $root cells rectifier op [format "%s_ss_cold_%d.held" $cell [expr {round($freq / 1e6)}]]]
+    return [file join $root cells rectifier op [format "%s_%s_%d.held" $cell $corner [expr {round($freq / 1e6)}]]]
 }
 
 # Reads a held state (make op): the op keys and source, drop and
-# current_na, every list one level a stage, all finite numbers.
-proc bench::read_held {path} {
+# current_na, every list one level a stage, all finite numbers. A corner
+# other than {} refuses a state made for another one.
+proc bench::read_held {path corner} {
     set body [read_op $path]
     set stages [llength [dict get [chain [dict get $body cell]] storage]]
     foreach key {source drop current_na} {
@@ -237,8 +238,8 @@ proc bench::read_held {path} {
             }
         }
     }
-    if {[dict get $body corner] ne "ss_cold"} {
-        error "held state $path is for [dict get $body corner], not ss_cold"
+    if {$corner ne {} && [dict get $body corner] ne $corner} {
+        error "held state $path is for [dict get $body corner], not $corner"
     }
     return $body
 }
@@ -629,7 +630,7 @@ proc bench::measure {cell corner kind freq header netlist folder {op_file {}} {s
     variable counts
     variable held_cells
     if {$kind eq "ss_cold" && $cell in $held_cells} {
-        return [measure_held $cell $freq $header $netlist $folder $op_file $sizing_file]
+        return [measure_held $cell $corner $freq $header $netlist $folder $op_file $sizing_file]
     }
     set saved [dict create skip $bench::skip window $bench::window windows $bench::windows]
     if {[dict exists $counts $cell $kind]} {
@@ -700,9 +701,10 @@ proc bench::measure_run {cell corner kind freq header netlist folder op_file siz
         values $values]]
 }
 
-# One held proof at ss_cold from the stored held state (make op), or from
-# held_file where one is named (the tests name their own)
-proc bench::measure_held {cell freq header netlist folder {held_file {}} {sizing_file {}}} {
+# One held proof from the stored held state of the corner (make op), or
+# from held_file where one is named (the tests name their own). The deficit's
+# height is ss_cold's at every corner.
+proc bench::measure_held {cell corner freq header netlist folder {held_file {}} {sizing_file {}}} {
     variable deficit
     variable amplitude
     variable held_counts
@@ -717,15 +719,23 @@ proc bench::measure_held {cell freq header netlist folder {held_file {}} {sizing
         }
     }
     if {$held_file eq {}} {
-        set held_file [held_path $cell $freq]
+        set held_file [held_path $cell $freq $corner]
     }
-    set held [read_held $held_file]
+    set held [read_held $held_file {}]
     foreach {key value} [list cell $cell freq $freq amp $amp] {
         if {[dict get $held $key] ne $value && !([string is double -strict $value] && [dict get $held $key] == $value)} {
             error "held state [file tail $held_file] is for $key [dict get $held $key], not $value"
         }
     }
-    set stale [expr {[dict get $held sizing] ne [sizing_line $cell $sizing_file]}]
+
+    # a state made for other sizes or another corner proves nothing here
+    set why {}
+    if {[dict get $held sizing] ne [sizing_line $cell $sizing_file]} {
+        set why "the held state was made for other sizes"
+    } elseif {[dict get $held corner] ne $corner} {
+        set why "the held state was made for [dict get $held corner], not $corner"
+    }
+    set stale [expr {$why ne {}}]
     set height [dict get $deficit $cell ss_cold]
     set d [deficits $stages $height]
     set sources [lmap level [dict get $held source] delta [dict get $d storage] {expr {$level - $delta}}]
@@ -749,6 +759,7 @@ proc bench::measure_held {cell freq header netlist folder {held_file {}} {sizing
     set floors [dict get $held_floor $cell]
     set proof [held_prove $values $stages $windows [dict get $floors current] [dict get $floors voltage]]
     dict set proof stale $stale
+    dict set proof stale_why $why
     if {$stale} {
         dict set proof proven_vout [dict get $proof vout]
         dict set proof vout 0.0
@@ -769,7 +780,11 @@ proc bench::report {result} {
     puts [format "efficiency_pct = %.3f" [expr {100.0 * $vout / (2.0 * $stages * [dict get $result amp])}]]
     puts [format "pin_dbm = %.4f" [dict get $result pin_dbm]]
     if {[dict get $result stale]} {
-        puts "note: the operating point was made for other sizes, so vout is 0 V; from its start the pairs gave [format %.5f [dict get $result proven_vout]] V"
+        set why "the operating point was made for other sizes"
+        if {[dict exists $result stale_why]} {
+            set why [dict get $result stale_why]
+        }
+        puts "note: $why, so vout is 0 V; from its start the pairs gave [format %.5f [dict get $result proven_vout]] V"
     }
     if {[dict exists $result method] && [dict get $result method] eq "held"} {
         puts "note: held proof: vout's source [format %.5f [dict get $result start_vout]] V (held state [format %.5f [dict get $result op_vout]] V less [dict get $result deficit] V); first pair that counts [dict get $result pair]; floors [dict get $result floors]; least inner hold per pair [lmap x [dict get $result least] {format %.4f $x}] nA at nodes [dict get $result least_node]; vout's hold over its load per pair [lmap x [dict get $result excess] {format %.4f $x}] nA; largest pump fall per pair [lmap x [dict get $result pump_fall] {format %.2e $x}] V at nodes [dict get $result pump_node]; largest hold fall per pair [lmap x [dict get $result hold_fall] {format %.4f $x}] nA at nodes [dict get $result hold_node]; ngspice [format %.1f [dict get $result cpu_s]] CPU-s"

@@ -11,29 +11,25 @@
 # the 100 MOhm load at each level tells on which side of it the steady
 # state lies; results go to build/bound/.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval bound {}
 
 proc bound::levels {cell freq} {
-    set held [bench::read_held [bench::held_path $cell $freq]]
+    set held [bench::read_held [bench::held_path $cell $freq] ss_cold]
     set vout [lindex [dict get $held storage] end]
     set d [dict get $bench::deficit $cell ss_cold]
     return [list below [format %.4f [expr {$vout - $d}]] above [format %.4f [expr {$vout + $d}]]]
 }
 
 proc bound::drive {cell freq} {
-    set mhz [expr {round($freq / 1e6)}]
     set amp [dict get $bench::amplitude $cell]
-    file mkdir build/bound
     set held [bench::held_path $cell $freq]
     foreach {side level} [levels $cell $freq] {
-        set name "bound-$cell-$mhz-$side"
+        set name "bound-$cell-[runs::mhz $freq]-$side"
         set command "tclsh cells/rectifier/study/hold.tcl steps $cell $amp build/bound/$name -start $held $freq/$level/1"
-        set handle [open build/bound/$name.toml w]
-        puts $handle [bench::sim_config cells/rectifier/study/bound.tcl $name hold $cell $command 120]
-        close $handle
-        exec signoff sim build/bound/$name.toml hold --corner ss_cold --samples 0 >@ stdout 2>@ stderr
+        runs::write_file build/bound/$name.toml [runs::config cells/rectifier/study/bound.tcl $name hold $cell $command 120]\n
+        runs::simulate build/bound/$name.toml hold ss_cold
     }
 }
 
@@ -42,8 +38,5 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
         puts stderr "usage: bound.tcl CELL FREQ"
         exit 2
     }
-    if {[catch {bound::drive {*}$argv} message]} {
-        puts stderr "bound: $message"
-        exit 1
-    }
+    runs::attempt bound {bound::drive {*}$argv}
 }

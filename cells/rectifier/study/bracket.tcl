@@ -10,7 +10,7 @@
 # FACTOR (below 1 for below, above 1 for above). Prints and writes the mean
 # of every storage node over each window of `window` cycles.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval bracket {
     variable window 2000
@@ -24,26 +24,15 @@ proc bracket::deck {cell header netlist amp freq storage_start pump_start cycles
     if {$cycles % $window} {
         error "deck: $cycles cycles is not a whole number of windows of $window"
     }
-    set nodes [bench::chain $cell]
-    set storage [dict get $nodes storage]
-    set pump [dict get $nodes pump]
-    set ics {}
-    set saves {}
-    foreach node $storage level $storage_start pnode $pump plevel $pump_start {
-        lappend ics "v($node)=$level" "v($pnode)=$plevel"
-        lappend saves v($node)
-    }
-    set lines [list "$cell long free run under load at $amp V, $freq Hz" \
-        ".include $header" ".include $netlist" "" \
-        "vrf rf 0 sin(0 $amp $freq)" "xdut rf 0 vout 0 $cell" "rload vout 0 $bench::load" "" \
-        ".ic [join $ics]" ".options reltol=[dict get $bench::reltol $cell] interp" ".save [join $saves]" "" \
-        ".control" {*}[bench::timing $freq $bench::steps_per_cycle $cycles $points_per_cycle]]
+    set lines [runs::free_deck "$cell long free run under load at $amp V, $freq Hz" $cell $header $netlist \
+        $amp $freq $storage_start $pump_start [dict get $bench::reltol $cell]]
+    lappend lines {*}[bench::timing $freq $bench::steps_per_cycle $cycles $points_per_cycle]
     set count [expr {$window * $points_per_cycle}]
     for {set w 0} {$w < $cycles / $window} {incr w} {
         set first [expr {$w * $count}]
         set last [expr {$first + $count - 1}]
         set n 0
-        foreach node $storage {
+        foreach node [dict get [bench::chain $cell] storage] {
             incr n
             lappend lines "let s_w${w}_n$n = mean(v($node)\[$first,$last\])" "print s_w${w}_n$n"
         }
@@ -85,19 +74,14 @@ proc bracket::run {cell freq side factor cycles result {op_file {}}} {
     set storage [lmap level [dict get $op storage] {expr {$level * $factor}}]
     set pump [lmap level [dict get $op pump] {expr {$level * $factor}}]
     set base [file join $::env(SIGNOFF_DIR) "${cell}_$side"]
-    set handle [open $base.sp w]
-    puts -nonewline $handle [deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $amp $freq $storage $pump $cycles]
-    close $handle
+    runs::write_file $base.sp [deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $amp $freq $storage $pump $cycles]
     set started [clock seconds]
     set text [bench::run_ngspice $base.sp $base.log]
     set stages [llength $storage]
     set means [parse $text $stages [expr {$cycles / $window}]]
-    file mkdir [file dirname $result]
-    set handle [open $result w]
-    puts $handle [list cell $cell corner $corner freq $freq side $side factor $factor cycles $cycles \
+    runs::write_file $result [list cell $cell corner $corner freq $freq side $side factor $factor cycles $cycles \
         window $window op_file $op_file op_vout [lindex [dict get $op storage] end] start_vout [lindex $storage end] \
-        means $means wall_s [expr {[clock seconds] - $started}]]
-    close $handle
+        means $means wall_s [expr {[clock seconds] - $started}]]\n
     set last [lindex $means end]
     puts [format "end_vout = %.6f" [lindex $last end]]
     puts [format "last_change = %.3e" [expr {[lindex $last end] - [lindex $means end-1 end]}]]
@@ -106,16 +90,12 @@ proc bracket::run {cell freq side factor cycles result {op_file {}}} {
 # `make bracket`: the two runs of one cell, corner and band edge, each
 # through signoff sim in its own run folder, both at once
 proc bracket::drive {cell corner freq cycles} {
-    set mhz [expr {round($freq / 1e6)}]
-    file mkdir build/bracket
     set started {}
     foreach {side factor} {below 0.95 above 1.05} {
-        set name "bracket-$cell-$corner-$mhz-$side"
-        set result build/bracket/${cell}_${corner}_${mhz}_$side.tcl
-        set handle [open build/bracket/$name.toml w]
-        puts $handle [bench::sim_config cells/rectifier/study/bracket.tcl $name bracket $cell \
-            "tclsh cells/rectifier/study/bracket.tcl run $cell $freq $side $factor $cycles $result" 900]
-        close $handle
+        set name "bracket-$cell-$corner-[runs::mhz $freq]-$side"
+        set result build/bracket/[runs::name $cell $corner $freq]_$side.tcl
+        runs::write_file build/bracket/$name.toml [runs::config cells/rectifier/study/bracket.tcl $name bracket $cell \
+            "tclsh cells/rectifier/study/bracket.tcl run $cell $freq $side $factor $cycles $result" 900]\n
         lappend started [open "|/usr/bin/time -v signoff sim build/bracket/$name.toml bracket --corner $corner --samples 0 2>@1" r]
     }
     foreach channel $started {
@@ -133,14 +113,6 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
         puts stderr "usage: bracket.tcl run CELL FREQ SIDE FACTOR CYCLES RESULT \[OP_FILE\]\n       bracket.tcl drive CELL CORNER FREQ CYCLES"
         exit 2
     }
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-        if {![info exists ::env($name)]} {
-            puts stderr "bracket: $name is not set"
-            exit 2
-        }
-    }
-    if {[catch {bracket::run {*}[lrange $argv 1 end]} message]} {
-        puts stderr "bracket: $message"
-        exit 1
-    }
+    runs::environment bracket {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
+    runs::attempt bracket {bracket::run {*}[lrange $argv 1 end]}
 }

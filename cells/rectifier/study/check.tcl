@@ -61,12 +61,6 @@ proc check::values {text names} {
     return [bench::needed [bench::values $text $pattern] $names]
 }
 
-proc check::write {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 proc check::main {arguments} {
     variable load
     variable window
@@ -77,9 +71,7 @@ proc check::main {arguments} {
     }
     lassign $arguments result_path pump_w pump_l report_path
     hold::environment
-    set handle [open $result_path]
-    set result [read $handle]
-    close $handle
+    set result [runs::read_file $result_path]
     if {![dict exists $result status] || [dict get $result status] ne "settled"
             || ![dict exists $result cell] || [dict get $result cell] ni {rect8 rect16}} {
         error "check: $result_path is not a settled rect8 or rect16 run"
@@ -111,10 +103,10 @@ proc check::main {arguments} {
     set runs [dict create]
     dict for {name setting} $variants {
         lassign $setting hold::steps_per_cycle hold::reltol
-        write $folder/check_$name.sp [hold::deck $cell $header $netlist $amp $freq $profile $pumps $offsets]
+        runs::write_file $folder/check_$name.sp [hold::deck $cell $header $netlist $amp $freq $profile $pumps $offsets]
         set cpu_before [clock milliseconds]
         dict set runs $name [hold::parse [hold::run_ngspice $folder/check_$name.sp $folder/check_$name.log] $stages]
-        dict set report cpu_s_$name [hold::cpu_seconds $folder/check_$name.log]
+        dict set report cpu_s_$name [runs::cpu_seconds $folder/check_$name.log 0.0]
     }
     set hold::steps_per_cycle $steps
     set hold::reltol $reltol
@@ -131,19 +123,19 @@ proc check::main {arguments} {
     dict set report reltol $reltol
     dict set report cell $cell
     if {$cell ne "rect8"} {
-        check::write $report_path "$report\n"
+        runs::write_file $report_path "$report\n"
         print $report
         return
     }
 
     # vout node capacitance at 10 MHz, the other storage nodes on sources
-    write $folder/check_node.sp [hold::split_deck rect8 $header $netlist 10e6 $profile $pump_w $pump_l vout]
+    runs::write_file $folder/check_node.sp [hold::split_deck rect8 $header $netlist 10e6 $profile $pump_w $pump_l vout]
     set node [hold::split_values [hold::run_ngspice $folder/check_node.sp $folder/check_node.log]]
     dict set report vout_node_ff [dict get $node node_ff]
 
     # free run under load
     set start [lmap level $profile offset $offsets {expr {$level + $offset}}]
-    write $folder/check_free.sp [free_deck $header $netlist $amp $freq $start $pumps]
+    runs::write_file $folder/check_free.sp [free_deck $header $netlist $amp $freq $start $pumps]
     set names [lmap w [lsearch -all [lrepeat $windows x] x] {string cat vout_w $w}]
     set free [values [hold::run_ngspice $folder/check_free.sp $folder/check_free.log] [concat $names finished]]
     set period [expr {1.0 / $freq}]
@@ -158,7 +150,7 @@ proc check::main {arguments} {
     dict set report rate_predicted_v_per_s $predicted
     dict set report rate_ratio [expr {$predicted == 0 ? "Inf" : $measured / $predicted}]
     dict set report same_sense [expr {$measured * $predicted > 0}]
-    check::write $report_path "$report\n"
+    runs::write_file $report_path "$report\n"
     print $report
 }
 

@@ -10,7 +10,7 @@
 # again, and steps that a stopped invocation left running are waited for.
 # "prove" is the command bench that signoff sim starts (SIGNOFF_* set).
 
-# op.tcl sources hold.tcl, which sources the bench
+# op.tcl sources hold.tcl, which sources runs.tcl and the bench
 source [file join [file dirname [file normalize [info script]]] op.tcl]
 
 namespace eval crossings {
@@ -67,14 +67,6 @@ namespace eval crossings {
     variable minutes {search 900 held 900 prove 180}
 }
 
-proc crossings::mhz {freq} {
-    return [expr {round($freq / 1e6)}]
-}
-
-proc crossings::name {cell corner freq} {
-    return [format "%s_%s_%d" $cell $corner [mhz $freq]]
-}
-
 proc crossings::method {cell corner} {
     variable held_corners
     variable held_cells
@@ -87,12 +79,12 @@ proc crossings::method {cell corner} {
 proc crossings::point_path {cell corner freq} {
     variable folder
     set extension [expr {[method $cell $corner] eq "held" ? "held" : "op"}]
-    return [file join $folder points $corner $cell-[mhz $freq].$extension]
+    return [file join $folder points $corner $cell-[runs::mhz $freq].$extension]
 }
 
 proc crossings::result_path {cell corner freq} {
     variable folder
-    return [file join $folder results [name $cell $corner $freq].log]
+    return [file join $folder results [runs::name $cell $corner $freq].log]
 }
 
 # The [[corner]] entries of a sim configuration
@@ -108,20 +100,7 @@ proc crossings::corner_text {} {
 }
 
 proc crossings::config_text {name cell command minutes} {
-    return "[bench::sim_config cells/rectifier/study/crossings.tcl $name crossing $cell $command $minutes][corner_text]"
-}
-
-# Rewrites the corner of a point written by op.tcl, whose held states always
-# say ss_cold, and names this target as the one that made it
-proc crossings::retag {path corner} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set text [string map [list "(make op)" "(make crossings)" "held state at ss_cold" "held state at $corner"] $text]
-    regsub -line {^corner \S+$} $text "corner $corner" text
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
+    return "[runs::config cells/rectifier/study/crossings.tcl $name crossing $cell $command $minutes][corner_text]"
 }
 
 # The start of a point's search: a search stopped before goes on from its
@@ -153,20 +132,6 @@ proc crossings::command {step cell corner freq} {
     error "command: unknown step \"$step\""
 }
 
-# bench::read_held takes ss_cold held states only, so the held proof reads
-# a copy in its run folder that says ss_cold
-proc crossings::held_copy {point folder} {
-    set handle [open $point]
-    set text [read $handle]
-    close $handle
-    regsub -line {^corner \S+$} $text "corner ss_cold" text
-    set copy [file join $folder [file tail $point]]
-    set handle [open $copy w]
-    puts -nonewline $handle $text
-    close $handle
-    return $copy
-}
-
 # One proof from a point under build/crossings (signoff command bench)
 proc crossings::prove {cell freq point} {
     variable deficit
@@ -176,7 +141,7 @@ proc crossings::prove {cell freq point} {
     set netlist $::env(SIGNOFF_NETLIST)
     set folder $::env(SIGNOFF_DIR)
     if {[method $cell $corner] eq "held"} {
-        set result [bench::measure_held $cell $freq $header $netlist $folder [held_copy $point $folder]]
+        set result [bench::measure_held $cell $corner $freq $header $netlist $folder $point]
     } else {
         dict set bench::deficit $cell $corner [dict get $deficit $cell $corner]
         dict for {key value} $counts {
@@ -192,9 +157,7 @@ proc crossings::limits {path names} {
     if {![file readable $path]} {
         error "no limits file $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [runs::read_file $path]
     set limits {}
     foreach block [split [string map {"\[\[spec\]\]" \x01} $text] \x01] {
         if {![regexp -line {^name = "([^"]+)"$} $block -> row] || $row ni $names} {
@@ -221,26 +184,9 @@ proc crossings::read_log {path} {
     if {![file readable $path]} {
         error "no run log $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^(vout|cp) = (.*)$} $line -> key value]} {
-            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
-                error "run log $path: $key is not a number: \"$value\""
-            }
-            dict set figures $key $value
-        }
-    }
-    foreach key {vout cp} {
-        if {![dict exists $figures $key]} {
-            error "run log $path has no $key"
-        }
-    }
-    if {![regexp {ngspice ([0-9.]+) CPU-s} $text -> cpu]} {
-        error "run log $path has no note with the CPU seconds"
-    }
+    set text [runs::read_file $path]
+    set figures [runs::figures $text {vout cp} "run log $path"]
+    set cpu [runs::noted_cpu $text "run log $path"]
     dict set figures method [expr {[string match "*note: held proof*" $text] ? "held" : "free"}]
     dict set figures cpu_s $cpu
     return $figures
@@ -263,27 +209,6 @@ proc crossings::judge {cell figures limits} {
     return $failed
 }
 
-# CPU seconds of every ngspice run under a folder, or -1 where none was timed
-proc crossings::folder_cpu {folder} {
-    set total 0.0
-    set found 0
-    foreach path [glob -nocomplain -directory $folder -type f *.log.time] {
-        set seconds [bench::cpu_seconds [file rootname $path]]
-        if {$seconds >= 0} {
-            set total [expr {$total + $seconds}]
-            incr found
-        }
-    }
-    foreach sub [glob -nocomplain -directory $folder -type d *] {
-        set seconds [folder_cpu $sub]
-        if {$seconds >= 0} {
-            set total [expr {$total + $seconds}]
-            incr found
-        }
-    }
-    return [expr {$found ? $total : -1}]
-}
-
 # A point that is a search's extrapolation, not a settled round, says so
 # in its second line; the proof from it is still a bound, because it rests
 # on every node rising from the start and not on where the start came from.
@@ -291,11 +216,7 @@ proc crossings::unsettled {path} {
     if {![file readable $path]} {
         return 0
     }
-    set handle [open $path]
-    gets $handle
-    set line [gets $handle]
-    close $handle
-    return [string match "*not settled*" $line]
+    return [string match "*not settled*" [lindex [split [runs::read_file $path] \n] 1]]
 }
 
 # The table of every crossing of the cells. Returns the number of crossings
@@ -315,13 +236,13 @@ proc crossings::report {cells} {
     foreach cell $cells {
         foreach corner [dict keys $corners] {
             foreach freq $frequencies {
-                set name [name $cell $corner $freq]
-                set point_cpu [folder_cpu [file join $folder runs $name-point]]
+                set name [runs::name $cell $corner $freq]
+                set point_cpu [runs::folder_cpu [file join $folder runs $name-point]]
                 set point_text [expr {$point_cpu < 0 ? "-" : [format %.0f $point_cpu]}]
                 if {[catch {read_log [result_path $cell $corner $freq]} figures]} {
                     incr bad
                     set why [expr {[file exists [result_path $cell $corner $freq]] ? $figures : "not run"}]
-                    puts [format "%-10s %-8s %4d  %-6s %9s %8s %9s %9s  FAIL: %s" $cell $corner [mhz $freq] \
+                    puts [format "%-10s %-8s %4d  %-6s %9s %8s %9s %9s  FAIL: %s" $cell $corner [runs::mhz $freq] \
                         [method $cell $corner] - - $point_text - $why]
                     continue
                 }
@@ -336,7 +257,7 @@ proc crossings::report {cells} {
                 if {[unsettled [point_path $cell $corner $freq]]} {
                     append verdict " (from an unsettled point)"
                 }
-                puts [format "%-10s %-8s %4d  %-6s %9.5f %8.5f %9s %9.1f  %s" $cell $corner [mhz $freq] \
+                puts [format "%-10s %-8s %4d  %-6s %9.5f %8.5f %9s %9.1f  %s" $cell $corner [runs::mhz $freq] \
                     [dict get $figures method] [dict get $figures vout] [dict get $figures cp] $point_text \
                     [dict get $figures cpu_s] $verdict]
             }
@@ -350,18 +271,14 @@ proc crossings::start_step {job step} {
     variable folder
     variable minutes
     lassign $job cell corner freq
-    set name [name $cell $corner $freq]
+    set name [runs::name $cell $corner $freq]
     set label $name-[expr {$step eq "prove" ? "prove" : "point"}]
     set config [file join $folder configs crossings-$label.toml]
-    set handle [open $config w]
-    puts -nonewline $handle [config_text crossings-$label $cell [command $step $cell $corner $freq] [dict get $minutes $step]]
-    close $handle
+    runs::write_file $config [config_text crossings-$label $cell [command $step $cell $corner $freq] [dict get $minutes $step]]
     set out [file join $folder runs $label]
-    file delete -force $out $folder/logs/$label.rc
-    set pid [exec sh -c "signoff sim $config crossing --corner $corner --samples 0 --out $out > $folder/logs/$label.out 2>&1; echo \$? > $folder/logs/$label.rc" &]
-    set handle [open [file join $folder logs $label.pid] w]
-    puts $handle $pid
-    close $handle
+    file delete -force $out
+    set base [file join $folder logs $label]
+    runs::write_file $base.pid [runs::start $base "signoff sim $config crossing --corner $corner --samples 0 --out $out"]\n
     puts "$name: $step started"
     flush stdout
     return $label
@@ -371,27 +288,68 @@ proc crossings::start_step {job step} {
 # exit status yet and its shell is alive
 proc crossings::step_alive {label} {
     variable folder
-    set pid_file [file join $folder logs $label.pid]
-    if {[step_status $label] ne {} || ![file readable $pid_file]} {
-        return 0
-    }
-    set handle [open $pid_file]
-    set pid [string trim [read $handle]]
-    close $handle
-    return [expr {[string is integer -strict $pid] && [file exists /proc/$pid]}]
+    return [runs::alive [file join $folder logs $label]]
 }
 
 # Exit status of a finished step, or {} while it runs
 proc crossings::step_status {label} {
     variable folder
-    set rc [file join $folder logs $label.rc]
-    if {![file exists $rc] || [file size $rc] == 0} {
+    return [runs::status [file join $folder logs $label]]
+}
+
+# A step as runs::schedule keeps it while it runs
+proc crossings::entry {job label} {
+    variable folder
+    return [list [file join $folder logs $label] $job $label]
+}
+
+# The first step of a job not proven before: its point, or its proof where
+# the point is there. A step that a stopped invocation left running is
+# waited for.
+proc crossings::begin {job} {
+    lassign $job cell corner freq
+    set name [runs::name $cell $corner $freq]
+    if {[file exists [result_path $cell $corner $freq]]} {
+        puts "$name: proven before"
         return {}
     }
-    set handle [open $rc]
-    set code [string trim [read $handle]]
-    close $handle
-    return $code
+    if {[file exists [point_path $cell $corner $freq]]} {
+        set label $name-prove
+        set step prove
+    } else {
+        set label $name-point
+        set step [expr {[method $cell $corner] eq "held" ? "held" : "search"}]
+    }
+    if {[step_alive $label]} {
+        puts "$name: $step still running"
+    } else {
+        start_step $job $step
+    }
+    return [list [entry $job $label]]
+}
+
+# A point found starts its proof; a proof that ran is kept as the result
+proc crossings::end {entry code} {
+    variable folder
+    lassign $entry - job label
+    lassign $job cell corner freq
+    set name [runs::name $cell $corner $freq]
+    if {[string match *-point $label]} {
+        if {$code eq "0" && [file exists [point_path $cell $corner $freq]]} {
+            puts "$name: point found"
+            return [list 1 [list [entry $job [start_step $job prove]]]]
+        }
+        puts "$name: no point (exit $code), see $folder/logs/$label.out"
+        return 0
+    }
+    set log [file join $folder runs $label spec crossing $corner command.log]
+    if {$code eq "0" && [file exists $log]} {
+        file copy -force $log [result_path $cell $corner $freq]
+        puts "$name: proven"
+        return 1
+    }
+    puts "$name: the proof did not run (exit $code), see $folder/logs/$label.out"
+    return 0
 }
 
 proc crossings::main {arguments} {
@@ -405,16 +363,8 @@ proc crossings::main {arguments} {
             puts stderr "usage: crossings.tcl prove CELL FREQ POINT"
             exit 2
         }
-        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
-            if {![info exists ::env($name)]} {
-                puts stderr "crossings: $name is not set"
-                exit 2
-            }
-        }
-        if {[catch {prove {*}[lrange $arguments 1 end]} message]} {
-            puts stderr "crossings: $message"
-            exit 1
-        }
+        runs::environment crossings {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER}
+        runs::attempt crossings {prove {*}[lrange $arguments 1 end]}
         return
     }
     set jobs 3
@@ -451,7 +401,7 @@ proc crossings::main {arguments} {
                     if {[method $cell $corner] ne $kind} {
                         continue
                     }
-                    if {[llength $only] && [name $cell $corner $freq] ni $only} {
+                    if {[llength $only] && [runs::name $cell $corner $freq] ni $only} {
                         continue
                     }
                     lappend queue [list $cell $corner $freq]
@@ -464,7 +414,7 @@ proc crossings::main {arguments} {
     set adopted {}
     set waiting {}
     foreach job $queue {
-        set name [name {*}$job]
+        set name [runs::name {*}$job]
         if {[step_alive $name-point] || [step_alive $name-prove]} {
             lappend adopted $job
         } else {
@@ -475,71 +425,10 @@ proc crossings::main {arguments} {
 
     # Each job runs its point and then its proof; a job holds one of the
     # slots from its first step to its last.
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            set queue [lassign $queue job]
-            lassign $job cell corner freq
-            set name [name $cell $corner $freq]
-            if {[file exists [result_path $cell $corner $freq]]} {
-                puts "$name: proven before"
-                continue
-            }
-            # a step that an invocation stopped before left running is waited for
-            if {[file exists [point_path $cell $corner $freq]]} {
-                retag [point_path $cell $corner $freq] $corner
-                set label $name-prove
-                set step prove
-            } else {
-                set label $name-point
-                set step [expr {[method $cell $corner] eq "held" ? "held" : "search"}]
-            }
-            if {[step_alive $label]} {
-                puts "$name: $step still running"
-            } else {
-                start_step $job $step
-            }
-            lappend running [list $job $label]
-        }
-        after 5000
-        set still {}
-        foreach entry $running {
-            lassign $entry job label
-            lassign $job cell corner freq
-            set name [name $cell $corner $freq]
-            set code [step_status $label]
-            if {$code eq {}} {
-                lappend still $entry
-                continue
-            }
-            if {[string match *-point $label]} {
-                set point [point_path $cell $corner $freq]
-                if {$code eq "0" && [file exists $point]} {
-                    retag $point $corner
-                    puts "$name: point found"
-                    lappend still [list $job [start_step $job prove]]
-                } else {
-                    lappend failed $name
-                    puts "$name: no point (exit $code), see $folder/logs/$label.out"
-                }
-                continue
-            }
-            set log [file join $folder runs $label spec crossing $corner command.log]
-            if {$code eq "0" && [file exists $log]} {
-                file copy -force $log [result_path $cell $corner $freq]
-                puts "$name: proven"
-            } else {
-                lappend failed $name
-                puts "$name: the proof did not run (exit $code), see $folder/logs/$label.out"
-            }
-        }
-        set running $still
-        flush stdout
-    }
+    set outcome [runs::schedule $queue $jobs crossings::begin crossings::end]
     puts ""
     set bad [report $chosen]
-    if {[llength $failed] || $bad} {
+    if {[llength [dict get $outcome failed]] || $bad} {
         exit 1
     }
 }

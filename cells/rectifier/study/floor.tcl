@@ -17,7 +17,7 @@
 #       windows, nA) and the voltage floor (the largest change of any pump
 #       mean's change between consecutive windows, V).
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval floor {}
 
@@ -65,9 +65,7 @@ proc floor::run {cell freq result {op_file {}}} {
     foreach name {fine tight fine_tight} {
         dict set changes $name [largest_change [dict get $runs own values] [dict get $runs $name values]]
     }
-    set handle [open $result w]
-    puts $handle [list cell $cell corner $corner freq $freq op_file $op_file floor [dict get $bench::floor $cell] changes $changes runs $runs]
-    close $handle
+    runs::write_file $result [list cell $cell corner $corner freq $freq op_file $op_file floor [dict get $bench::floor $cell] changes $changes runs $runs]\n
     foreach name {fine tight fine_tight} {
         lassign [dict get $changes $name] change where
         puts [format "change_%s = %.3e" $name $change]
@@ -130,7 +128,7 @@ proc floor::held_run {cell freq result} {
         set bench::held_reltol [expr {$reltol / $tighter}]
         set folder [file join $::env(SIGNOFF_DIR) $name]
         file mkdir $folder
-        set r [bench::measure_held $cell $freq $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder]
+        set r [bench::measure_held $cell ss_cold $freq $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $folder]
         dict set runs $name [dict remove $r values]
         dict set runs $name steps $bench::held_steps_per_cycle
         dict set runs $name reltol $bench::held_reltol
@@ -141,9 +139,7 @@ proc floor::held_run {cell freq result} {
     set stages [llength [dict get [bench::chain $cell] storage]]
     set floors [held_floors [dict get $values own] [dict get $values fine] $stages \
         [dict get $bench::held_counts $cell windows]]
-    set handle [open $result w]
-    puts $handle [list cell $cell freq $freq floors $floors runs $runs values $values]
-    close $handle
+    runs::write_file $result [list cell $cell freq $freq floors $floors runs $runs values $values]\n
     puts [format "current_floor_na = %.5f" [dict get $floors current]]
     puts [format "voltage_floor_v = %.3e" [dict get $floors voltage]]
     foreach name {own fine} {
@@ -157,15 +153,12 @@ proc floor::held_run {cell freq result} {
 # `make floor`: one cell at a corner and one band edge through signoff sim;
 # mode held runs the held proof's floors at ss_cold
 proc floor::drive {cell freq {op_file {}} {corner ss_cold} {mode free}} {
-    set mhz [expr {round($freq / 1e6)}]
+    set mhz [runs::mhz $freq]
     set name "floor-$mode-$cell-$corner-$mhz"
-    file mkdir build/floor
     set command [expr {$mode eq "held" ? "tclsh cells/rectifier/study/floor.tcl held $cell $freq build/floor/${cell}_held_$mhz.tcl" \
         : "tclsh cells/rectifier/study/floor.tcl $cell $freq build/floor/${cell}_${corner}_$mhz.tcl $op_file"}]
-    set handle [open build/floor/$name.toml w]
-    puts $handle [bench::sim_config cells/rectifier/study/floor.tcl $name floor $cell $command 240]
-    close $handle
-    exec signoff sim build/floor/$name.toml floor --corner $corner --samples 0 >@ stdout 2>@ stderr
+    runs::write_file build/floor/$name.toml [runs::config cells/rectifier/study/floor.tcl $name floor $cell $command 240]\n
+    runs::simulate build/floor/$name.toml floor $corner
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
@@ -179,18 +172,12 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
         exit 0
     }
     if {[lindex $argv 0] eq "held" && [llength $argv] == 4} {
-        if {[catch {floor::held_run {*}[lrange $argv 1 end]} message]} {
-            puts stderr "floor: $message"
-            exit 1
-        }
+        runs::attempt floor {floor::held_run {*}[lrange $argv 1 end]}
         exit 0
     }
     if {[llength $argv] ni {3 4}} {
         puts stderr "usage: floor.tcl CELL FREQ RESULT \[OP_FILE\]\n       floor.tcl held CELL FREQ RESULT\n       floor.tcl drive CELL CORNER FREQ\n       floor.tcl drive-held CELL FREQ"
         exit 2
     }
-    if {[catch {floor::run {*}$argv} message]} {
-        puts stderr "floor: $message"
-        exit 1
-    }
+    runs::attempt floor {floor::run {*}$argv}
 }

@@ -1,7 +1,7 @@
 # Soft-hold measurement of the current a rectifier tile delivers at a held output
 
-# the chain of nodes, shared with the short bench
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+# runs.tcl sources the bench, whose chain of nodes is shared
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval hold {
     # hold resistor, ohm
@@ -276,20 +276,23 @@ proc hold::stage_currents {holds} {
     return $currents
 }
 
-# New held levels. Each stage's current falls by e for every slope volts
-# added to its step, so the steps are moved until every stage carries the
-# geometric mean of the present currents, with the total (vout) kept.
-proc hold::correct {profile holds slope} {
+# Logs of the stage currents times scale, each taken no lower than 5 % of
+# the largest
+proc hold::current_logs {holds scale} {
     set currents [stage_currents $holds]
     set largest [tcl::mathfunc::max {*}$currents]
     if {$largest <= 0} {
         error "correct: no stage carries current forward"
     }
     set floor [expr {0.05 * $largest}]
-    set logs {}
-    foreach current $currents {
-        lappend logs [expr {log(max($current, $floor))}]
-    }
+    return [lmap current $currents {expr {log(max($current, $floor) * $scale)}}]
+}
+
+# New held levels. Each stage's current falls by e for every slope volts
+# added to its step, so the steps are moved until every stage carries the
+# geometric mean of the present currents, with the total (vout) kept.
+proc hold::correct {profile holds slope} {
+    set logs [current_logs $holds 1.0]
     set mean [expr {[tcl::mathop::+ {*}$logs] / [llength $logs]}]
 
     set result {}
@@ -309,16 +312,7 @@ proc hold::correct {profile holds slope} {
 # The same with vout free against a load (ohm): the common current is
 # also vout over the load, which fixes vout.
 proc hold::correct_loaded {profile holds slope load} {
-    set currents [stage_currents $holds]
-    set largest [tcl::mathfunc::max {*}$currents]
-    if {$largest <= 0} {
-        error "correct: no stage carries current forward"
-    }
-    set floor [expr {0.05 * $largest}]
-    set logs {}
-    foreach current $currents {
-        lappend logs [expr {log(max($current, $floor) * 1e-9)}]
-    }
+    set logs [current_logs $holds 1e-9]
     set stages [llength $profile]
     set total [expr {[lindex $profile end] + $slope * [tcl::mathop::+ {*}$logs]}]
 
@@ -428,23 +422,35 @@ proc hold::run_ngspice {deck_path log_path} {
         }
         error "ngspice could not run: $message"
     }
-    set handle [open $log_path]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [runs::read_file $log_path]
 }
 
-proc hold::cpu_seconds {log_path} {
-    if {![file readable $log_path.time]} {
-        return 0.0
+# Stages and stage slope of a measurement. A header or netlist that can't
+# be read returns from the calling measurement at once, as failed.
+proc hold::setup {cell header netlist temp} {
+    set missing [runs::unreadable [list $header $netlist]]
+    if {$missing ne ""} {
+        return -level 2 [dict create status failed reason "missing file $missing"]
     }
-    set handle [open $log_path.time]
-    set text [read $handle]
-    close $handle
-    if {[regexp {cpu_seconds ([0-9.]+) ([0-9.]+)} $text -> user system]} {
-        return [expr {$user + $system}]
-    }
-    return 0.0
+    return [list [llength [dict get [bench::chain $cell] storage]] [slope $temp]]
+}
+
+# One held round: its deck written to base.sp, run, and its values parsed
+proc hold::round_values {base deck stages windows} {
+    runs::write_file $base.sp $deck
+    return [parse [run_ngspice $base.sp $base.log] $stages $windows]
+}
+
+# Cp, Rp and the DC current at the rf port from a round's values, with the
+# step and reltol the round ran at
+proc hold::rf_figures {values amp freq} {
+    variable steps_per_cycle
+    variable reltol
+    set omega [expr {2 * acos(-1) * $freq}]
+    set in_phase [dict get $values rf_in_phase]
+    return [dict create cp_pf [expr {1e12 * [dict get $values rf_quadrature] / ($amp * $omega)}] \
+        rp_kohm [expr {$in_phase == 0 ? "Inf" : 1e-3 * $amp / $in_phase}] \
+        rf_dc_na [dict get $values rf_dc_na] steps_per_cycle $steps_per_cycle reltol $reltol]
 }
 
 # One measurement: iterate held runs until settled or out of rounds. With
@@ -456,32 +462,19 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
     variable windows
     variable floor
     variable resistor
-    variable steps_per_cycle
-    variable reltol
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            return [dict create status failed reason "missing file $path"]
-        }
-    }
-    set stages [llength [dict get [bench::chain $cell] storage]]
-    set slope [slope $temp]
+    lassign [setup $cell $header $netlist $temp] stages slope
     set cpu 0.0
     set result [dict create status unsettled]
     set tag [expr {$load eq "" ? [lindex $profile end] : "load"}]
     set tried {}
 
     for {set round 1} {$round <= $rounds} {incr round} {
-        set base [file join $folder [format "%s_%s_%s_%d" $cell [expr {round($freq / 1e6)}] $tag $round]]
-        set handle [open $base.sp w]
-        puts -nonewline $handle [deck $cell $header $netlist $amp $freq $profile $pumps $offsets]
-        close $handle
-        if {[catch {
-            set text [run_ngspice $base.sp $base.log]
-            set values [parse $text $stages]
-        } message]} {
-            return [dict create status failed reason $message rounds $round cpu_s $cpu]
+        set base [file join $folder [format "%s_%s_%s_%d" $cell [runs::mhz $freq] $tag $round]]
+        set deck [deck $cell $header $netlist $amp $freq $profile $pumps $offsets]
+        if {[catch {round_values $base $deck $stages $windows} values]} {
+            return [dict create status failed reason $values rounds $round cpu_s $cpu]
         }
-        set cpu [expr {$cpu + [cpu_seconds $base.log]}]
+        set cpu [expr {$cpu + [runs::cpu_seconds $base.log 0.0]}]
 
         set last [expr {$windows - 1}]
         set before [window_values $values h [expr {$last - 1}] $stages]
@@ -494,15 +487,10 @@ proc hold::measure {cell amp freq profile pumps load header netlist folder temp 
                 lappend reasons [format "vout takes %.3f nA more than the load" $excess]
             }
         }
-        set omega [expr {2 * acos(-1) * $freq}]
-        set in_phase [dict get $values rf_in_phase]
-        set result [dict create status [expr {[llength $reasons] ? "unsettled" : "settled"}] \
+        set result [dict merge [dict create status [expr {[llength $reasons] ? "unsettled" : "settled"}] \
             reasons $reasons rounds $round cpu_s $cpu vout $vout \
-            delivered_na [lindex $after end] holds $after profile $profile pumps $pumps \
-            cp_pf [expr {1e12 * [dict get $values rf_quadrature] / ($amp * $omega)}] \
-            rp_kohm [expr {$in_phase == 0 ? "Inf" : 1e-3 * $amp / $in_phase}] \
-            rf_dc_na [dict get $values rf_dc_na] \
-            steps_per_cycle $steps_per_cycle reltol $reltol]
+            delivered_na [lindex $after end] holds $after profile $profile pumps $pumps] \
+            [rf_figures $values $amp $freq]]
         if {[llength $reasons] == 0} {
             break
         }
@@ -558,16 +546,8 @@ proc hold::measure_long {cell amp freq profile pumps header netlist folder temp 
     variable long_window
     variable long_windows
     variable resistor
-    variable steps_per_cycle
-    variable reltol
     variable pump_below
-    foreach path [list $header $netlist] {
-        if {![file readable $path]} {
-            return [dict create status failed reason "missing file $path"]
-        }
-    }
-    set stages [llength [dict get [bench::chain $cell] storage]]
-    set slope [slope $temp]
+    lassign [setup $cell $header $netlist $temp] stages slope
     set counts [dict create skip 0 window $long_window windows $long_windows]
     set last [expr {$long_windows - 1}]
     set pumps [lmap level $pumps {expr {$level - $pump_below}}]
@@ -575,18 +555,15 @@ proc hold::measure_long {cell amp freq profile pumps header netlist folder temp 
     set result [dict create status unsettled]
 
     for {set round 1} {$round <= $rounds} {incr round} {
-        set base [file join $folder [format "%s_%d_%.4g_long%d" $cell [expr {round($freq / 1e6)}] [lindex $profile end] $round]]
-        set handle [open $base.sp w]
-        puts -nonewline $handle [deck $cell $header $netlist $amp $freq $profile $pumps $offsets $counts]
-        close $handle
+        set base [file join $folder [format "%s_%d_%.4g_long%d" $cell [runs::mhz $freq] [lindex $profile end] $round]]
+        set deck [deck $cell $header $netlist $amp $freq $profile $pumps $offsets $counts]
         if {[catch {
-            set text [run_ngspice $base.sp $base.log]
-            set values [parse $text $stages $long_windows]
+            set values [round_values $base $deck $stages $long_windows]
             set reading [reading $values $stages $long_windows]
         } message]} {
             return [dict create status failed reason $message rounds $round cpu_s $cpu]
         }
-        set cpu [expr {$cpu + [cpu_seconds $base.log]}]
+        set cpu [expr {$cpu + [runs::cpu_seconds $base.log 0.0]}]
 
         set holds [dict get $reading holds]
         set trend [dict get $reading trend]
@@ -594,19 +571,14 @@ proc hold::measure_long {cell amp freq profile pumps header netlist folder temp 
         for {set w 0} {$w < $long_windows} {incr w} {
             lappend series [format %.4f [dict get $values h_w${w}_n$stages]]
         }
-        set omega [expr {2 * acos(-1) * $freq}]
-        set in_phase [dict get $values rf_in_phase]
         set result [dict create status [dict get $reading state] reasons [dict get $reading reasons] \
             rounds $round cpu_s $cpu vout [lindex $profile end] \
             delivered_na [lindex $holds end] holds $holds profile $profile pumps $pumps \
             window [dict get $reading window] cycles [expr {([dict get $reading window] + 1) * $long_window}] \
             pump_rise_uv [expr {1e6 * [dict get $trend rise]}] pump_rise_node [dict get $trend rise_node] \
             pump_fall_uv [expr {1e6 * [dict get $trend fall]}] pump_fall_node [dict get $trend fall_node] \
-            delivered_series $series \
-            cp_pf [expr {1e12 * [dict get $values rf_quadrature] / ($amp * $omega)}] \
-            rp_kohm [expr {$in_phase == 0 ? "Inf" : 1e-3 * $amp / $in_phase}] \
-            rf_dc_na [dict get $values rf_dc_na] \
-            steps_per_cycle $steps_per_cycle reltol $reltol method long]
+            delivered_series $series]
+        set result [dict merge $result [rf_figures $values $amp $freq] {method long}]
         if {[dict get $reading state] eq "settled"} {
             break
         }
@@ -702,11 +674,8 @@ proc hold::steps {cell amp steps header netlist folder temp result_folder corner
         dict set result amp $amp
         dict set result freq $freq
         dict set result mode [expr {$load eq "" ? "held" : "load"}]
-        set name [format "%s_%s_%d_%s" $cell $corner [expr {round($freq / 1e6)}] $vout]
-        file mkdir $result_folder
-        set handle [open [file join $result_folder $name.tcl] w]
-        puts $handle $result
-        close $handle
+        set name [runs::name $cell $corner $freq]_$vout
+        runs::write_file [file join $result_folder $name.tcl] $result\n
         if {[dict get $result status] eq "failed"} {
             puts stderr "hold: $name: [dict get $result reason]"
             set failed 1
@@ -762,12 +731,7 @@ proc hold::split_values {text} {
 }
 
 proc hold::environment {} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP} {
-        if {![info exists ::env($name)]} {
-            puts stderr "hold: $name is not set"
-            exit 2
-        }
-    }
+    runs::environment hold {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_TEMP}
 }
 
 proc hold::main {arguments} {
@@ -778,19 +742,15 @@ proc hold::main {arguments} {
         lassign [lrange $arguments 1 end] cell freq vout pump_w pump_l result_path probe
         set stages [llength [dict get [bench::chain $cell] storage]]
         set base [file join $::env(SIGNOFF_DIR) split]
-        set handle [open $base.sp w]
-        puts -nonewline $handle [split_deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        runs::write_file $base.sp [split_deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
             $freq [linear_profile $stages $vout] $pump_w $pump_l $probe]
-        close $handle
         if {[catch {split_values [run_ngspice $base.sp $base.log]} values]} {
             puts stderr "hold: $values"
             exit 1
         }
         file mkdir [file dirname $result_path]
         file copy -force $::env(SIGNOFF_NETLIST) [file rootname $result_path].spice
-        set handle [open $result_path w]
-        puts $handle [dict remove $values finished]
-        close $handle
+        runs::write_file $result_path "[dict remove $values finished]\n"
         puts [format "node_ff = %.3f" [dict get $values node_ff]]
         puts [format "pump_ff = %.3f" [dict get $values pump_ff]]
         return

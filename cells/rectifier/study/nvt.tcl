@@ -38,38 +38,15 @@ proc nvt::sizes {name} {
 
 # netlist in the form of the committed rect8_nvt.spice
 proc nvt::netlist {sizes} {
-    dict with sizes {}
-    set total [expr {$w * $nf}]
-    if {$total == round($total)} {
-        set total [expr {int(round($total))}]
-    }
-    set lines [list "* rect8_nvt written by cells/rectifier/study/nvt.tcl" ".subckt rect8_nvt rf vin vout vss"]
-    for {set k 1} {$k <= $stages} {incr k} {
-        set up [expr {$k == 1 ? "vin" : "s[expr {$k - 1}]"}]
-        set down [expr {$k == $stages ? "vout" : "s$k"}]
-        set plates [expr {$pump_plate eq "top" ? "rf p$k" : "p$k rf"}]
-        lappend lines "" \
-            "XMA$k $up $up p$k vss $device W=$total L=$l nf=$nf" \
-            "XMB$k p$k p$k $down vss $device W=$total L=$l nf=$nf" \
-            "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l" \
-            "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"
-    }
-    lappend lines "" ".ends rect8_nvt"
-    return [join $lines \n]\n
+    return [runs::netlist rect8_nvt cells/rectifier/study/nvt.tcl $sizes nvt::stage]
 }
 
-proc nvt::write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc nvt::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+proc nvt::stage {stage} {
+    dict with stage {}
+    return [list "XMA$k $up $up $pump vss $device W=$total L=$l nf=$nf" \
+        "XMB$k $pump $pump $down vss $device W=$total L=$l nf=$nf" \
+        "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l" \
+        "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"]
 }
 
 # Draws a candidate. Returns the area of its bounding box, um2.
@@ -77,17 +54,17 @@ proc nvt::draw {name} {
     variable folder
     set here [file normalize $folder/$name]
     set sizes [sizes $name]
-    write_file $here/sizing.tcl "# written by cells/rectifier/study/nvt.tcl for candidate $name\n\
+    runs::write_file $here/sizing.tcl "# written by cells/rectifier/study/nvt.tcl for candidate $name\n\
 source [list [file normalize cells/rectifier/sizing.tcl]]\n\
 dict set sizing::cells rect8_nvt [list $sizes]\n"
-    write_file $here/rect8_nvt.spice [netlist $sizes]
+    runs::write_file $here/rect8_nvt.spice [netlist $sizes]
     set log $here/rect8_nvt.magic.log
     set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
     set failed [catch {exec env CELL=rect8_nvt SIZING=$here/sizing.tcl OUT=$here {*}$magic cells/rectifier/build.tcl </dev/null >& $log}]
     if {$failed || ![file exists $here/gds/rect8_nvt.gds]} {
         error "draw: $name failed, see $log"
     }
-    if {![regexp {area_um2 = ([0-9.]+)} [read_file $log] -> area]} {
+    if {![regexp {area_um2 = ([0-9.]+)} [runs::read_file $log] -> area]} {
         error "draw: no area in $log"
     }
     return $area
@@ -95,32 +72,15 @@ dict set sizing::cells rect8_nvt [list $sizes]\n"
 
 proc nvt::config_text {name job command} {
     variable folder
-    set here [file normalize $folder/$name]
-    return "# written by cells/rectifier/study/nvt.tcl
-include = \"signoff/rectifier.limits.toml\"
-name = \"nvt-$name-$job\"
-
-\[library\]
-cells = \[\"rect8_nvt\"\]
-layout = \"$here/gds/{cell}.gds\"
-schematic = \"$here/{cell}.spice\"
-
-\[\[bench\]\]
-name = \"nvt\"
-cell = \"rect8_nvt\"
-command = \"$command\"
-minutes = 120
-"
+    return [runs::config cells/rectifier/study/nvt.tcl nvt-$name-$job nvt rect8_nvt $command 120 \
+        rect8_nvt [file normalize $folder/$name]]
 }
 
 # A search, then a bench run from its point, for each candidate and corner.
 # The points name the committed sizing line, because op.tcl and the bench
 # read the committed sizing; they stay in the study's folder.
 proc nvt::run {names jobs} {
-    variable folder
-    variable freq
     variable corners
-    variable start
     set queue {}
     foreach name $names {
         puts "$name: area [draw $name] um2"
@@ -129,53 +89,44 @@ proc nvt::run {names jobs} {
             lappend queue [list $name $corner search]
         }
     }
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            set queue [lassign $queue job]
-            lassign $job name corner kind
-            set here [file normalize $folder/$name]
-            set id $corner-$kind
-            set point $here/results/$corner.op
-            file mkdir $here/results $here/logs
-            if {$kind eq "search"} {
-                set command "tclsh cells/rectifier/study/op.tcl search rect8_nvt $freq $start $point"
-                set at {}
-            } else {
-                set command "tclsh cells/rectifier/benches/bench.tcl rect8_nvt $point"
-                set at [list --at freq=$freq]
-            }
-            write_file $here/$id.toml [config_text $name $id $command]
-            file delete -force $here/logs/$id.rc
-            exec sh -c "signoff sim $here/$id.toml nvt --corner $corner --samples 0 $at > $here/logs/$id.out 2>&1; echo \$? > $here/logs/$id.rc" &
-            lappend running $job
-        }
-        after 5000
-        set still {}
-        foreach job $running {
-            lassign $job name corner kind
-            set rc [file normalize $folder/$name]/logs/$corner-$kind.rc
-            if {[file exists $rc] && [string trim [read_file $rc]] ne ""} {
-                set code [string trim [read_file $rc]]
-                puts "$name $corner $kind: exit $code"
-                flush stdout
-                if {$code ne "0"} {
-                    lappend failed "$name $corner $kind"
-                } elseif {$kind eq "search"} {
-                    lappend queue [list $name $corner bench]
-                }
-            } else {
-                lappend still $job
-            }
-        }
-        set running $still
-    }
+    set failed [dict get [runs::schedule $queue $jobs nvt::begin nvt::end] failed]
     report $names
     if {[llength $failed]} {
-        puts "nvt: failed: [join $failed {; }]"
+        puts "nvt: failed: [join [lmap entry $failed {lrange $entry 1 end}] {; }]"
         exit 1
     }
+}
+
+# a search for a candidate's point at a corner, or the bench from that point
+proc nvt::begin {job} {
+    variable folder
+    variable freq
+    variable start
+    lassign $job name corner kind
+    set here [file normalize $folder/$name]
+    set id $corner-$kind
+    set point $here/results/$corner.op
+    file mkdir $here/results $here/logs
+    if {$kind eq "search"} {
+        set command "tclsh cells/rectifier/study/op.tcl search rect8_nvt $freq $start $point"
+        set at {}
+    } else {
+        set command "tclsh cells/rectifier/benches/bench.tcl rect8_nvt $point"
+        set at [list --at freq=$freq]
+    }
+    runs::write_file $here/$id.toml [config_text $name $id $command]
+    runs::start $here/logs/$id "signoff sim $here/$id.toml nvt --corner $corner --samples 0 $at"
+    return [list [list $here/logs/$id {*}$job]]
+}
+
+# a search that ended well queues the bench from its point
+proc nvt::end {entry code} {
+    lassign $entry - name corner kind
+    puts "$name $corner $kind: exit $code"
+    if {$code ne "0"} {
+        return 0
+    }
+    return [list 1 {} [expr {$kind eq "search" ? [list [list $name $corner bench]] : {}}]]
 }
 
 # steady vout of the search and the bench's figures, by candidate and corner
@@ -187,20 +138,14 @@ proc nvt::report {names} {
         set here $folder/$name
         foreach corner $corners {
             set steady -
-            set cpu 0.0
             foreach path [glob -nocomplain $here/logs/$corner-search.out] {
-                regexp {vout=([0-9.eE+-]+)} [read_file $path] -> steady
+                regexp {vout=([0-9.eE+-]+)} [runs::read_file $path] -> steady
             }
-            foreach path [glob -nocomplain -directory build/signoff/nvt-$name-$corner-search.sim.nvt/spec/nvt/$corner *.log.time] {
-                set fields [read_file $path]
-                if {[llength $fields] >= 3} {
-                    set cpu [expr {$cpu + [lindex $fields 1] + [lindex $fields 2]}]
-                }
-            }
+            set cpu [expr {max([runs::folder_cpu build/signoff/nvt-$name-$corner-search.sim.nvt/spec/nvt/$corner], 0.0)}]
             set figures {- - - -}
             set path $here/logs/$corner-bench.out
             if {[file exists $path]} {
-                set text [read_file $path]
+                set text [runs::read_file $path]
                 set figures {}
                 foreach key {vout cp rp efficiency_pct} {
                     lappend figures [expr {[regexp "$key=(\[0-9.eE+-\]+)" $text -> value] ? $value : "-"}]
@@ -229,8 +174,5 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
     if {![llength $names]} {
         set names [dict keys $nvt::candidates]
     }
-    if {[catch {nvt::run $names $jobs} message]} {
-        puts stderr "nvt: $message"
-        exit 1
-    }
+    runs::attempt nvt {nvt::run $names $jobs}
 }

@@ -38,7 +38,7 @@
 # and hold drop of every storage node and the mean level of every pump
 # node over that last window.
 
-# the linear start; hold.tcl sources the bench
+# the linear start; hold.tcl sources runs.tcl and the bench
 source [file join [file dirname [file normalize [info script]]] hold.tcl]
 
 namespace eval op {
@@ -136,11 +136,9 @@ proc op::search {cell freq start result} {
     set log [open $result.log w]
     set cpu 0.0
     for {set round 1} {$round <= $rounds} {incr round} {
-        set base [file join $::env(SIGNOFF_DIR) [format "%s_%d_r%d" $cell [expr {round($freq / 1e6)}] $round]]
-        set handle [open $base.sp w]
-        puts -nonewline $handle [bench::deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        set base [file join $::env(SIGNOFF_DIR) [format "%s_%d_r%d" $cell [runs::mhz $freq] $round]]
+        runs::write_file $base.sp [bench::deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
             $amp $freq [dict get $state storage] [dict get $state pump]]
-        close $handle
         set started [clock milliseconds]
         set values [bench::parse [bench::run_ngspice $base.sp $base.log] $stages]
         set m0 [bench::window_means $values 0 $stages]
@@ -160,10 +158,8 @@ proc op::search {cell freq start result} {
         set moved [expr {$moved * $bench_window / double($window)}]
         if {$moved < $floor} {
             set last [split_means $m2 $stages]
-            set handle [open $result w]
-            puts -nonewline $handle [text $cell $corner $freq $amp [dict get $last storage] [dict get $last pump] \
+            runs::write_file $result [text $cell $corner $freq $amp [dict get $last storage] [dict get $last pump] \
                 "the last window of round $round of a free run under 100 MOhm, every node moving less than [format %.0e $floor] V in $bench_window cycles between its last two windows of $window cycles"]
-            close $handle
             close $log
             puts [format "vout = %.6f" [lindex $m2 end]]
             puts "rounds = $round"
@@ -171,10 +167,8 @@ proc op::search {cell freq start result} {
         }
         set state [split_means $next $stages]
         # the start of the next round, so that a search stopped here goes on from it
-        set handle [open $result.next w]
-        puts -nonewline $handle [text $cell $corner $freq $amp [dict get $state storage] [dict get $state pump] \
+        runs::write_file $result.next [text $cell $corner $freq $amp [dict get $state storage] [dict get $state pump] \
             "not settled: the extrapolation after round $round, the start of round [expr {$round + 1}]"]
-        close $handle
     }
     close $log
     error "no settled point in $rounds rounds"
@@ -182,11 +176,11 @@ proc op::search {cell freq start result} {
 
 # The text of a held state: a first line naming the generator and the
 # sizing, then a Tcl dict that bench::read_held reads
-proc op::held_text {cell freq amp state notes} {
+proc op::held_text {cell corner freq amp state notes} {
     set sizing [bench::sizing_line $cell]
     set lines [list "# written by cells/rectifier/study/op.tcl (make op) for the sizing: $sizing" \
-        "# held state at ss_cold: hold sources, storage levels, hold drops and pump levels (V, window means), upstream first; $notes" \
-        [list cell $cell] [list corner ss_cold] [list freq $freq] [list amp $amp] [list sizing $sizing]]
+        "# held state at $corner: hold sources, storage levels, hold drops and pump levels (V, window means), upstream first; $notes" \
+        [list cell $cell] [list corner $corner] [list freq $freq] [list amp $amp] [list sizing $sizing]]
     foreach key {source storage drop pump} {
         lappend lines [list $key [lmap x [dict get $state $key] {format %.7f $x}]]
     }
@@ -251,11 +245,9 @@ proc op::held {cell freq start result} {
     set slope [hold::slope $::env(SIGNOFF_TEMP)]
     set log [open $result.log w]
     for {set round 1} {$round <= $held_rounds} {incr round} {
-        set base [file join $::env(SIGNOFF_DIR) [format "%s_%d_held%d" $cell [expr {round($freq / 1e6)}] $round]]
-        set handle [open $base.sp w]
-        puts -nonewline $handle [hold::deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
+        set base [file join $::env(SIGNOFF_DIR) [format "%s_%d_held%d" $cell [runs::mhz $freq] $round]]
+        runs::write_file $base.sp [hold::deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) \
             $amp $freq $source $pumps $drop $counts]
-        close $handle
         set values [hold::parse [bench::run_ngspice $base.sp $base.log] $stages $held_windows]
         set holds [hold::window_values $values h $last $stages]
         set before [hold::window_values $values p [expr {$last - 1}] $stages]
@@ -268,16 +260,14 @@ proc op::held {cell freq start result} {
         }
         puts $log [format "round %d: vout source %.6f, vout %.6f, holds %s nA, vout hold by window %s, pump moves %s uV, %.0f CPU-s: %s" \
             $round [lindex $source end] [lindex $levels end] [lmap h $holds {format %.4f $h}] $series \
-            [lmap a $before b $after {format %.2f [expr {1e6 * ($b - $a)}]}] [bench::cpu_seconds $base.log] \
+            [lmap a $before b $after {format %.2f [expr {1e6 * ($b - $a)}]}] [runs::cpu_seconds $base.log -1] \
             [expr {[llength $reasons] ? [join $reasons {; }] : "accepted"}]]
         flush $log
         set state [dict create source $source storage $levels \
             drop [lmap h $holds {expr {1e-9 * $h * $resistor}}] pump $after current_na $holds]
         if {[llength $reasons] == 0} {
-            set handle [open $result w]
-            puts -nonewline $handle [held_text $cell $freq $amp $state \
+            runs::write_file $result [held_text $cell $::env(SIGNOFF_CORNER) $freq $amp $state \
                 "the last window of round $round, a held run of [expr {$held_window * $held_windows}] cycles at $hold::steps_per_cycle steps a cycle; every inner hold within [format %.0e $held_floor] nA, vout's hold within it of the load's current, pumps moving less than [format %.0e $held_pump_floor] V a window of $held_window cycles"]
-            close $handle
             close $log
             puts [format "vout = %.6f" [lindex $levels end]]
             puts "rounds = $round"
@@ -298,25 +288,23 @@ proc op::held {cell freq start result} {
         lappend drop [expr {$vout * $resistor / $bench::load}]
         set source [lmap level $next d $drop {expr {$level - $d}}]
         set pumps $new_pumps
-        set handle [open $result.next w]
-        puts -nonewline $handle [held_text $cell $freq $amp \
+        runs::write_file $result.next [held_text $cell $::env(SIGNOFF_CORNER) $freq $amp \
             [dict create source $source storage $next drop $drop pump $pumps current_na [lmap h $holds {expr {0.0}}]] \
             "not accepted: the start of round [expr {$round + 1}]"]
-        close $handle
     }
     close $log
     error "no accepted held state in $held_rounds rounds"
 }
 
 proc op::result_path {cell corner freq mode} {
-    return build/op/results/$corner/$cell-[expr {round($freq / 1e6)}].[expr {$mode eq "held" ? "held" : "op"}]
+    return build/op/results/$corner/$cell-[runs::mhz $freq].[expr {$mode eq "search" ? "op" : "held"}]
 }
 
 # mode is search (the free point) or held (the held state)
 proc op::config_text {cell corner freq start {mode search}} {
-    set name "op-$cell-$corner-[expr {round($freq / 1e6)}]-$mode"
+    set name "op-$cell-$corner-[runs::mhz $freq]-$mode"
     set result [result_path $cell \$SIGNOFF_CORNER $freq $mode]
-    return [bench::sim_config cells/rectifier/study/op.tcl $name op $cell \
+    return [runs::config cells/rectifier/study/op.tcl $name op $cell \
         "sh -c 'mkdir -p build/op/results/\$SIGNOFF_CORNER && tclsh cells/rectifier/study/op.tcl $mode $cell $freq $start $result'" 900]
 }
 
@@ -330,16 +318,8 @@ proc op::main {arguments} {
             puts stderr "usage: op.tcl $mode CELL FREQ START RESULT"
             exit 2
         }
-        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP} {
-            if {![info exists ::env($name)]} {
-                puts stderr "op: $name is not set"
-                exit 2
-            }
-        }
-        if {[catch {$mode {*}[lrange $arguments 1 end]} message]} {
-            puts stderr "op: $message"
-            exit 1
-        }
+        runs::environment op {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_TEMP}
+        runs::attempt op {$mode {*}[lrange $arguments 1 end]}
         return
     }
     set jobs 4
@@ -359,13 +339,13 @@ proc op::main {arguments} {
     foreach cell {rect16 rect8 rect8_nvt} {
         foreach corner $corners {
             foreach freq $frequencies {
-                set name [format "%s_%s_%d" $cell $corner [expr {round($freq / 1e6)}]]
+                set name [runs::name $cell $corner $freq]
                 if {[llength $only] && $name ni $only} {
                     continue
                 }
                 set start [dict get $guess $cell $corner]
                 set stored [bench::op_path $cell $corner $freq]
-                set next build/op/results/$corner/$cell-[expr {round($freq / 1e6)}].op.next
+                set next build/op/results/$corner/$cell-[runs::mhz $freq].op.next
                 if {[file exists $stored]} {
                     set start $stored
                 } elseif {[file exists $next]} {
@@ -378,7 +358,7 @@ proc op::main {arguments} {
     # held states at ss_cold, from the free point or a held state made before
     foreach cell $bench::held_cells {
         foreach freq $frequencies {
-            set name [format "%s_ss_cold_%d_held" $cell [expr {round($freq / 1e6)}]]
+            set name [format "%s_ss_cold_%d_held" $cell [runs::mhz $freq]]
             if {[llength $only] && $name ni $only} {
                 continue
             }
@@ -394,48 +374,32 @@ proc op::main {arguments} {
             lappend queue [list $name $cell ss_cold $freq $start held]
         }
     }
-    set running {}
-    set failed {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            set queue [lassign $queue job]
-            lassign $job name cell corner freq start mode
-            set config build/op/$name.toml
-            set handle [open $config w]
-            puts -nonewline $handle [config_text $cell $corner $freq $start $mode]
-            close $handle
-            file delete -force build/op/logs/$name.rc
-            exec sh -c "signoff sim $config op --corner $corner > build/op/logs/$name.out 2>&1; echo \$? > build/op/logs/$name.rc" &
-            lappend running $job
-        }
-        after 5000
-        set still {}
-        foreach job $running {
-            lassign $job name cell corner freq start mode
-            set rc build/op/logs/$name.rc
-            if {[file exists $rc] && [file size $rc] > 0} {
-                set handle [open $rc]
-                set code [string trim [read $handle]]
-                close $handle
-                set result [result_path $cell $corner $freq $mode]
-                if {$code eq "0" && [file exists $result]} {
-                    file copy -force $result [expr {$mode eq "held" ? [bench::held_path $cell $freq] : [bench::op_path $cell $corner $freq]}]
-                    puts "$name: settled"
-                } else {
-                    lappend failed $name
-                    puts "$name: failed (exit $code), see build/op/logs/$name.out"
-                }
-                flush stdout
-            } else {
-                lappend still $job
-            }
-        }
-        set running $still
-    }
+    set failed [dict get [runs::schedule $queue $jobs op::begin op::end] failed]
     if {[llength $failed]} {
-        puts "op: no point for [join $failed {, }]"
+        puts "op: no point for [join [lmap entry $failed {lindex $entry 1}] {, }]"
         exit 1
     }
+}
+
+proc op::begin {job} {
+    lassign $job name cell corner freq start mode
+    set config build/op/$name.toml
+    runs::write_file $config [config_text $cell $corner $freq $start $mode]
+    runs::start build/op/logs/$name "signoff sim $config op --corner $corner"
+    return [list [list build/op/logs/$name $name {*}[lrange $job 1 end]]]
+}
+
+# a settled job's point or held state replaces the stored one
+proc op::end {entry code} {
+    lassign $entry - name cell corner freq start mode
+    set result [result_path $cell $corner $freq $mode]
+    if {$code eq "0" && [file exists $result]} {
+        file copy -force $result [expr {$mode eq "search" ? [bench::op_path $cell $corner $freq] : [bench::held_path $cell $freq]}]
+        puts "$name: settled"
+        return 1
+    }
+    puts "$name: failed (exit $code), see build/op/logs/$name.out"
+    return 0
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {

@@ -9,7 +9,7 @@
 # -check it runs the same stretch again at eight times the steps a cycle
 # and a ten times tighter reltol and compares the two vout traces.
 
-source [file join [file dirname [file dirname [file normalize [info script]]]] benches bench.tcl]
+source [file join [file dirname [file normalize [info script]]] runs.tcl]
 
 namespace eval settle {
     variable cells {rect8 rect16 rect8_nvt}
@@ -44,6 +44,8 @@ namespace eval settle {
         {rect16 tt 860e6 172000}
         {rect16 ss_cold 860e6 172000}
         {rect8 ss_cold 860e6 172000}
+        {rect8_nvt tt 860e6 172000}
+        {rect8_nvt ss_cold 860e6 172000}
     }
 }
 
@@ -64,29 +66,16 @@ proc settle::amplitude {cell} {
     return [dict get $bench::amplitude $cell]
 }
 
-proc settle::name {cell corner freq} {
-    return [format "%s_%s_%d" $cell $corner [expr {round($freq / 1e6)}]]
-}
-
 # Deck of one start-up run: every pump and storage node at 0 V, the load
 # on vout, vout written to vout.txt once a cycle and every storage node's
 # last level printed as e_nK.
 proc settle::deck {cell header netlist amp freq cycles steps reltol} {
     variable points_per_cycle
-    set nodes [chain $cell]
-    set storage [dict get $nodes storage]
-    set ics {}
-    set saves {}
-    foreach node $storage pump [dict get $nodes pump] {
-        lappend ics "v($node)=0" "v($pump)=0"
-        lappend saves v($node)
-    }
-    set lines [list "$cell start-up from 0 V under load at $amp V, $freq Hz" \
-        ".include $header" ".include $netlist" "" \
-        "vrf rf 0 sin(0 $amp $freq)" "xdut rf 0 vout 0 $cell" "rload vout 0 $bench::load" "" \
-        ".ic [join $ics]" ".options reltol=$reltol interp" ".save [join $saves]" "" \
-        ".control" "set numdgt=12" {*}[bench::timing $freq $steps $cycles $points_per_cycle] \
-        "wrdata vout.txt v(vout)"]
+    set storage [dict get [chain $cell] storage]
+    set zeros [lrepeat [llength $storage] 0]
+    set lines [runs::free_deck "$cell start-up from 0 V under load at $amp V, $freq Hz" $cell $header $netlist \
+        $amp $freq $zeros $zeros $reltol]
+    lappend lines "set numdgt=12" {*}[bench::timing $freq $steps $cycles $points_per_cycle] "wrdata vout.txt v(vout)"
     set last [expr {$cycles * $points_per_cycle}]
     set n 0
     foreach node $storage {
@@ -104,9 +93,7 @@ proc settle::read_trace {path stop step} {
     if {![file readable $path]} {
         error "no vout trace $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [runs::read_file $path]
     set trace {}
     set previous -Inf
     set number 0
@@ -251,20 +238,6 @@ proc settle::compare {own fine} {
         half_own [dict get [crossing $own $half] time] half_fine [dict get [crossing $fine $half] time]]
 }
 
-# peak resident memory of the ngspice run that wrote log_path, kB, or -1
-proc settle::peak_kb {log_path} {
-    if {![file readable $log_path.time]} {
-        return -1
-    }
-    set handle [open $log_path.time]
-    set text [read $handle]
-    close $handle
-    if {[regexp {rss_kb ([0-9]+)} $text -> kb]} {
-        return $kb
-    }
-    return -1
-}
-
 # Last level of every storage node from a run's output; a run that did
 # not print finished, or a missing or garbled level, is an error
 proc settle::parse {text stages} {
@@ -281,28 +254,25 @@ proc settle::parse {text stages} {
 proc settle::simulate {cell freq cycles steps reltol folder} {
     variable points_per_cycle
     set stages [llength [dict get [chain $cell] storage]]
-    foreach path [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)] {
-        if {![file readable $path]} {
-            error "missing file $path"
-        }
+    set missing [runs::unreadable [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]]
+    if {$missing ne ""} {
+        error "missing file $missing"
     }
     # bench::run_ngspice records CPU and memory only through /usr/bin/time
     if {![file executable /usr/bin/time]} {
         error "no /usr/bin/time, so the run's CPU time and peak memory can't be recorded"
     }
     file mkdir $folder
-    set base [file join $folder [name $cell $::env(SIGNOFF_CORNER) $freq]]
-    set handle [open $base.sp w]
-    puts -nonewline $handle [deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [amplitude $cell] \
+    set base [file join $folder [runs::name $cell $::env(SIGNOFF_CORNER) $freq]]
+    runs::write_file $base.sp [deck $cell $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) [amplitude $cell] \
         $freq $cycles $steps $reltol]
-    close $handle
     file delete -force [file join $folder vout.txt]
     set started [clock seconds]
     set ends [parse [bench::run_ngspice $base.sp $base.log] $stages]
     set period [expr {1.0 / $freq}]
     set trace [read_trace [file join $folder vout.txt] [expr {$cycles * $period}] [expr {$period / $points_per_cycle}]]
-    set cpu [bench::cpu_seconds $base.log]
-    set peak [peak_kb $base.log]
+    set cpu [runs::cpu_seconds $base.log -1]
+    set peak [runs::peak_kb $base.log -1]
     if {$cpu < 0 || $peak < 0} {
         error "no CPU time or peak memory in $base.log.time"
     }
@@ -400,7 +370,7 @@ proc settle::options {words} {
 proc settle::run_name {cell corner freq options} {
     variable steps_per_cycle
     variable reltol
-    set name [name $cell $corner $freq]
+    set name [runs::name $cell $corner $freq]
     if {[dict get $options steps] != $steps_per_cycle} {
         append name _s[dict get $options steps]
     }
@@ -447,10 +417,7 @@ proc settle::run {cell freq cycles result args} {
         dict set record check [dict merge $comparison [dict create steps $fine_steps reltol $fine_reltol \
             cpu_s [dict get $fine cpu_s] peak_kb [dict get $fine peak_kb] wall_s [dict get $fine wall_s]]]
     }
-    file mkdir [file dirname $result]
-    set handle [open $result w]
-    puts $handle $record
-    close $handle
+    runs::write_file $result $record\n
 
     puts [report_text $cell $corner $cycles $figures $own]
     if {[dict get $options check]} {
@@ -475,7 +442,7 @@ proc settle::result_path {name} {
 proc settle::config_text {cell corner freq cycles options} {
     set name [run_name $cell $corner $freq $options]
     set command "tclsh cells/rectifier/study/settle.tcl run $cell $freq $cycles [result_path $name] [option_words $options]"
-    return [bench::sim_config cells/rectifier/study/settle.tcl settle-[string map {_ -} $name] settle $cell $command 900]
+    return [runs::config cells/rectifier/study/settle.tcl settle-[string map {_ -} $name] settle $cell $command 900]
 }
 
 # Starts one run through signoff sim in the background, its folder under
@@ -489,32 +456,15 @@ proc settle::start {cell corner freq cycles options {layouts build/gds}} {
     if {[file exists build/settle/$name.toml] && ![file exists build/settle/$name.rc]} {
         error "$name has no exit status yet, so it may still run; delete build/settle/$name.toml if it does not"
     }
-    file mkdir build/settle
-    set handle [open build/settle/$name.toml w]
-    puts -nonewline $handle [config_text $cell $corner $freq $cycles $options]
-    close $handle
-    file delete -force build/settle/$name.rc [result_path $name]
-    exec sh -c "signoff sim build/settle/$name.toml settle --corner $corner --samples 0 --out build/settle/$name \
-        > build/settle/$name.out 2>&1; echo \$? > build/settle/$name.rc" &
+    runs::write_file build/settle/$name.toml [config_text $cell $corner $freq $cycles $options]
+    file delete -force [result_path $name]
+    runs::start build/settle/$name "signoff sim build/settle/$name.toml settle --corner $corner --samples 0 --out build/settle/$name"
     return $name
-}
-
-proc settle::finished {name} {
-    set rc build/settle/$name.rc
-    if {![file exists $rc] || [file size $rc] == 0} {
-        return {}
-    }
-    set handle [open $rc]
-    set code [string trim [read $handle]]
-    close $handle
-    return $code
 }
 
 # One line of the summary from a result file
 proc settle::summary {path} {
-    set handle [open $path]
-    set record [read $handle]
-    close $handle
+    set record [runs::read_file $path]
     set figures [dict get $record figures]
     set t90 [expr {[dict get $figures reached] ? [format "%.2f us" [expr {1e6 * [dict get $figures t90_s]}]] : "not reached"}]
     return [format "%-20s %7d cycles  final %.4f V  end %.4f V (%.1f %%)  t90 %s  %.0f CPU-s  %.0f MB" \
@@ -526,12 +476,8 @@ proc settle::summary {path} {
 # `drive`: one run in the foreground
 proc settle::drive {cell corner freq cycles args} {
     set name [start $cell $corner $freq $cycles [options $args]]
-    while {[set code [finished $name]] eq {}} {
-        after 5000
-    }
-    set handle [open build/settle/$name.out]
-    puts -nonewline [read $handle]
-    close $handle
+    set code [runs::wait build/settle/$name]
+    puts -nonewline [runs::read_file build/settle/$name.out]
     if {$code ne "0"} {
         error "$name failed (exit $code), see build/settle/$name.out"
     }
@@ -556,7 +502,7 @@ proc settle::all {jobs only} {
     set queue {}
     foreach entry $runs {
         lassign $entry cell corner freq cycles words
-        if {[llength $only] && [name $cell $corner $freq] ni $only} {
+        if {[llength $only] && [runs::name $cell $corner $freq] ni $only} {
             continue
         }
         lappend queue $entry
@@ -564,38 +510,29 @@ proc settle::all {jobs only} {
     if {[llength $queue] == 0} {
         error "no run matches [join $only {, }]"
     }
-    set running {}
-    set failed {}
-    set done {}
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $running] < $jobs && [llength $queue]} {
-            set queue [lassign $queue entry]
-            lassign $entry cell corner freq cycles words
-            lappend running [start $cell $corner $freq $cycles [options $words]]
-        }
-        after 10000
-        set still {}
-        foreach name $running {
-            set code [finished $name]
-            if {$code eq {}} {
-                lappend still $name
-            } elseif {$code eq "0" && [file exists [result_path $name]]} {
-                lappend done [result_path $name]
-                puts "$name: done"
-            } else {
-                lappend failed $name
-                puts "$name: failed (exit $code), see build/settle/$name.out"
-            }
-            flush stdout
-        }
-        set running $still
+    set outcome [runs::schedule $queue $jobs settle::begin settle::end 10000]
+    foreach entry [dict get $outcome done] {
+        puts [summary [result_path [lindex $entry 1]]]
     }
-    foreach result $done {
-        puts [summary $result]
+    if {[llength [dict get $outcome failed]]} {
+        error "no result for [join [lmap entry [dict get $outcome failed] {lindex $entry 1}] {, }]"
     }
-    if {[llength $failed]} {
-        error "no result for [join $failed {, }]"
+}
+
+proc settle::begin {entry} {
+    lassign $entry cell corner freq cycles words
+    set name [start $cell $corner $freq $cycles [options $words]]
+    return [list [list build/settle/$name $name]]
+}
+
+proc settle::end {entry code} {
+    set name [lindex $entry 1]
+    if {$code eq "0" && [file exists [result_path $name]]} {
+        puts "$name: done"
+        return 1
     }
+    puts "$name: failed (exit $code), see build/settle/$name.out"
+    return 0
 }
 
 proc settle::main {arguments} {

@@ -104,45 +104,23 @@ dict set sizing::cells rect8 [list [sizes $candidate]]\n"
 
 # rect8 netlist of a sizing, in the form of the committed rect8.spice
 proc study::netlist {sizes} {
-    dict with sizes {}
-    set total [expr {$w * $nf}]
-    if {$total == round($total)} {
-        set total [expr {int(round($total))}]
-    }
-    set lines [list "* rect8 written by cells/rectifier/study/study.tcl" ".subckt rect8 rf vin vout vss"]
-    for {set k 1} {$k <= $stages} {incr k} {
-        set up [expr {$k == 1 ? "vin" : "s[expr {$k - 1}]"}]
-        set down [expr {$k == $stages ? "vout" : "s$k"}]
-        set pump p$k
-        set plates [expr {$pump_plate eq "top" ? "rf $pump" : "$pump rf"}]
-        lappend lines "" \
-            "XMA$k $pump $pump $up $pump $device W=$total L=$l nf=$nf" \
-            "XMB$k $down $down $pump $down $device W=$total L=$l nf=$nf" \
-            "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l"
-        if {[dict exists $sizes pump_stack] && $pump_stack} {
-            lappend lines "XCQ$k [lreverse $plates] sky130_fd_pr__cap_mim_m3_2 W=$pump_w L=$pump_l"
-        }
-        lappend lines "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"
-        if {[dict exists $sizes store_stack] && $store_stack} {
-            lappend lines "XCT$k vss $down sky130_fd_pr__cap_mim_m3_2 W=$store_w L=$store_l"
-        }
-    }
-    lappend lines "" ".ends rect8"
-    return [join $lines \n]\n
+    return [runs::netlist rect8 cells/rectifier/study/study.tcl $sizes study::stage]
 }
 
-proc study::write_file {path text} {
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc study::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
+# a stacked capacitor is a cap_mim_m3_2 over the cap_mim_m3_1
+proc study::stage {stage} {
+    dict with stage {}
+    set lines [list "XMA$k $pump $pump $up $pump $device W=$total L=$l nf=$nf" \
+        "XMB$k $down $down $pump $down $device W=$total L=$l nf=$nf" \
+        "XCP$k $plates sky130_fd_pr__cap_mim_m3_1 W=$pump_w L=$pump_l"]
+    if {[dict exists $stage pump_stack] && $pump_stack} {
+        lappend lines "XCQ$k [lreverse $plates] sky130_fd_pr__cap_mim_m3_2 W=$pump_w L=$pump_l"
+    }
+    lappend lines "XCS$k $down vss sky130_fd_pr__cap_mim_m3_1 W=$store_w L=$store_l"
+    if {[dict exists $stage store_stack] && $store_stack} {
+        lappend lines "XCT$k vss $down sky130_fd_pr__cap_mim_m3_2 W=$store_w L=$store_l"
+    }
+    return $lines
 }
 
 # Runs of a candidate, one signoff sim each. At ss_cold the delivered
@@ -162,7 +140,7 @@ proc study::jobs {{levels {}}} {
     set result {}
     dict for {cell amp} $amplitudes {
         foreach freq $frequencies {
-            set mhz [expr {round($freq / 1e6)}]
+            set mhz [runs::mhz $freq]
             set steps {}
             foreach vout $levels {
                 lappend steps $freq/$vout/[dict get $long_rounds $cell $vout]
@@ -185,7 +163,7 @@ proc study::check_name {cell} {
 
 # result file of one step
 proc study::result_name {cell corner freq vout} {
-    return [format "%s_%s_%d_%s" $cell $corner [expr {round($freq / 1e6)}] $vout]
+    return [runs::name $cell $corner $freq]_$vout
 }
 
 proc study::config_text {candidate job} {
@@ -206,21 +184,8 @@ proc study::config_text {candidate job} {
         set command [list tclsh cells/rectifier/study/hold.tcl steps [dict get $job cell] \
             [dict get $job amp] $here/results -start [file join $study::root [dict get $job start]] {*}[dict get $job steps]]
     }
-    return "# written by cells/rectifier/study/study.tcl
-include = \"signoff/rectifier.limits.toml\"
-name = \"study-$name-[dict get $job id]\"
-
-\[library\]
-cells = \[\"rect8\", \"rect16\"\]
-layout = \"$here/gds/{cell}.gds\"
-schematic = \"$here/{cell}.spice\"
-
-\[\[bench\]\]
-name = \"hold\"
-cell = \"[dict get $job cell]\"
-command = \"[join $command]\"
-minutes = 180
-"
+    return [runs::config cells/rectifier/study/study.tcl study-$name-[dict get $job id] hold [dict get $job cell] \
+        [join $command] 180 {rect8 rect16} $here]
 }
 
 # commit of the generator sources, with "+" when they differ from it
@@ -235,8 +200,8 @@ proc study::draw {candidate} {
     variable folder
     variable root
     set here $folder/[dict get $candidate name]
-    write_file $here/sizing.tcl [sizing_text $candidate]
-    write_file $here/rect8.spice [netlist [sizes $candidate]]
+    runs::write_file $here/sizing.tcl [sizing_text $candidate]
+    runs::write_file $here/rect8.spice [netlist [sizes $candidate]]
     file copy -force cells/rectifier/rect16.spice $here/rect16.spice
 
     set magic [list magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
@@ -253,7 +218,7 @@ proc study::draw {candidate} {
             error "draw: $cell of [dict get $candidate name] failed, see $log"
         }
         if {$cell eq "rect8"} {
-            if {![regexp {area_um2 = ([0-9.]+)} [read_file $log] -> area]} {
+            if {![regexp {area_um2 = ([0-9.]+)} [runs::read_file $log] -> area]} {
                 error "draw: no area in $log"
             }
         }
@@ -264,42 +229,25 @@ proc study::draw {candidate} {
 # Runs {candidate job} pairs, at most parallel at once, each as a signoff
 # sim of its own configuration. Returns the ids of the pairs that failed.
 proc study::run_jobs {pairs parallel} {
+    set failed [dict get [runs::schedule $pairs $parallel study::begin study::end 2000] failed]
+    return [lmap entry $failed {join [lrange $entry 1 2] /}]
+}
+
+proc study::begin {pair} {
     variable folder
-    set waiting $pairs
-    set running {}
-    set failed {}
-    while {[llength $waiting] || [llength $running]} {
-        while {[llength $running] < $parallel && [llength $waiting]} {
-            lassign [lindex $waiting 0] candidate job
-            set waiting [lrange $waiting 1 end]
-            set here $folder/[dict get $candidate name]
-            set id [dict get $job id]
-            file mkdir $here/logs $here/results
-            write_file $here/$id.toml [config_text $candidate $job]
-            file delete -force $here/logs/$id.rc
-            set script "signoff sim $here/$id.toml hold --corner [dict get $job corner] > $here/logs/$id.out 2>&1; echo \$? > $here/logs/$id.rc"
-            exec sh -c $script &
-            lappend running [list $here $id [dict get $candidate name]]
-        }
-        after 2000
-        set still {}
-        foreach entry $running {
-            lassign $entry here id name
-            set rc $here/logs/$id.rc
-            if {[file exists $rc] && [string trim [read_file $rc]] ne ""} {
-                set code [string trim [read_file $rc]]
-                if {$code ne "0"} {
-                    lappend failed $name/$id
-                }
-                puts "$name $id: exit $code"
-                flush stdout
-            } else {
-                lappend still $entry
-            }
-        }
-        set running $still
-    }
-    return $failed
+    lassign $pair candidate job
+    set here $folder/[dict get $candidate name]
+    set id [dict get $job id]
+    file mkdir $here/logs $here/results
+    runs::write_file $here/$id.toml [config_text $candidate $job]
+    runs::start $here/logs/$id "signoff sim $here/$id.toml hold --corner [dict get $job corner]"
+    return [list [list $here/logs/$id [dict get $candidate name] $id]]
+}
+
+proc study::end {entry code} {
+    lassign $entry - name id
+    puts "$name $id: exit $code"
+    return [expr {$code eq "0"}]
 }
 
 # capacitances (fF) of the extracted netlist between node and every other net
@@ -371,7 +319,7 @@ proc study::layer_extent {rects} {
 proc study::mag_layers {path} {
     set result [dict create]
     set layer {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [runs::read_file $path] \n] {
         if {[regexp {^<< (\S+) >>$} $line -> layer]} {
             continue
         }
@@ -443,7 +391,7 @@ proc study::summary {candidate area} {
     set result [dict create name [dict get $candidate name] candidate $candidate area_um2 $area \
         problems {} generator n/a]
     if {[file readable $here/generator.txt]} {
-        dict set result generator [string trim [read_file $here/generator.txt]]
+        dict set result generator [string trim [runs::read_file $here/generator.txt]]
     }
     set expected {}
     dict for {cell amp} $amplitudes {
@@ -465,7 +413,7 @@ proc study::summary {candidate area} {
             dict set result runs $id [dict create status missing]
             continue
         }
-        if {[catch {dict size [set run [read_file $path]]}]} {
+        if {[catch {dict size [set run [runs::read_file $path]]}]} {
             dict lappend result problems "$id: unreadable result"
             dict set result runs $id [dict create status failed]
             continue
@@ -497,7 +445,7 @@ proc study::summary {candidate area} {
         set worst {}
         foreach corner {tt ss_cold ff_hot} {
             foreach freq $frequencies {
-                set mhz [expr {round($freq / 1e6)}]
+                set mhz [runs::mhz $freq]
                 set id [result_name $cell $corner $freq [expr {$corner eq "ss_cold" ? [lindex $held 0] : "load"}]]
                 set run [dict get $result runs $id]
                 if {![dict exists $run cp_pf] || [dict get $run status] eq "stale"} {
@@ -533,7 +481,7 @@ proc study::summary {candidate area} {
                 set mim_mag $path
             }
         }
-        if {[catch {pump_split [read_file $split_path] [read_file $here/results/split.spice] \
+        if {[catch {pump_split [runs::read_file $split_path] [runs::read_file $here/results/split.spice] \
                 $well_mag $mim_mag [dict get $candidate plate] [dict get $candidate pstack]} split]} {
             dict lappend result problems "split: $split"
         } else {
@@ -642,7 +590,7 @@ cp16 tt / ss_cold / ff_hot (pF) | cp8 tt / ss_cold / ff_hot (pF) | rf-port DC, r
             foreach corner {tt ss_cold ff_hot} {
                 set values {}
                 foreach freq $frequencies {
-                    set value [dict get $summary cp $cell $corner,[expr {round($freq / 1e6)}]]
+                    set value [dict get $summary cp $cell $corner,[runs::mhz $freq]]
                     if {$value ne {}} {lappend values $value}
                 }
                 lappend cells [expr {[llength $values] ? [format %.3f [tcl::mathfunc::max {*}$values]] : "n/a"}]
@@ -707,10 +655,10 @@ proc study::job_done {candidate job} {
         }
     }
     foreach path $paths {
-        if {![file exists $path] || [catch {dict get [read_file $path] status} status] || $status eq "failed"} {
+        if {![file exists $path] || [catch {dict get [runs::read_file $path] status} status] || $status eq "failed"} {
             return 0
         }
-        if {[stale [read_file $path]]} {
+        if {[stale [runs::read_file $path]]} {
             return 0
         }
     }
@@ -741,15 +689,15 @@ proc study::free {cell result_folder} {
     set corner $::env(SIGNOFF_CORNER)
     file mkdir $result_folder
     foreach freq $frequencies {
-        set base [file join $::env(SIGNOFF_DIR) free_[expr {round($freq / 1e6)}]]
+        set base [file join $::env(SIGNOFF_DIR) free_[runs::mhz $freq]]
         file mkdir $base
         set run [bench::measure $cell $corner $corner $freq $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $base]
         set result [dict create status free method free cell $cell corner $corner freq $freq \
             cp_pf [expr {1e12 * [dict get $run cp_f]}] rp_kohm [expr {1e-3 * [dict get $run rp_ohm]}] \
             bench_vout [dict get $run vout] start_vout [dict get $run start_vout] \
             cpu_s [dict get $run cpu_s] steps_per_cycle $bench::steps_per_cycle]
-        write_file [file join $result_folder [result_name $cell $corner $freq load].tcl] $result\n
-        puts [format "%s_%d_cp_pf = %.5f" $cell [expr {round($freq / 1e6)}] [dict get $result cp_pf]]
+        runs::write_file [file join $result_folder [result_name $cell $corner $freq load].tcl] $result\n
+        puts [format "%s_%d_cp_pf = %.5f" $cell [runs::mhz $freq] [dict get $result cp_pf]]
     }
 }
 
@@ -777,7 +725,7 @@ proc study::main {arguments} {
             default {lappend names $word}
         }
     }
-    set candidates [read_candidates [read_file $candidates_file]]
+    set candidates [read_candidates [runs::read_file $candidates_file]]
     if {[llength $names]} {
         set chosen {}
         foreach name $names {
@@ -810,7 +758,7 @@ proc study::main {arguments} {
             foreach cell {rect8 rect16} {
                 set path $folder/[dict get $candidate name]/results/[check_name $cell].tcl
                 if {[file exists $path]} {
-                    puts "[dict get $candidate name] $cell: [read_file $path]"
+                    puts "[dict get $candidate name] $cell: [runs::read_file $path]"
                 }
             }
         }
@@ -828,8 +776,8 @@ proc study::main {arguments} {
                 continue
             }
             set area [draw $candidate]
-            write_file $here/area.txt $area\n
-            write_file $here/generator.txt "[generator_version]\n"
+            runs::write_file $here/area.txt $area\n
+            runs::write_file $here/generator.txt "[generator_version]\n"
             puts "[dict get $candidate name]: drawn, rect8 $area um2"
             flush stdout
         }
@@ -859,7 +807,7 @@ proc study::main {arguments} {
         if {![file exists $path]} {
             continue
         }
-        lappend summaries [summary $candidate [string trim [read_file $path]]]
+        lappend summaries [summary $candidate [string trim [runs::read_file $path]]]
     }
     set ranked [rank $summaries]
 
@@ -878,8 +826,8 @@ proc study::main {arguments} {
     append text "## Candidates, best first\n\n[table $ranked]\n"
     append text [format "The held runs on record took %.1f CPU-hours of ngspice in %d measurements.\n\n" [expr {$cpu / 3600.0}] $runs]
     append text "## Pump node capacitance of rect8 at ss_cold\n\n[split_table $ranked]"
-    write_file $folder/table.md $text
-    write_file doc/sizing-study-table.md $text
+    runs::write_file $folder/table.md $text
+    runs::write_file doc/sizing-study-table.md $text
     puts $text
 }
 
@@ -889,15 +837,9 @@ if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $
             puts stderr "usage: study.tcl free CELL RESULT_FOLDER"
             exit 2
         }
-        if {[catch {study::free {*}[lrange $::argv 1 end]} message]} {
-            puts stderr "study: $message"
-            exit 1
-        }
+        runs::attempt study {study::free {*}[lrange $::argv 1 end]}
         exit 0
     }
     cd $study::root
-    if {[catch {study::main $::argv} message]} {
-        puts stderr "study: $message"
-        exit 1
-    }
+    runs::attempt study {study::main $::argv}
 }

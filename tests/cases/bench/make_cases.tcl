@@ -69,7 +69,7 @@ write_case other_sizing_rect8_tt_860.op $other [dict get $op storage] [dict get 
 
 # the held state with its pumps 1 mV high
 set held_path [bench::held_path rect8 860e6]
-set held [bench::read_held $held_path]
+set held [bench::read_held $held_path ss_cold]
 set handle [open [file join [file dirname [info script]] pump_above_rect8_860.held] w]
 puts $handle "# written by tests/cases/bench/make_cases.tcl from cells/rectifier/op/rect8_ss_cold_860.held: every pump level 1 mV higher"
 dict for {key value} $held {

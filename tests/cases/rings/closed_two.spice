@@ -1,0 +1,5 @@
+* two nfets against the one of the test cell closed
+.subckt closed
+X0 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 a g b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends

@@ -1,0 +1,4 @@
+magic
+tech sky130A
+use ring ring_0
+<< end >>

@@ -337,8 +337,12 @@ The readings at the two levels are one round each and stand as "unsettled" in th
 | rect16, tt | 172,000 (200) | 5.1796 V | 4.0858 V | not reached: 78.9 % at 200 us, missing the row | 8,804 | 247 MB |
 | rect16, ss_cold | 172,000 (200) | 1.2245 V | 0.3581 V | 29.2 % after 200 us | 9,013 | 247 MB |
 | rect8, ss_cold | 169,000 (196.5) | 1.5894 V | 1.0962 V | 69.0 % after 196.5 us | 4,133 | 135 MB |
+| rect8_nvt, tt | 172,000 (200) | 3.2990 V | 3.2988 V | 0.98 us, within the row | 1,242 | 41 MB |
+| rect8_nvt, ss_cold | 172,000 (200) | 2.9952 V | 2.9962 V | 2.92 us; 100.0 % after 200 us | 1,197 | 41 MB |
 
-(2026-12-24, three runs at once on the eight cores, with up to six other runs beside them.) rect8 at tt was still rising by 23 mV in its last 25 us; a one-mode extrapolation of that decay (a time constant of about 104 us) puts its steady state near 3.800 V, 30 mV above the stored point of `make op`, and against that value the 90 % time is 100.9 us, still within the row. The stored tt point is therefore a little low; it only sets the start of the free start, whose bound is a lower bound either way. rect16 at tt was still rising by 105 mV per 20 us at 200 us, so its start-up is over the 200 us stretch row (`study:settle`). At ss_cold the apparent time constants drift from 150 to 285 us, so no settling time is given there. rect8_nvt was not run.
+(2026-12-24, three runs at once on the eight cores, with up to six other runs beside them.) rect8 at tt was still rising by 23 mV in its last 25 us; a one-mode extrapolation of that decay (a time constant of about 104 us) puts its steady state near 3.800 V, 30 mV above the stored point of `make op`, and against that value the 90 % time is 100.9 us, still within the row. The stored tt point is therefore a little low; it only sets the start of the free start, whose bound is a lower bound either way. rect16 at tt was still rising by 105 mV per 20 us at 200 us, so its start-up is over the 200 us stretch row (`study:settle`). At ss_cold the apparent time constants drift from 150 to 285 us, so no settling time is given there.
+
+rect8_nvt settles within a few microseconds at both corners (runs of the second session of 2026-12-24, two at once beside three crossing runs), because its capacitors are 11 um and 12 um squares against rect8's 30 um squares (stacked at the storage nodes), so each stage charges many times faster through diodes of similar conductance. Its end values lie within 1 mV of the stored points of `make op`, which therefore hold. At ss_cold it reaches 90 % after 2.92 us, far within the stretch row, so the tile that a tag at -40 C should use also comes up fastest.
 
 ### Crossings (make crossings)
 
@@ -430,6 +434,20 @@ The plan's budget is 200 CPU-minutes for the whole `.ci/run`. The caps below are
 | total | | 72.7 CPU-minutes measured | 147.4 |
 
 The caps hold on the machine of that run. The machine of the session before ran ngspice about three times slower: there the clean-clone run of 419ee96 took 260 CPU-minutes (rect16's held proof 3,076 and 3,231 CPU-s, with its free start still at reltol 1e-5 and side runs on the machine), and a run's CPU grew with the number of runs at once (the same deck took 28.1 CPU-s with four runs on the eight cores and 44.6 with eleven). So the table's sum is within the plan's 200 on a machine as fast as this one, and over it on one three times slower; the plan's caps of 150 and 300 CPU-s for the held proofs are not met by rect16 on either.
+
+### rect16's held proof against its cap
+
+The plan caps a held proof of rect16 at 300 CPU-s. At the fourth review it took 749 and 760 CPU-s, its first counting pair coming 34 and 39 windows in. The note of each run shows why: the least inner hold starts at about 0.01 nA, falls to -0.08 nA within seven windows and recovers only over some 4,000 cycles. The pumps start 0.2 mV under their levels (the held proof's start, "The held proof"), and a pump node that low passes about 0.2 mV times the conductance of its diodes (0.4 uS at ss_cold) less to its storage node, about 0.08 nA, against a margin of 0.03 nA that the deficit of 0.02 V leaves on each inner hold. Until the pumps have climbed back over their own time constant of about 2,000 cycles, no pair can count. The margin can't grow, because the deficit comes off the printed bound and rect16 holds only 1.9 % over the row at ss_cold (`study:margin16`).
+
+Three attempts were run in the second session of 2026-12-24, on a copy of the project, each from held states that `op.tcl` had also settled at the bench's deficit (the pumps run 4,500 cycles with the hold sources less the parabola, rect16 at 860 MHz, the bench's own 42 windows of 125 cycles):
+
+| attempt | pumps start under their level by | first pair that counts (of 41) | ngspice CPU-s | would fit in |
+|---|---|---|---|---|
+| 1, state settled at the deficit | 0.2 mV | 37 (860 MHz), 33 (960 MHz) | 864.5, 867.6 | no |
+| 2, the same | 0.1 mV | 20 | 853.0 | no |
+| 3, the same | 0.05 mV | 11 | 851.2 | about 14 windows, near 290 CPU-s on that machine |
+
+A state settled at the deficit alone gains nothing, because the dip comes from the start under the pumps' levels, not from their distance to the deficit's levels. Only the third start would fit the cap, and it takes the pumps a twentieth of a millivolt low, under the few tenths of a millivolt that the held proof's start asks for; rect8 from a state settled at the deficit also failed to count a pair in its twelve windows at 960 MHz, because its holds still relaxed from the restart. We kept the bench as it was, so rect16's held proof stays over its cap (`study:held16_cap`), and the states settled at the deficit were not committed.
 
 ### Faults
 
