@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built. There are no primitives and no chopper amplifier yet.
+Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, and the ring check with its fault. The primitives' benches and the chopper amplifier are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R18
      - the held proof could not prove vout16 within its cap
      - held-proof runs in CI with their CPU in the note; the floor run in the notes
-     - covered for the proof and its floors, over the plan's cap: rect16 proves 1.2029 / 1.2031 V in the clean-clone run, its first pair that counts 34 / 39 of 41 (42 windows); a run took 1,032 and 1,046 CPU-s there (3,076 and 3,231 CPU-s in the clean-clone run of 419ee96 on the slower machine of 2026-12-23) against the plan's 300, because the pumps settle over 4,000 to 5,000 cycles. the floors were measured for both cells (see R3)
+     - covered for the proof and its floors, over the plan's cap (``study:held16_cap``): three attempts from held states settled at the bench's deficit counted their first pair at 37 / 33, 20 and 11 windows with the pumps 0.2, 0.1 and 0.05 mV low, so only a start under the few tenths of a millivolt asked here would fit 300 CPU-s (``doc/rectifier.md``, "rect16's held proof against its cap"). rect16 proves 1.2029 / 1.2031 V in the clean-clone run, its first pair that counts 34 / 39 of 41 (42 windows); a run took 1,032 and 1,046 CPU-s there (3,076 and 3,231 CPU-s in the clean-clone run of 419ee96 on the slower machine of 2026-12-23) against the plan's 300, because the pumps settle over 4,000 to 5,000 cycles. the floors were measured for both cells (see R3)
    * - R19
      - the bracket's 5 % rule cannot pass where the deficit is large
      - ``study:bracket`` restated with the held bound; the samples' figures in the notes

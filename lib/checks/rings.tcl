@@ -144,6 +144,21 @@ proc rings::merged {rects} {
     return $rects
 }
 
+# the rectangles of rects that overlap any of others
+proc rings::overlapping {rects others} {
+    set bins [binned $others]
+    set result {}
+    foreach rect $rects {
+        foreach k [near $bins $rect] {
+            if {[overlap $rect [lindex $others $k]] ne {}} {
+                lappend result $rect
+                break
+            }
+        }
+    }
+    return $result
+}
+
 proc rings::intersect {first second} {
     set bins [binned $second]
     set result {}
@@ -209,17 +224,33 @@ proc rings::material {shapes} {
     variable tap_contacts
     variable metal_contacts
 
-    set pieces [merged [intersect [merged [intersect [merged [layers $shapes $tap_layers]] \
-        [merged [layers $shapes $li_layers]]]] [merged [layers $shapes $metal_layers]]]]
+    set tap [merged [layers $shapes $tap_layers]]
+    set li [merged [overlapping [layers $shapes $li_layers] $tap]]
+    set metal [merged [overlapping [layers $shapes $metal_layers] $tap]]
+    set pieces [merged [intersect [merged [intersect $tap $li]] $metal]]
     set tap_cuts [layers $shapes $tap_contacts]
     set metal_cuts [layers $shapes $metal_contacts]
+    set tap_bins [binned $tap_cuts]
+    set metal_bins [binned $metal_cuts]
     set result {}
     foreach group [groups $pieces] {
-        if {[llength [intersect $group $tap_cuts]] > 0 && [llength [intersect $group $metal_cuts]] > 0} {
+        if {[touches $group $tap_cuts $tap_bins] && [touches $group $metal_cuts $metal_bins]} {
             lappend result $group
         }
     }
     return $result
+}
+
+# whether any rectangle of group overlaps one of the binned cuts
+proc rings::touches {group cuts bins} {
+    foreach rect $group {
+        foreach k [near $bins $rect] {
+            if {[overlap $rect [lindex $cuts $k]] ne {}} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 proc rings::index {sorted value} {

@@ -21,7 +21,7 @@ The call writes `build/mag/my_switch.mag` with its subcells and returns the cell
 |---|---|---|
 | `tgate` | `nw`, `nl`, `nf_n` (nfet total width, length, fingers), `pw`, `pl`, `nf_p`, optional `nfet` and `pfet` device names | 1.8 V devices only; fingers of 1 to 10 um on the grid; length from the kit minimum to 4 um; 1 to 64 fingers |
 | `diff_pair` | `device` (nfet_01v8_lvt or pfet_01v8_lvt), `w`, `l` of one unit, `units` per half, `dummies` at each end | w up to 20 um, l up to 10 um; an even count of 2 to 8 units; 1 to 4 dummies |
-| `mirror` | see "Current mirror" | |
+| `mirror` | `device` (pfet_01v8_lvt or nfet_01v8_lvt), `w` and `l` of a mirror unit, `cascode_w`, `cascode_l`, `bias_w`, `bias_l`, `fingers` (reference units), `ratio` (output units a reference unit), `dummies` at each row end | lengths up to 20 um; w at least 0.55 um and cascode_w 1.25 um, for the metal2 buses over the rows; 1 to 16 fingers; ratio 1 to 8; 1 to 4 dummies |
 | `mim_array` | unit `w` and `l`, `rows` and `columns` of the active part, `assignment` (one string of A, B and D a row), `dummies` (rings of dummy units), `track` (width of a's top-plate tracks) | sides 2 to 30 um; up to 32 rows and columns; both groups centred on the array's centre |
 | `guard_ring` | `box` (inner edge, um), `type` (`ptap` to vss or `ntap` in n-well to vdd), `width` | width 0.41 to 10 um |
 
@@ -54,7 +54,24 @@ pair_n's area is set by pair_offset_mc, at most 5 mV over 30 samples. A schemati
 
 ## Current mirror
 
-MIRROR_SECTION
+A low-voltage cascode mirror. The mirror devices M1 (reference) and M2 (output) have their gates on ref, the cascodes M3 and M4 over them have their gates on casc, and a diode-connected bias device M5 sets casc when a bias current is drawn from it. M5 is narrower and longer than the cascodes, so casc sits far enough from the rail to keep M1 and M2 in saturation. The mirror row holds one kit finger a unit, with reference (A) and output (B) units interdigitated and mirrored about the middle when both counts are even (D A B A B B A B A D for mirror_p), and dummies at the ends with every terminal on the rail. The cascode row sits over it, column-aligned, and M5 sits over the casc bus. A pfet mirror has an n-tap ring to vdd, an nfet mirror a p-tap ring to vss.
+
+| port | meaning |
+|---|---|
+| ref | reference branch (drain of M3, gates of M1 and M2) |
+| out | output branch (drain of M4) |
+| casc | cascode gates and the bias device's gate and drain |
+| vdd (pfet) or vss (nfet) | sources, body, dummies and ring |
+
+mirror_p is the chopper's current source at 1 uA a branch. Its rows are mirror_error (systematic, at most 1 %) and mirror_error_mc (30 samples, at most 5 %), with the output at vdd/2. Long mirror units (3 um x 8 um, four a branch) keep gm/I low and the area large, which sets the mismatch. Runs on the extracted netlist with 1 uA drawn from ref and from casc by ideal bench sources and out held at vdd/2 (mismatch from the kit's models with `mc_mm_switch=1`, seeds 1 to 30 at tt; a `.nodeset` on ref, because one run found a false operating point with the reference branch off):
+
+| cell | tt | ss_cold | ff_hot | 30 samples at tt |
+|---|---|---|---|---|
+| mirror_p | -0.02 % | -0.20 % | +0.28 % | mean -0.51 %, sigma 1.38 %, worst 3.68 % |
+| mirror_p_2 (against 2 uA) | -0.25 % | -0.72 % | +0.30 % | mean 0.06 %, sigma 1.38 %, worst 3.58 % |
+| mirror_n | +0.05 % | +0.02 % | +0.08 % | mean -0.13 %, sigma 1.16 %, worst 2.09 % |
+
+signoff's fixed seeds are other draws than these, so a sample nearer 5 % is not ruled out until the mirror bench runs them. The lvt models exist only for some widths at long lengths (the nfet at L = 8 um only at W = 7 um), and the sizes avoid the missing bins. At ss_cold mirror_p_2's ref node sits only 0.18 V above ground, which leaves little headroom for the device that drives its reference branch. (Runs of the primitives' development, 2026-12-24.)
 
 ## MiM capacitor array
 
@@ -79,12 +96,41 @@ Four named segments (north and south across the full width, east and west betwee
 
 signoff runs the check as the command bench `rings` of `signoff/primitives.toml` once for each corner, and requires that a command bench read its netlist. The check uses it: the count of devices it finds in the bench's cell (tgate) must equal the count in the extracted netlist, which guards the device finder itself.
 
-CELL_TABLE
+Run on every cell of the project in `signoff run signoff/primitives.toml` (second session of 2026-12-24, commit 6507200 built by `make all`):
+
+| cell | devices found | ring |
+|---|---|---|
+| rect8 | 216 | closed |
+| rect16 | 432 | closed |
+| rect8_nvt | 80 | closed |
+| tgate, tgate_small, tgate_large | 24, 3, 24 | closed |
+| pair_n, pair_n_small, pair_p | 6, 6, 6 | closed |
+| mirror_p, mirror_p_2, mirror_n | 21, 17, 21 | closed |
+| mim_array, mim_array_small, mim_array_10 | 153, 16, 35 | closed |
+
+A device is a connected shape of one device layer (a finger, a MiM unit), so the counts are those of the flat extracted netlist before LVS merges parallel fingers. The check took 4.7 CPU-s for the fifteen cells (user and system, Magic included), within the plan's cap of 5 CPU-s a run; signoff runs it once for each of the three corners.
 
 The fault `ring_segment_deleted` (`tests/faults/ring_segment_deleted.patch`) drops the east segment from every ring the generator draws; its build redraws every layout, and spec:rings must fail.
 
 ## Cells
 
-SIZE_TABLE
+Areas and LVS from `signoff run signoff/primitives.toml` (second session of 2026-12-24, commit 6507200); LVS counts the devices after merging parallel fingers and dropping dummies with every terminal on one net.
+
+| cell | generator | sizes | area (um^2) | LVS devices | lvs |
+|---|---|---|---|---|---|
+| tgate | tgate | nfet 27.2 / 0.15 um in 8 fingers, pfet 54.4 / 0.35 um in 16 | 116.35 | 2 | match |
+| tgate_small | tgate | nfet 4 / 0.15 um, pfet 8 / 0.35 um in 2 | 38.57 | 2 | match |
+| tgate_large | tgate | nfet 54.4 / 0.15 um in 8, pfet 108.8 / 0.35 um in 16 | 176.70 | 2 | match |
+| pair_n | diff_pair | nfet_01v8_lvt, units 8 x 2 um, 2 a half, 1 dummy a side | 284.03 | 6 | match |
+| pair_n_small | diff_pair | nfet_01v8_lvt, units 2 x 1 um, 2 a half, 1 dummy a side | 114.77 | 6 | match |
+| pair_p | diff_pair | pfet_01v8_lvt, units 8 x 2 um, 2 a half, 1 dummy a side | 288.71 | 6 | match |
+| mirror_p | mirror | pfet_01v8_lvt, mirror 3 x 8 um, cascode 3 x 1 um, 4 a branch, bias 1 x 2 um | 1,374.1 | 5 | match |
+| mirror_p_2 | mirror | the same with 2 reference and 4 output units | 1,105.4 | 5 | match |
+| mirror_n | mirror | nfet_01v8_lvt, mirror 7 x 8 um, cascode 3 x 1 um, 4 a branch, bias 1 x 4 um | 1,657.4 | 5 | match |
+| mim_array | mim_array | 10 x 10 um units, A 100, B 1, 4 inner and 48 ring dummies | 43,316 | 153 | match |
+| mim_array_small | mim_array | 4 x 4 um units, A 2, B 2 in a cross, 12 ring dummies | 1,574 | 16 | match |
+| mim_array_10 | mim_array | 10 x 10 um units, A 10, B 1, 4 inner and 20 ring dummies | 9,743.9 | 35 | match |
+
+Every cell passes Magic's full DRC and the kit's KLayout deck and extracts for pex in the same run.
 
 The benches of the four rows (tg_ron, pair_offset_mc, mirror_error and mirror_error_mc, mim_ratio) are not written yet; each row stands in `signoff/pending`.

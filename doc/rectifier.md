@@ -370,7 +370,7 @@ rect8_nvt settles within a few microseconds at both corners (runs of the second 
 
 (2026-12-24, about 20,000 CPU-s in 64 ngspice runs, three at once.) Where a search was still drifting (ratio 0.87 to 0.90) it was stopped and the proof started from its last extrapolation; the bound stays a lower bound, because the proof only asks every node to rise from its start. Smaller deficits were tried first where they proved nothing (rect8 ss_hot at D 0.1 V, rect8 sf_hot at 0.4 V), and rect16 at fs_hot read cp16 1.07 pF from D 1.5 V, so it keeps CI's ff_hot deficit of 0.2 V.
 
-Two crossings fail. rect8's held state at sf_cold settles at 1.1603 V, so its steady state there is under the 1.2 V row whatever the proof; the cold slow pfet is worse at sf than at ss. rect16's cp16 at fs_hot is 0.04 to 0.17 % over 1.0 pF. Both stand in `signoff/pending` until the tile is mended, as do the crossings not run: rect16 at ff_cold, fs_cold, sf_hot and sf_cold, and rect8_nvt. rect16 at sf_cold is expected to fail vout16 as well, since it holds only 1.9 % at ss_cold, but it was not run. The held states of op.tcl name the corner ss_cold, which `bench::read_held` insists on, so the script gives the held proof a copy of its state re-tagged to ss_cold.
+Two crossings fail. rect8's held state at sf_cold settles at 1.1603 V, so its steady state there is under the 1.2 V row whatever the proof; the cold slow pfet is worse at sf than at ss. rect16's cp16 at fs_hot is 0.04 to 0.17 % over 1.0 pF. Both stand in `signoff/pending` until the tile is mended, as do the crossings not run: rect16 at ff_cold, fs_cold, sf_hot and sf_cold, and rect8_nvt. rect16 at sf_cold is expected to fail vout16 as well, since it holds only 1.9 % at ss_cold, but it was not run. A held state names the corner it was made at (`op.tcl` writes the corner of its run), and the held proof takes the corner it runs at: `bench::read_held` refuses a state of another corner, and the bench prints 0 V from one (test bench-held-7.30), so `make crossings` proves sf_cold from states made at sf_cold.
 
 ### Figures
 
