@@ -16,6 +16,10 @@ set nanotagcells::magdir $folder/mag
 file mkdir $folder/mag
 drc off
 
+# a text file under a stream file's name; git keeps no .gds, so it is copied here
+set garbage $folder/garbage.gds
+file copy -force tests/cases/rings/garbage.txt $garbage
+
 # an nfet from poly over ndiff, its lower left corner at x y (um)
 proc transistor {x y} {
     box values [nanotagcells::units $x] [nanotagcells::units [expr {$y + 0.3}]] \
@@ -165,7 +169,7 @@ test rings-no-devices {a ring with nothing inside} -body {
 } -match glob -result {1 {empty: no devices in *} {rings: 1 layouts not judged}}
 
 test rings-garbage {a file that is no stream file} -body {
-    check tests/cases/rings/garbage.gds
+    check $garbage
 } -match glob -result {1 {garbage: can't be read*} {rings: 1 layouts not judged}}
 
 test rings-missing {a cell with no layout} -body {
@@ -215,8 +219,8 @@ test rings-netlist-missing {a netlist that is not there} -body {
 } -result {1 {rings: no netlist tests/cases/rings/nokit.spice}}
 
 test rings-netlist-garbled {a netlist with no subcircuit} -body {
-    with_netlist tests/cases/rings/garbage.gds $folder/mag/closed.mag
-} -result {1 {rings: no subcircuit in netlist tests/cases/rings/garbage.gds}}
+    with_netlist tests/cases/rings/garbage.txt $folder/mag/closed.mag
+} -result {1 {rings: no subcircuit in netlist tests/cases/rings/garbage.txt}}
 
 # the flat reader on its own
 test rings-read-garbled {an unparsed rect line} -body {
@@ -228,7 +232,7 @@ test rings-read-not-flat {a layout with a subcell} -body {
 } -returnCodes error -match glob -result {*is not flat}
 
 test rings-read-not-magic {a file that is no Magic layout} -body {
-    rings::read_mag tests/cases/rings/garbage.gds
+    rings::read_mag tests/cases/rings/garbage.txt
 } -returnCodes error -match glob -result {*is not a Magic layout}
 
 test rings-outside-no-devices {the judge refuses an empty device list} -body {
