@@ -367,10 +367,22 @@ rect8_nvt settles within a few microseconds at both corners (runs of the second 
 | rect8 | sf_hot | free, D 1.0 V, point not settled | 2.6731 / 2.6744 V | 0.4756 / 0.4756 pF | 1,499 / 1,499, 38.5 / 35.1 | pass |
 | rect16 | ss_hot | free, D 1.5 V | 3.6839 / 3.6680 V | 0.9629 / 0.9632 pF | 635 / 672, 67.9 / 84.5 | pass, cp16 3.7 % inside |
 | rect16 | fs_hot | free, D 0.2 V, point of one round | 4.9364 / 4.9458 V | 1.0017 / 1.0004 pF | 647 / 733, 63.9 / 61.4 | fails cp16 |
+| rect16 | ff_cold | free, D 1.0 V | 4.0522 / 4.0429 V | 0.8691 / 0.8692 pF | 3,853 / 3,876, 48.2 / 56.1 | pass |
+| rect16 | sf_cold | held | 0 / 0 V (held states 0.6241 / 0.6239 V) | 0.9442 / 0.9442 pF | 3,873 / 4,598, 853.8 / 877.7 | fails vout16 |
+| rect16 | fs_cold | free, D 1.0 V, point not settled | 4.4254 / 4.3821 V | 0.8608 / 0.8613 pF | 6,708 / 5,590, 59.6 / 62.5 | pass |
+| rect16 | sf_hot | free, D 3.0 V, point not settled | 2.0389 / 2.0603 V | 0.9977 / 0.9960 pF | 3,251 / 1,931, 58.3 / 58.3 | pass, cp16 0.2 % inside |
+| rect8_nvt | ss_hot | free, D 0.2 V | 2.9138 / 2.9234 V | 0.2049 / 0.2000 pF | 167 / 172, 7.6 / 7.6 | pass |
+| rect8_nvt | ff_cold | free, D 0.2 V | 3.2289 / 3.2311 V | 0.1829 / 0.1808 pF | 244 / 242, 7.3 / 8.4 | pass |
+| rect8_nvt | fs_cold | free, D 0.2 V | 2.6928 / 2.6904 V | 0.1778 / 0.1778 pF | 328 / 259, 7.3 / 7.2 | pass |
+| rect8_nvt | fs_hot | free, D 0.2 V | 2.9633 / 2.9679 V | 0.1952 / 0.1923 pF | 167 / 167, 8.0 / 7.7 | pass |
+| rect8_nvt | sf_cold | free, D 0.2 V | 3.2326 / 3.2398 V | 0.1957 / 0.1907 pF | 172 / 255, 8.3 / 7.9 | pass |
+| rect8_nvt | sf_hot | free, D 0.2 V | 1.4659 / 1.6906 V | 0.5491 / 0.4752 pF | 130 / 124, 11.4 / 10.7 | pass |
 
-(2026-12-24, about 20,000 CPU-s in 64 ngspice runs, three at once.) Where a search was still drifting (ratio 0.87 to 0.90) it was stopped and the proof started from its last extrapolation; the bound stays a lower bound, because the proof only asks every node to rise from its start. Smaller deficits were tried first where they proved nothing (rect8 ss_hot at D 0.1 V, rect8 sf_hot at 0.4 V), and rect16 at fs_hot read cp16 1.07 pF from D 1.5 V, so it keeps CI's ff_hot deficit of 0.2 V.
+(rect8 at its six crossings and rect16 at ss_hot and fs_hot: the first session of 2026-12-24, about 20,000 CPU-s in 64 ngspice runs, three at once.) Where a search was still drifting (ratio 0.87 to 0.90) it was stopped and the proof started from its last extrapolation; the bound stays a lower bound, because the proof only asks every node to rise from its start. Smaller deficits were tried first where they proved nothing (rect8 ss_hot at D 0.1 V, rect8 sf_hot at 0.4 V), and rect16 at fs_hot read cp16 1.07 pF from D 1.5 V, so it keeps CI's ff_hot deficit of 0.2 V.
 
-Two crossings fail. rect8's held state at sf_cold settles at 1.1603 V, so its steady state there is under the 1.2 V row whatever the proof; the cold slow pfet is worse at sf than at ss. rect16's cp16 at fs_hot is 0.04 to 0.17 % over 1.0 pF. Both stand in `signoff/pending` until the tile is mended, as do the crossings not run: rect16 at ff_cold, fs_cold, sf_hot and sf_cold, and rect8_nvt. rect16 at sf_cold is expected to fail vout16 as well, since it holds only 1.9 % at ss_cold, but it was not run. A held state names the corner it was made at (`op.tcl` writes the corner of its run), and the held proof takes the corner it runs at: `bench::read_held` refuses a state of another corner, and the bench prints 0 V from one (test bench-held-7.30), so `make crossings` proves sf_cold from states made at sf_cold.
+(rect16 at ff_cold, fs_cold, sf_cold and sf_hot and rect8_nvt at all six: the second session of 2026-12-24, up to six runs at once beside other work; rect16's searches at fs_cold and sf_hot were stopped after 11 and 9, and 5 and 3, rounds, still drifting at ratios 0.86 to 0.92, and proven from their last extrapolation.)
+
+Three crossings fail. rect8's held state at sf_cold settles at 1.1603 V, so its steady state there is under the 1.2 V row whatever the proof; the cold slow pfet is worse at sf than at ss. rect16 at sf_cold is far worse: its held state settles at 0.6241 / 0.6239 V, half the row, and the held proof finds no counting pair in its 42 windows. rect16's cp16 at fs_hot is 0.04 to 0.17 % over 1.0 pF, and at sf_hot it is 0.2 to 0.4 % inside. The three failures stand in `signoff/pending` until the tile is mended. rect8_nvt meets both of its rows at every crossing; its lowest vout is 1.4659 V at sf_hot and 860 MHz, where its cp also peaks at 0.5491 pF. A held state names the corner it was made at (`op.tcl` writes the corner of its run), and the held proof takes the corner it runs at: `bench::read_held` refuses a state of another corner, and the bench prints 0 V from one (test bench-held-7.30), so `make crossings` proves sf_cold from states made at sf_cold.
 
 ### Figures
 
