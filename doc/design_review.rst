@@ -42,7 +42,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R8
      - long runs did not fit an issue or memory
      - peak memory and CPU time of ``make settle`` in the study notes
-     - covered: ``make settle`` records each run's ngspice CPU and peak memory (rect16 to 200 us: 8,804 and 9,013 CPU-s at 247 MB; rect8: 5,333 and 4,133 CPU-s at 139 MB; ``doc/rectifier.md``, "Start-up"); rect16's start-up misses the 200 us stretch row (``study:settle``)
+     - covered: ``make settle`` records each run's ngspice CPU and peak memory (rect16 to 200 us: 8,804 and 9,013 CPU-s at 247 MB; rect8: 5,333 and 4,133 CPU-s at 139 MB; rect8_nvt, in the second session of 2026-12-24: 1,242 and 1,197 CPU-s at 41 MB; ``doc/rectifier.md``, "Start-up"); rect16's start-up misses the 200 us stretch row (``study:settle``)
    * - R9
      - primitives configuration could never pass
      - signoff run of the primitives configuration

@@ -157,13 +157,7 @@ proc nanotagcells::diff_pair {params} {
     port_label $body metal1 $patch $port
     select clear
 
-    cellname filepath $name $magdir
-    writeall force $name
-    magic::units $saved_units
-    if {$parent ne "" && $parent ne "(UNNAMED)"} {
-        load $parent
-    }
-    return $name
+    return [finish $name $parent $saved_units]
 }
 
 # Shapes of a single-finger unit in its own internal units: diffusion and

@@ -50,12 +50,7 @@ proc nanotagcells::guard_ring {params} {
     dict for {side segment} $segments {
         place ${name}_$side $side 0 0
     }
-    cellname filepath $name $magdir
-    writeall force $name
-    if {$parent ne "" && $parent ne "(UNNAMED)"} {
-        load $parent
-    }
-    return $name
+    return [finish $name $parent]
 }
 
 # One straight piece of tap with contacts, locali and metal1. The contact

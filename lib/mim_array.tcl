@@ -80,13 +80,7 @@ proc nanotagcells::mim_stack {params} {
         [expr {$via_x2 + 24}] [expr {$middle + 160}]
     select clear
 
-    cellname filepath $name $magdir
-    writeall force $name
-    magic::units $units
-    if {$parent ne "" && $parent ne "(UNNAMED)"} {
-        load $parent
-    }
-    return $name
+    return [finish $name $parent $units]
 }
 
 # Plates of a unit or a stack in the cell's internal units:
@@ -127,7 +121,6 @@ proc nanotagcells::plates {cell} {
 # assignment is one string per row, top row first, of A, B and D (a dummy
 # inside the active part). Returns the cell's name.
 proc nanotagcells::mim_array {params} {
-    variable magdir
     set who mim_array
     known $who $params {name device w l rows columns assignment dummies track}
 
@@ -416,13 +409,7 @@ proc nanotagcells::mim_array {params} {
     port_label vss metal1 $vss_patch 4
 
     select clear
-    cellname filepath $name $magdir
-    writeall force $name
-    magic::units $units
-    if {$parent ne "" && $parent ne "(UNNAMED)"} {
-        load $parent
-    }
-    return $name
+    return [finish $name $parent $units]
 }
 
 # The rows of an assignment, checked: letters A, B and D, a row for every

@@ -292,11 +292,5 @@ proc nanotagcells::mirror {params} {
     nanotagcells::place ${name}_ring ring 0 0
 
     select clear
-    cellname filepath $name $magdir
-    writeall force $name
-    magic::units $units
-    if {$parent ne "" && $parent ne "(UNNAMED)" && $parent ne $name} {
-        load $parent
-    }
-    return $name
+    return [finish $name $parent $units]
 }

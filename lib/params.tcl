@@ -102,3 +102,29 @@ proc nanotagcells::port_label {text layer rect {index {}}} {
         port class inout
     }
 }
+
+# Writes cell name to magdir, puts Magic's units back where units is given
+# and reopens the cell that was open before. Returns the name.
+proc nanotagcells::finish {name parent {units {}}} {
+    variable magdir
+    cellname filepath $name $magdir
+    writeall force $name
+    if {$units ne {}} {
+        magic::units $units
+    }
+    if {$parent ne "" && $parent ne "(UNNAMED)" && $parent ne $name} {
+        load $parent
+    }
+    return $name
+}
+
+# Writes cell as folder/gds/CELL.gds. Returns its bounding box's area in um^2.
+proc nanotagcells::write_gds {cell folder} {
+    variable grid
+    file mkdir [file join $folder gds]
+    load $cell
+    gds write [file join $folder gds $cell.gds]
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    return [expr {($x2 - $x1) * $grid * ($y2 - $y1) * $grid}]
+}

@@ -134,13 +134,7 @@ proc nanotagcells::tgate {params} {
     port_label vss metal1 $vss 6
     select clear
 
-    cellname filepath $name $magdir
-    writeall force $name
-    magic::units $units
-    if {$parent ne "" && $parent ne "(UNNAMED)"} {
-        load $parent
-    }
-    return $name
+    return [finish $name $parent $units]
 }
 
 # Metal of a kit device cell in its internal units:

@@ -42,9 +42,9 @@ test runs-config-3.1 {without a folder the configuration is the bench's own} -bo
 } -result 1
 
 test runs-config-3.2 {a candidate's folder replaces the library} -body {
-    set text [runs::config gen.tcl name hold rect8 "tclsh x" 180 {rect8 rect16} /tmp/candidate]
+    set text [runs::config gen.tcl name hold rect8 "tclsh x" 180 {rect8 rect16} build/test/candidate]
     lsearch -all -inline -regexp [split $text \n] {^(cells|layout|schematic|cell|command|minutes) = }
-} -result {{cells = ["rect8", "rect16"]} {layout = "/tmp/candidate/gds/{cell}.gds"} {schematic = "/tmp/candidate/{cell}.spice"} {cell = "rect8"} {command = "tclsh x"} {minutes = 180}}
+} -result {{cells = ["rect8", "rect16"]} {layout = "build/test/candidate/gds/{cell}.gds"} {schematic = "build/test/candidate/{cell}.spice"} {cell = "rect8"} {command = "tclsh x"} {minutes = 180}}
 
 # exit status of background runs
 test runs-status-4.1 {a run with no exit status file still runs, and never counts as passed} -body {

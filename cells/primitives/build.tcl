@@ -19,14 +19,7 @@ if {[catch {
     set params [dict replace [dict get $entry params] name $cell]
     nanotagcells::[dict get $entry generator] $params
 
-    file mkdir [file join $out gds]
-    load $cell
-    gds write [file join $out gds $cell.gds]
-
-    select top cell
-    lassign [box values] x1 y1 x2 y2
-    set grid $nanotagcells::grid
-    puts [format "area_um2 = %.1f" [expr {($x2 - $x1) * $grid * ($y2 - $y1) * $grid}]]
+    puts [format "area_um2 = %.1f" [nanotagcells::write_gds $cell $out]]
 } message]} {
     puts stderr "build: $cell: $message"
     exit 1

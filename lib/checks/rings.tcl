@@ -144,9 +144,12 @@ proc rings::merged {rects} {
     return $rects
 }
 
-# the rectangles of rects that overlap any of others
-proc rings::overlapping {rects others} {
-    set bins [binned $others]
+# the rectangles of rects that overlap any of others, binned here unless
+# their bins are given
+proc rings::overlapping {rects others {bins {}}} {
+    if {$bins eq {}} {
+        set bins [binned $others]
+    }
     set result {}
     foreach rect $rects {
         foreach k [near $bins $rect] {
@@ -234,23 +237,11 @@ proc rings::material {shapes} {
     set metal_bins [binned $metal_cuts]
     set result {}
     foreach group [groups $pieces] {
-        if {[touches $group $tap_cuts $tap_bins] && [touches $group $metal_cuts $metal_bins]} {
+        if {[llength [overlapping $group $tap_cuts $tap_bins]] && [llength [overlapping $group $metal_cuts $metal_bins]]} {
             lappend result $group
         }
     }
     return $result
-}
-
-# whether any rectangle of group overlaps one of the binned cuts
-proc rings::touches {group cuts bins} {
-    foreach rect $group {
-        foreach k [near $bins $rect] {
-            if {[overlap $rect [lindex $cuts $k]] ne {}} {
-                return 1
-            }
-        }
-    }
-    return 0
 }
 
 proc rings::index {sorted value} {

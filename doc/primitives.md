@@ -37,7 +37,7 @@ An nfet_01v8_lvt on clk and a pfet_01v8_lvt on clkb in parallel between a and b.
 | vdd | n-well |
 | vss | substrate and ring |
 
-The standard size is set by tg_ron, the largest on-resistance over a signal level from vss to vdd, at most 100 kOhm. At ss_cold the low-threshold devices are barely on at mid-rail, so the switch is large. On the extracted netlist (Magic, with wire resistance) at ss_cold, 1.08 V and -40 C, with b 1 mV above a and the level swept from 0 to 1.08 V in 10 mV steps, 27.2 um / 54.4 um measured 87.9 kOhm at its worst level of 0.50 V, and a 1 mV AC source at 1 kHz at that level gave 87.2 kOhm (0.8 % apart). 32 um / 64 um measured 74.6 kOhm and 28 um / 56 um 85.3 kOhm. The schematic gave 85.2 kOhm for the standard size. tgate_small (4 um / 8 um) measured 0.68 MOhm on its schematic, lower than the 0.86 MOhm that the plan quotes for the same size, which we have not traced. At tt the standard gate measured 891 Ohm and at ff_hot 265 Ohm. (Runs of the primitives' development, 2026-12-24, decks in the scratch folder; the signoff bench of the next issue repeats them.)
+The standard size is set by tg_ron, the largest on-resistance over a signal level from vss to vdd, at most 100 kOhm. At ss_cold the low-threshold devices are barely on at mid-rail, so the switch is large. On the extracted netlist (Magic, with wire resistance) at ss_cold, 1.08 V and -40 C, with b 1 mV above a and the level swept from 0 to 1.08 V in 10 mV steps, 27.2 um / 54.4 um measured 87.9 kOhm at its worst level of 0.50 V, and a 1 mV AC source at 1 kHz at that level gave 87.2 kOhm (0.8 % apart). 32 um / 64 um measured 74.6 kOhm and 28 um / 56 um 85.3 kOhm. The schematic gave 85.2 kOhm for the standard size. tgate_small (4 um / 8 um) measured 0.68 MOhm on its schematic, lower than the 0.86 MOhm that the plan quotes for the same size, which we have not traced. At tt the standard gate measured 891 Ohm and at ff_hot 265 Ohm. (ngspice runs of the second session of 2026-12-24 on `signoff extract`'s netlist of tgate, decks `ron_ss_cold_extracted.sp`, `ron_tt_extracted.sp` and `ron_ff_hot_extracted.sp` in the scratch folder `build/h_tgate/`, which is not kept in the repository; the tgate bench of the next issue repeats them.)
 
 ## Differential pair
 
@@ -71,7 +71,7 @@ mirror_p is the chopper's current source at 1 uA a branch. Its rows are mirror_e
 | mirror_p_2 (against 2 uA) | -0.25 % | -0.72 % | +0.30 % | mean 0.06 %, sigma 1.38 %, worst 3.58 % |
 | mirror_n | +0.05 % | +0.02 % | +0.08 % | mean -0.13 %, sigma 1.16 %, worst 2.09 % |
 
-signoff's fixed seeds are other draws than these, so a sample nearer 5 % is not ruled out until the mirror bench runs them. The lvt models exist only for some widths at long lengths (the nfet at L = 8 um only at W = 7 um), and the sizes avoid the missing bins. At ss_cold mirror_p_2's ref node sits only 0.18 V above ground, which leaves little headroom for the device that drives its reference branch. (Runs of the primitives' development, 2026-12-24.)
+signoff's fixed seeds are other draws than these, so a sample nearer 5 % is not ruled out until the mirror bench runs them. The lvt models exist only for some widths at long lengths (the nfet at L = 8 um only at W = 7 um), and the sizes avoid the missing bins. At ss_cold mirror_p_2's ref node sits only 0.18 V above ground, which leaves little headroom for the device that drives its reference branch. (ngspice runs of the second session of 2026-12-24 on `signoff extract`'s netlists, decks written by `build/h_mirror/sim/ext.py` in a scratch folder that is not kept; the mirror bench of the next issue repeats them.)
 
 ## MiM capacitor array
 
@@ -84,7 +84,7 @@ Equal cap_mim_m3_1 units in two groups A and B, placed in a common-centroid assi
 | bot | bottom plates of both groups |
 | vss | dummies and ring |
 
-The standard cell is the chopper's Cin:Cfb array for a gain of 100: 100 units of A and 1 unit of B at the centre, 10 um x 10 um units in 15 rows of 7 (four corner positions are dummies) and one ring of dummies. Its row mim_ratio asks that the ratio of the two groups' capacitances, with wiring, be within 0.5 % of 100. The error is a's wiring per A unit less b's wiring relative to a unit, so a's tracks are widened until the two match; at 4.3 um a carries 17.25 fF of wiring per A unit against b's 17.44 fF. Summed from the netlist of `signoff extract` (every device and parasitic capacitance on a and on b), C_A is 22,329.3 fF and C_B 223.49 fF, an error of -0.088 %; an AC run at tt (1 mV at 1 MHz on one group at a time, everything else on AC ground) gave the same figures. With the kit's high and low capacitance corners applied to the extracted values the error is -0.078 % and -0.099 %; those corners were not simulated. b also couples 1.84 fF to a, which in the chopper is a direct path from input to output. mim_array_10 (10:1) reads -0.31 %, and mim_array_small (a 2 x 2 cross) +2.2 %, because its two routes are not symmetric; neither has a row. The track width was found by extraction for these sizes and has to be found again when the unit or the assignment changes. (Runs of the primitives' development, 2026-12-24.)
+The standard cell is the chopper's Cin:Cfb array for a gain of 100: 100 units of A and 1 unit of B at the centre, 10 um x 10 um units in 15 rows of 7 (four corner positions are dummies) and one ring of dummies. Its row mim_ratio asks that the ratio of the two groups' capacitances, with wiring, be within 0.5 % of 100. The error is a's wiring per A unit less b's wiring relative to a unit, so a's tracks are widened until the two match; at 4.3 um a carries 17.25 fF of wiring per A unit against b's 17.44 fF. Summed from the netlist of `signoff extract` (every device and parasitic capacitance on a and on b), C_A is 22,329.3 fF and C_B 223.49 fF, an error of -0.088 %; an AC run at tt (1 mV at 1 MHz on one group at a time, everything else on AC ground) gave the same figures. With the kit's high and low capacitance corners applied to the extracted values the error is -0.078 % and -0.099 %; those corners were not simulated. b also couples 1.84 fF to a, which in the chopper is a direct path from input to output. mim_array_10 (10:1) reads -0.31 %, and mim_array_small (a 2 x 2 cross) +2.2 %, because its two routes are not symmetric; neither has a row. The track width was found by extraction for these sizes and has to be found again when the unit or the assignment changes. (Sums from `signoff extract`'s netlist of mim_array and the AC deck `build/h_mim/ratio_tt.sp`, second session of 2026-12-24, in a scratch folder that is not kept; the mim bench of the next issue repeats them.)
 
 ## Guard ring
 
@@ -108,7 +108,7 @@ Run on every cell of the project in `signoff run signoff/primitives.toml` (secon
 | mirror_p, mirror_p_2, mirror_n | 21, 17, 21 | closed |
 | mim_array, mim_array_small, mim_array_10 | 153, 16, 35 | closed |
 
-A device is a connected shape of one device layer (a finger, a MiM unit), so the counts are those of the flat extracted netlist before LVS merges parallel fingers. The check took 4.7 CPU-s for the fifteen cells (user and system, Magic included), within the plan's cap of 5 CPU-s a run; signoff runs it once for each of the three corners.
+A device is a connected shape of one device layer (a finger, a MiM unit), so the counts are those of the flat extracted netlist before LVS merges parallel fingers. The check took 4.6 CPU-s for the fifteen cells (user and system, Magic included, under `/usr/bin/time` on the layouts of commit 344ac12, second session of 2026-12-24), within the plan's cap of 5 CPU-s a run; signoff runs it once for each of the three corners.
 
 The fault `ring_segment_deleted` (`tests/faults/ring_segment_deleted.patch`) drops the east segment from every ring the generator draws; its build redraws every layout, and spec:rings must fail.
 

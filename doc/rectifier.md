@@ -440,7 +440,7 @@ The plan's budget is 200 CPU-minutes for the whole `.ci/run`. The caps below are
 | held proofs under the lvt fault (a stale state, two windows) | 4 | rect8 22.3, 23.7, rect16 52.8, 53.8; caps 30 and 60 | 3.0 |
 | lvt faults on the free-start corners of rect8 and rect16 (a stale point, 90 cycles) | 8 | 6.1 to 16.4; cap 20 | 2.7 |
 | rect8_nvt, 3 corners x 2 frequencies | 6 | 8.3 to 12.6 (clean-clone run of ffde354); cap 40 | 4.0 |
-| primitives | about 70 | the ring check only, once for each of three corners, 4.7 CPU-s a run measured by hand (`doc/primitives.md`); the benches are not written; the plan's cap 5 | 6.0 |
+| primitives | about 70 | the ring check only, once for each of three corners, 4.6 CPU-s a run under `/usr/bin/time` outside signoff (`doc/primitives.md`); the benches are not written; the plan's cap 5 | 6.0 |
 | chopper amplifier | 39 | not built; the plan's cap 20 | 13.0 |
 | builds, DRC, LVS, extraction, fault copies, unit tests | | 152 CPU-s in all (the run's 4,363 CPU-s less its ngspice runs) | 15.0 |
 | total | | 72.7 CPU-minutes measured | 147.4 |
