@@ -103,7 +103,13 @@ nvt-body:
 	cp $(PDK_ROOT)/sky130A/libs.tech/combined/spinit build/nvt-body/.spiceinit
 	cd build/nvt-body && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/cells/rectifier/benches/nvt_body.sp
 
+# second checks of the primitive benches, the chopper's design inputs from
+# the standard cells, and the bench rows at the six crossings
+# (doc/primitives.md), outside CI
+primitives-checks: all
+	tclsh cells/primitives/benches/checks.tcl all
+
 clean:
 	rm -rf build
 
-.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket bound floor settle start nvt-study nvt-body crossings clean
+.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket bound floor settle start nvt-study nvt-body crossings primitives-checks clean

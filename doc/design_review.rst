@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, and the ring check with its fault. The primitives' benches and the chopper amplifier are not built yet.
+Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R9
      - primitives configuration could never pass
      - signoff run of the primitives configuration
-     - partly covered: ``signoff/primitives.toml`` holds the locked table with a binding row per generator, and its lock, drc, lvs, pex, spec:rings and faults checks run in every ``make test``; the four bench rows (tg_ron, pair_offset_mc, mirror_error and mirror_error_mc, mim_ratio) stand item by item in ``signoff/pending`` until their benches are written, so the run ends ``SIGNOFF OPEN``
+     - covered: ``signoff/primitives.toml`` holds the locked table with a binding row per generator, and its lock, drc, lvs, pex, spec and faults checks run in every ``make test``. The four benches of ``cells/primitives/benches/`` measure tg_ron, mirror_error and mim_ratio at tt, ss_cold and ff_hot and pair_offset_mc and mirror_error_mc over 30 samples at tt on the extracted cells, and all five rows pass (86.12 kOhm, 2.873 mV, 0.226 %, 2.896 % and 0.099 % at their worst; ``doc/primitives.md``, "Figures"), after the transmission gate was widened to 32 um / 64 um; no primitives row stands in ``signoff/pending``, so the run ends ``SIGNOFF PASS``. Each figure's second check runs in ``make primitives-checks`` (``doc/primitives.md``, "Second checks"), and the bench code's tests are ``tests/primitive_benches.test``
    * - R10
      - chopper amplifier without DC bias or output common mode
      - power-up run of chopper_amp in the study notes, and the amp bench solving its own operating point

@@ -113,11 +113,11 @@ test tgate-device-cells {the cell places exactly one nfet and one pfet kit cell 
     set found [kit_devices standard]
     list [lsort [dict keys $found]] \
         [dict get $found sky130_fd_pr__nfet_01v8_lvt] [dict get $found sky130_fd_pr__pfet_01v8_lvt]
-} -result {{sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} {{3.4 0.15 8}} {{3.4 0.35 16}}}
+} -result {{sky130_fd_pr__nfet_01v8_lvt sky130_fd_pr__pfet_01v8_lvt} {{4.0 0.15 8}} {{4.0 0.35 16}}}
 
 test tgate-extracted {extraction finds every finger between a and b, on its own gate and body} -body {
     summary [extracted standard]
-} -result {sky130_fd_pr__nfet_01v8_lvt {count 8 width 27.200 l 0.15 gate clk body vss ends {a b}} sky130_fd_pr__pfet_01v8_lvt {count 16 width 54.400 l 0.35 gate clkb body vdd ends {a b}}}
+} -result {sky130_fd_pr__nfet_01v8_lvt {count 8 width 32.000 l 0.15 gate clk body vss ends {a b}} sky130_fd_pr__pfet_01v8_lvt {count 16 width 64.000 l 0.35 gate clkb body vdd ends {a b}}}
 
 test tgate-edge {a and b are labelled on metal2 over the ring's west and east sides} -body {
     load standard

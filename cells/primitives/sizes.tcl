@@ -15,7 +15,7 @@ proc primitives::cell {name} {
 # transmission gates
 
 # tgate is sized for tg_ron at ss_cold (doc/primitives.md)
-dict set primitives::cells tgate {generator tgate params {nw 27.2 nl 0.15 nf_n 8 pw 54.4 pl 0.35 nf_p 16}}
+dict set primitives::cells tgate {generator tgate params {nw 32 nl 0.15 nf_n 8 pw 64 pl 0.35 nf_p 16}}
 dict set primitives::cells tgate_small {generator tgate params {nw 4 nl 0.15 nf_n 1 pw 8 pl 0.35 nf_p 2}}
 dict set primitives::cells tgate_large {generator tgate params {nw 54.4 nl 0.15 nf_n 8 pw 108.8 pl 0.35 nf_p 16}}
 
