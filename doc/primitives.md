@@ -37,7 +37,15 @@ An nfet_01v8_lvt on clk and a pfet_01v8_lvt on clkb in parallel between a and b.
 | vdd | n-well |
 | vss | substrate and ring |
 
-The standard size is set by tg_ron, the largest on-resistance over a signal level from vss to vdd, at most 100 kOhm. At ss_cold the low-threshold devices are barely on at mid-rail, so the switch is large. On the extracted netlist (Magic, with wire resistance) at ss_cold, 1.08 V and -40 C, with b 1 mV above a and the level swept from 0 to 1.08 V in 10 mV steps, 27.2 um / 54.4 um measured 87.9 kOhm at its worst level of 0.50 V, and a 1 mV AC source at 1 kHz at that level gave 87.2 kOhm (0.8 % apart). 32 um / 64 um measured 74.6 kOhm and 28 um / 56 um 85.3 kOhm. The schematic gave 85.2 kOhm for the standard size. tgate_small (4 um / 8 um) measured 0.68 MOhm on its schematic, lower than the 0.86 MOhm that the plan quotes for the same size, which we have not traced. At tt the standard gate measured 891 Ohm and at ff_hot 265 Ohm. (ngspice runs of the second session of 2026-12-24 on `signoff extract`'s netlist of tgate, decks `ron_ss_cold_extracted.sp`, `ron_tt_extracted.sp` and `ron_ff_hot_extracted.sp` in the scratch folder `build/h_tgate/`, which is not kept in the repository; the tgate bench of the next issue repeats them.)
+The standard size is set by tg_ron, the largest on-resistance over a signal level from vss to vdd, at most 100 kOhm. At ss_cold the low-threshold devices are barely on at mid-rail, so the switch is large. The first standard size, nfet 27.2 um and pfet 54.4 um (8 and 16 fingers of 3.4 um), measured 87.9 kOhm at its worst level in a development deck of the second session, but that deck read the kit's `sky130.lib.spice` ss section without the high-capacitance and high-resistance corner files; on the tgate bench, with signoff's corner header, the same extracted cell measured 100.52 kOhm at 0.497 V, over the row. The gate was therefore drawn again by its generator with both devices widened together, keeping 8 and 16 fingers and L of 0.15 um and 0.35 um, and measured on the tgate bench at ss_cold after each redraw (`signoff sim` of the bench on the rebuilt layout, third session of 2026-12-24):
+
+| attempt | nfet / pfet | fingers of | ron_kohm at ss_cold | margin to 100 kOhm |
+|---|---|---|---|---|
+| 1 | 27.2 um / 54.4 um | 3.4 um | 100.52 at 0.497 V | misses by 0.5 % |
+| 2 | 30.4 um / 60.8 um | 3.8 um | 90.83 at 0.497 V | 9.2 % |
+| 3 (standard) | 32 um / 64 um | 4 um | 86.12 at 0.497 V | 13.9 % |
+
+The third size keeps more than the plan's 10 % margin, and it is the standard size from this issue on (`cells/primitives/sizes.tcl`, `cells/primitives/tgate.spice`). The resistance falls in proportion to the width (100.52 x 27.2 / 32 = 85.4 kOhm against the measured 86.12), so the wiring adds little. Its figures at every corner, its second check and the charge its clock drivers move are in "Figures", "Second checks" and "For the chopper's designer". tgate_small (4 um / 8 um) measured 0.68 MOhm on its schematic in the second session, lower than the 0.86 MOhm that the plan quotes for the same size, which we have not traced; it has no row.
 
 ## Differential pair
 
@@ -50,7 +58,7 @@ The halves A and B are single-finger units of one size in a row D A B B A D (fou
 | s | shared source |
 | vss (pair_n) or vdd (pair_p) | body, dummies and ring |
 
-pair_n's area is set by pair_offset_mc, at most 5 mV over 30 samples. A schematic Monte Carlo of 8 um x 1 um halves gave a sigma of 3.0 mV (plan, "Primitives"), and the sigma goes as 1/sqrt(W L), so two units of 8 um x 2 um a half (32 um^2) should give about 1.5 mV, and the largest of 30 samples about 3.6 mV. pair_p has the same area (about 3.2 mV, since the pfet's sigma is about twice), and pair_n_small 4 um^2 a half (about 4.2 mV). These are estimates; the pair bench of the next issue measures them.
+pair_n's area is set by pair_offset_mc, at most 5 mV over 30 samples. A schematic Monte Carlo of 8 um x 1 um halves gave a sigma of 3.0 mV (plan, "Primitives"), and the sigma goes as 1/sqrt(W L), so two units of 8 um x 2 um a half (32 um^2) were drawn for about 1.5 mV. On the pair bench the extracted pair_n reads a sigma of 1.118 mV and a largest offset of 2.873 mV over signoff's 30 samples, 43 % inside the row, and the Pelgrom estimate from the kit's mismatch parameter is 1.364 mV ("Second checks"). pair_p and pair_n_small have no row and were not simulated.
 
 ## Current mirror
 
@@ -63,15 +71,16 @@ A low-voltage cascode mirror. The mirror devices M1 (reference) and M2 (output) 
 | casc | cascode gates and the bias device's gate and drain |
 | vdd (pfet) or vss (nfet) | sources, body, dummies and ring |
 
-mirror_p is the chopper's current source at 1 uA a branch. Its rows are mirror_error (systematic, at most 1 %) and mirror_error_mc (30 samples, at most 5 %), with the output at vdd/2. Long mirror units (3 um x 8 um, four a branch) keep gm/I low and the area large, which sets the mismatch. Runs on the extracted netlist with 1 uA drawn from ref and from casc by ideal bench sources and out held at vdd/2 (mismatch from the kit's models with `mc_mm_switch=1`, seeds 1 to 30 at tt; a `.nodeset` on ref, because one run found a false operating point with the reference branch off):
+mirror_p is the chopper's current source at 1 uA a branch. Its rows are mirror_error (systematic, at most 1 %) and mirror_error_mc (30 samples, at most 5 %), with the output at vdd/2. Long mirror units (3 um x 8 um, four a branch) keep gm/I low and the area large, which sets the mismatch. On the mirror bench the extracted mirror_p reads -0.019 %, -0.226 % and +0.225 % at tt, ss_cold and ff_hot, and 2.896 % at its worst sample of 30 ("Figures"). The systematic error is almost all the output conductance times the distance of vdd/2 from the reference's drain voltage, which sits 0.27 V below vdd/2 at ss_cold and 0.26 V above it at ff_hot ("Second checks").
+
+The other two sizes have no row. In development runs of the second session on `signoff extract`'s netlists (decks written by `build/h_mirror/sim/ext.py` in a scratch folder that is not kept, 1 uA drawn from ref and casc by ideal sources, out at vdd/2, `.lib` corners of the kit without the passives' corner files, seeds 1 to 30 at tt), they read:
 
 | cell | tt | ss_cold | ff_hot | 30 samples at tt |
 |---|---|---|---|---|
-| mirror_p | -0.02 % | -0.20 % | +0.28 % | mean -0.51 %, sigma 1.38 %, worst 3.68 % |
 | mirror_p_2 (against 2 uA) | -0.25 % | -0.72 % | +0.30 % | mean 0.06 %, sigma 1.38 %, worst 3.58 % |
 | mirror_n | +0.05 % | +0.02 % | +0.08 % | mean -0.13 %, sigma 1.16 %, worst 2.09 % |
 
-signoff's fixed seeds are other draws than these, so a sample nearer 5 % is not ruled out until the mirror bench runs them. The lvt models exist only for some widths at long lengths (the nfet at L = 8 um only at W = 7 um), and the sizes avoid the missing bins. At ss_cold mirror_p_2's ref node sits only 0.18 V above ground, which leaves little headroom for the device that drives its reference branch. (ngspice runs of the second session of 2026-12-24 on `signoff extract`'s netlists, decks written by `build/h_mirror/sim/ext.py` in a scratch folder that is not kept; the mirror bench of the next issue repeats them.)
+The lvt models exist only for some widths at long lengths (the nfet at L = 8 um only at W = 7 um), and the sizes avoid the missing bins. At ss_cold mirror_p_2's ref node sits only 0.18 V above ground, which leaves little headroom for the device that drives its reference branch. A `.nodeset` on ref is in every mirror deck, because one development run found a false operating point with the reference branch off.
 
 ## MiM capacitor array
 
@@ -84,7 +93,7 @@ Equal cap_mim_m3_1 units in two groups A and B, placed in a common-centroid assi
 | bot | bottom plates of both groups |
 | vss | dummies and ring |
 
-The standard cell is the chopper's Cin:Cfb array for a gain of 100: 100 units of A and 1 unit of B at the centre, 10 um x 10 um units in 15 rows of 7 (four corner positions are dummies) and one ring of dummies. Its row mim_ratio asks that the ratio of the two groups' capacitances, with wiring, be within 0.5 % of 100. The error is a's wiring per A unit less b's wiring relative to a unit, so a's tracks are widened until the two match; at 4.3 um a carries 17.25 fF of wiring per A unit against b's 17.44 fF. Summed from the netlist of `signoff extract` (every device and parasitic capacitance on a and on b), C_A is 22,329.3 fF and C_B 223.49 fF, an error of -0.088 %; an AC run at tt (1 mV at 1 MHz on one group at a time, everything else on AC ground) gave the same figures. With the kit's high and low capacitance corners applied to the extracted values the error is -0.078 % and -0.099 %; those corners were not simulated. b also couples 1.84 fF to a, which in the chopper is a direct path from input to output. mim_array_10 (10:1) reads -0.31 %, and mim_array_small (a 2 x 2 cross) +2.2 %, because its two routes are not symmetric; neither has a row. The track width was found by extraction for these sizes and has to be found again when the unit or the assignment changes. (Sums from `signoff extract`'s netlist of mim_array and the AC deck `build/h_mim/ratio_tt.sp`, second session of 2026-12-24, in a scratch folder that is not kept; the mim bench of the next issue repeats them.)
+The standard cell is the chopper's Cin:Cfb array for a gain of 100: 100 units of A and 1 unit of B at the centre, 10 um x 10 um units in 15 rows of 7 (four corner positions are dummies) and one ring of dummies. Its row mim_ratio asks that the ratio of the two groups' capacitances, with wiring, be within 0.5 % of 100. The error is a's wiring per A unit less b's wiring relative to a unit, so a's tracks are widened until the two match; at 4.3 um a carries 17.25 fF of wiring per A unit against b's 17.44 fF. On the mim bench the extracted array reads C_A 22,329.3 fF and C_B 223.489 fF at tt, an error of -0.088 %, and -0.078 % and -0.099 % at ss_cold and ff_hot ("Figures"); the sum over the extracted netlist gives the same ratio at each corner ("Second checks"). The error moves with the corner because the kit widens or narrows every unit (its dw) while the wiring stays. b also couples 1.84 fF to a, which in the chopper is a direct path from input to output. mim_array_10 (10:1) read -0.31 % and mim_array_small (a 2 x 2 cross) +2.2 % from sums over their extracted netlists in the second session, because mim_array_small's two routes are not symmetric; neither has a row. The track width was found by extraction for these sizes and has to be found again when the unit or the assignment changes.
 
 ## Guard ring
 
@@ -114,11 +123,11 @@ The fault `ring_segment_deleted` (`tests/faults/ring_segment_deleted.patch`) dro
 
 ## Cells
 
-Areas and LVS from `signoff run signoff/primitives.toml` (second session of 2026-12-24, commit 6507200); LVS counts the devices after merging parallel fingers and dropping dummies with every terminal on one net.
+Areas and LVS from `signoff run signoff/primitives.toml` (second session of 2026-12-24, commit 6507200; tgate from the run of 97a43d6 in the third session, after it was widened); LVS counts the devices after merging parallel fingers and dropping dummies with every terminal on one net.
 
 | cell | generator | sizes | area (um^2) | LVS devices | lvs |
 |---|---|---|---|---|---|
-| tgate | tgate | nfet 27.2 / 0.15 um in 8 fingers, pfet 54.4 / 0.35 um in 16 | 116.35 | 2 | match |
+| tgate | tgate | nfet 32 / 0.15 um in 8 fingers, pfet 64 / 0.35 um in 16 | 127.0 | 2 | match |
 | tgate_small | tgate | nfet 4 / 0.15 um, pfet 8 / 0.35 um in 2 | 38.57 | 2 | match |
 | tgate_large | tgate | nfet 54.4 / 0.15 um in 8, pfet 108.8 / 0.35 um in 16 | 176.70 | 2 | match |
 | pair_n | diff_pair | nfet_01v8_lvt, units 8 x 2 um, 2 a half, 1 dummy a side | 284.03 | 6 | match |
@@ -133,4 +142,86 @@ Areas and LVS from `signoff run signoff/primitives.toml` (second session of 2026
 
 Every cell passes Magic's full DRC and the kit's KLayout deck and extracts for pex in the same run.
 
-The benches of the four rows (tg_ron, pair_offset_mc, mirror_error and mirror_error_mc, mim_ratio) are not written yet; each row stands in `signoff/pending`.
+
+## Benches
+
+Each row of `primitives.limits.toml` is measured by a plain ngspice deck in `cells/primitives/benches/` on the cell that Magic extracts (signoff's pex, with the wiring's capacitance), run by signoff at tt, ss_cold and ff_hot, and over its 30 fixed seeds at tt where the row asks. A deck only writes its sweep or operating point into its run folder with `wrdata`; the post script `figures.tcl` reads that table, computes the figures and prints them. A missing, empty, cut-off or garbled table, a non-finite number, or a reading against the bench's sense (a current against the drop, a capacitance of the wrong sign, an output current into the mirror) makes the post script exit non-zero, so the run fails.
+
+| bench | deck | what it does | figures |
+|---|---|---|---|
+| tgate | `tgate.sp` | a from vss to vdd in 100 steps through an ideal source, b held 1 mV above a, clk at vdd and clkb at vss; the current of the 1 mV source at each level | `ron_kohm`, the largest of 1 mV over the current, and `level_v`, the level of a where it occurs |
+| pair | `pair.sp` | pair_n with each half diode-connected (drain on gate), the shared source on vss, and 0.5 uA, the chopper's first-stage current a half, fed into each drain | `offset_mv` = \|v(g1) - v(g2)\| and its signed value |
+| mirror | `mirror.sp` | 1 uA drawn from ref and 1 uA from casc, out held at vdd/2 by a source whose current is Iout | `error_pct` = \|Iout - Iref\| / Iref, its signed value, Iout and v(ref) |
+| mim | `mim.sp` | 1 mV at 1 MHz on a's top plates with b on AC ground, then on b's with a on AC ground (`alter` between two AC runs); bottom plates and the ring on vss, top plates at vdd/2 DC | `ratio_error_pct` = \|(C_A / C_B) / (100 / 1) - 1\|, its signed value, C_A, C_B and the coupling between a and b |
+
+The pair and mirror decks set `reltol=1e-6`, `vntol=1e-9` and `abstol=1e-15`, because the convergence test of the default reltol of 1e-3 allows 0.4 mV at the pair's gates and 0.1 % in the mirror's output current, the size of the figures themselves. In the runs of this issue the tighter options moved the worst figures by less than 0.02 % of themselves (mirror_error 0.22635 to 0.22638 %, mirror_error_mc 2.89604 to 2.89594 %, pair_offset_mc 2.87256 mV both ways). The mim bench's unit counts come from the array's assignment in `cells/primitives/sizes.tcl`. The mim deck sets the top plates at vdd/2 DC, where they sit near the chopper's virtual grounds; the kit's MiM model and the extracted wiring are linear, so the level does not move the figure, and the deck uses the corner's supply as signoff asks of every deck.
+
+Each bench run took 0.18 to 0.73 ngspice CPU-s, models included, and the post script under 0.01 CPU-s (each of the 69 runs' decks rerun in its folder of the signoff run of 97a43d6 under `/usr/bin/time`, while the rectifier's signoff run shared the machine: tgate 0.35 to 0.73, mirror 0.23 to 0.40 over its 3 corners and 30 samples, mim 0.18 to 0.27, pair 0.18 to 0.31 a sample), within the plan's cap of 5 CPU-s a run. The 72 runs of the primitives configuration (tgate, mirror and mim at three corners, mirror and pair over 30 samples, the ring check at three corners) are a small part of `.ci/run`.
+
+The bench code's tests are `tests/primitive_benches.test`: a resistance just over and just under 100 kOhm at one level, the largest of unequal resistances in both orders, offsets and mirror errors of either sign, a ratio just inside and just past 0.5 %, the groups swapped, the two runs' tables swapped, and missing, empty, cut-off and garbled tables and a post script run on a folder without its table, which must fail. Every deck also runs in ngspice on a stand-in cell of known value (a resistor that peaks at 100.1 kOhm at 0.6 V, transconductors with 1 mV on either half, a mirror 0.1 V from its reference, capacitors of a known ratio and the same swapped), which catches a wrong sign or scale in a deck without the kit.
+
+## Figures
+
+From `signoff run signoff/primitives.toml` on commit 97a43d6 (`make test`, third session of 2026-12-24), which ended `SIGNOFF PASS`. Each figure is the bench's output on the extracted standard cell; the signed values come from the same runs' post logs.
+
+| row | limit | tt | ss_cold | ff_hot | worst | margin |
+|---|---|---|---|---|---|---|
+| tg_ron (tgate) | at most 100 kOhm | 0.737 kOhm at 0.576 V | 86.12 kOhm at 0.497 V | 0.216 kOhm at 0.752 V | 86.12 kOhm, ss_cold | 13.9 % |
+| mirror_error (mirror_p) | at most 1 % | -0.019 % | -0.226 % | +0.225 % | 0.226 %, ss_cold | 77 % |
+| mim_ratio (mim_array) | at most 0.5 % | -0.088 % | -0.078 % | -0.099 % | 0.099 %, ff_hot | 80 % |
+
+| row | limit | least | greatest | mean | sigma | worst | margin |
+|---|---|---|---|---|---|---|---|
+| pair_offset_mc (pair_n), magnitude | at most 5 mV | 0.094 mV | 2.873 mV | 0.875 mV | 0.677 mV | 2.873 mV, sample 1 | 43 % |
+| the same, signed v(g1) - v(g2) | | -2.458 mV | +2.873 mV | +0.003 mV | 1.118 mV | | |
+| mirror_error_mc (mirror_p), magnitude | at most 5 % | 0.052 % | 2.896 % | 1.053 % | 0.754 % | 2.896 %, sample 13 | 42 % |
+| the same, signed (Iout - Iref) / Iref | | -2.155 % | +2.896 % | +0.196 % | 1.295 % | | |
+
+C_A and C_B of mim_array are 22,329.3 fF and 223.49 fF at tt, 25,130.9 and 251.51 fF at ss_cold and 19,721.2 and 197.41 fF at ff_hot. Iout of mirror_p is 0.9998, 0.9977 and 1.0022 uA with v(ref) at 0.574, 0.268 and 0.863 V.
+
+## Second checks
+
+`make primitives-checks` (`cells/primitives/benches/checks.tcl`) runs each bench and a second measurement of the same figure through `signoff sim` on the configuration `cells/primitives/benches/checks.toml`, which includes `signoff/primitives.toml` and adds the check decks, so both use the same extracted netlists, corners and seeds. It exits non-zero on a disagreement. On commit 97a43d6 (third session of 2026-12-24) it printed:
+
+| figure | bench | second check | apart | tolerance |
+|---|---|---|---|---|
+| tg_ron at ss_cold, 0.497 V | 86.119 kOhm (DC, 1 mV across) | 86.463 kOhm, \|Z\| from 1 mV AC at 1 kHz at that level (`tgate_ac.sp`) | 0.4 % | 2 % |
+| pair offset, each of 30 samples | v(g1) - v(g2) at equal currents | -(I1 - I2) / gm with both gates on one level, drains held there, gm from +-1 mV (`pair_gm.sp`) | 1.11 to 1.19 %, every sample with the same sign | 5 % |
+| pair sigma over 30 samples | 1.118 mV | Pelgrom: sqrt(2) x 5.456 mV um / sqrt(8 um x 2 um x 2) = 1.364 mV, from the kit's `sw_mm_vth0` of nfet_01v8_lvt, which draws each unit's threshold alone | 0.82 of the estimate | inside 0.744 to 1.256, the 95 % band of a sigma of 30 samples |
+| mirror_error at ss_cold | -0.2264 % | gout x (v(ref) - vdd/2) / Iref = 8.238 nS x (0.2680 - 0.5400 V) / 1 uA = -0.2240 % (`mirror_gout.sp`, gout the least-squares slope over out swept from vdd/2 to v(ref)) | 1.1 % | 10 % |
+| mim_ratio, each corner | -0.0876, -0.0778, -0.0992 % | the sum of every MiM unit (the kit's ca (w + dw)(l + dw) at the run's corner) and every capacitor on a and on b of the run's extracted netlist: the same three figures | under 0.001 % | 0.05 % |
+
+The mirror's prediction also holds at the other corners (-0.0192 % against -0.0192 % at tt, +0.2137 % against +0.2248 % at ff_hot), so its systematic error is the output conductance across the distance of vdd/2 from the reference's drain voltage. The pair's two measurements differ by a steady 1.1 %, because the second holds both halves at one gate level with unequal currents while the bench holds equal currents at two levels. The measured sigma is 18 % under the Pelgrom estimate; the mismatch of the kit's lvt models is in the threshold alone, so the estimate carries no current-factor term, and 0.82 lies inside the band that 30 samples allow. The checks' own code is tested in `tests/primitive_benches.test` (primcheck cases), with each check deck also run on a stand-in cell.
+
+## Crossings
+
+`make primitives-checks` also runs the three corner benches at the corners CI does not run, through `signoff sim` with the extra corners in its own configuration (`build/primitives-crossings/`). pair_offset_mc has no corner row. On commit 97a43d6 (third session of 2026-12-24):
+
+| corner | process, supply, temperature, passives | tg_ron | mirror_error | mim_ratio |
+|---|---|---|---|---|
+| ss_hot | ss, 1.32 V, 85 C, low | 0.509 kOhm at 0.660 V | 0.028 % | 0.099 % |
+| ff_cold | ff, 1.08 V, -40 C, high | 1.851 kOhm at 0.486 V | 0.108 % | 0.078 % |
+| fs_cold | fs, 1.08 V, -40 C, high | 3.453 kOhm at 0.400 V | 0.053 % | 0.078 % |
+| fs_hot | fs, 1.32 V, 85 C, low | 0.269 kOhm at 0.660 V | 0.405 % | 0.099 % |
+| sf_cold | sf, 1.08 V, -40 C, high | 37.45 kOhm at 0.572 V | 0.292 % | 0.078 % |
+| sf_hot | sf, 1.32 V, 85 C, low | 0.379 kOhm at 0.752 V | 0.003 % | 0.099 % |
+
+Every row holds at every crossing. The gate's worst case stays at ss_cold, where both devices are slow: at sf_cold the fast nfet carries the low half of the range, and the slow pfet's worst level moves up to 0.57 V.
+
+## For the chopper's designer
+
+From the same run of `make primitives-checks` (97a43d6), on the extracted standard cells.
+
+**The gate's charge per switching edge.** With the gate on and a and b at vdd/2, 1 mV at 1 MHz on each clock port in turn (`tgate_charge.sp`, every other node on AC ground) gives the capacitance that the port's driver sees, the devices' gate capacitance from the kit's models at that bias with the extracted wiring. The charge the driver moves on one edge is that capacitance times vdd; it is an upper bound, because the gate capacitance falls as the channel turns off, and about half of each device's channel charge leaves through a and b.
+
+| corner | clk (nfet gates) | clkb (pfet gates) |
+|---|---|---|
+| tt, 1.2 V | 41.2 fF, 49.4 fC an edge | 124.0 fF, 148.8 fC an edge |
+| ss_cold, 1.08 V | 33.8 fF, 36.5 fC | 53.1 fF, 57.4 fC |
+| ff_hot, 1.32 V | 45.6 fF, 60.2 fC | 177.8 fF, 234.7 fC |
+
+The widening of this issue should have raised these by about the ratio of the widths, 18 %, over the 27.2 um / 54.4 um gate; the narrower gate was not measured this way. Four such gates switch each chopper, so the clock drivers of CHin alone move about 2.4 pC a period at ff_hot (4 x 294.9 fC on each of two edges), 0.12 uA at a 50 kHz clock, and the residual offset rests on how well the charges of the two sides match, not on their size.
+
+**The pair's gm/Id at 0.5 uA a half** (`pair_gm.sp` without mismatch): 25.2 /V at tt (gm 12.6 uS), 29.0 /V at ss_cold (14.5 uS) and 22.1 /V at ff_hot (11.1 uS). The plan's example of gm1 = 10 uS holds at every corner with this current.
+
+**The mirror's output headroom at 1.08 V.** At ss_cold, with out swept from vdd/2 up to vdd (`mirror_gout.sp` with its level at vdd), mirror_p's output current stays within 1 % of its value at vdd/2 up to 0.821 V, so the load it drives must keep out at least 0.259 V below the 1.08 V rail. Its reference branch sits at 0.268 V there, so the device that sinks the reference current has 0.27 V to work in.
