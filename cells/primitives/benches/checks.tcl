@@ -1,17 +1,5 @@
-# Second checks of the primitive benches, design inputs of the chopper and
-# the crossings (doc/primitives.md): make primitives-checks, outside CI.
-#
-#   tclsh cells/primitives/benches/checks.tcl checks      second checks; exits 1 on a disagreement
-#   tclsh cells/primitives/benches/checks.tcl notes       gate charge, pair gm/Id, mirror headroom
-#   tclsh cells/primitives/benches/checks.tcl crossings   the bench rows at the six crossings
-#   tclsh cells/primitives/benches/checks.tcl all         the three, in that order
-#
-# Every run goes through signoff sim on the configuration checks.toml (the
-# benches of signoff/primitives.toml and the check decks), so a bench and its
-# check use the same extracted netlists, corners and seeds. Each deck writes
-# a table into its run folder; this script reads the tables, computes the
-# figures and prints them. A missing or garbled table is an error, and so
-# is a reading against its sense.
+# Second checks, design inputs and crossings of the primitive benches:
+# checks.tcl checks|notes|crossings|all (make primitives-checks)
 
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
@@ -36,10 +24,9 @@ namespace eval checks {
     variable vdd {tt 1.2 ss_cold 1.08 ff_hot 1.32}
 }
 
-# --- figures of the check decks -------------------------------------------
+# figures of the check decks
 
-# tgate_ac: one row {freq re im} of the current of the AC source across the
-# gate. Returns |Z| in kOhm.
+# tgate_ac: one row {freq re im}
 proc checks::tgate_z {rows {amp 1e-3}} {
     if {[llength $rows] != 1} {
         error "tgate_ac: [llength $rows] rows, not one frequency"
@@ -52,10 +39,8 @@ proc checks::tgate_z {rows {amp 1e-3}} {
     return [dict create z_kohm [expr {$amp / $magnitude / 1e3}]]
 }
 
-# pair_gm: the operating points at an input of 0, +vd and -vd, each one row
-# {scale i1 scale i2}. Returns the offset in the bench's sense (v(g1) -
-# v(g2) at equal currents), -di(0) / gm, in mV, gm in uS and the summed
-# current in uA.
+# pair_gm: one row {scale i1 scale i2} at inputs of 0, +vd and -vd; the
+# offset -di(0) / gm has the bench's sense, v(g1) - v(g2)
 proc checks::pair_gm {rows_0 rows_p rows_n {vd 1e-3}} {
     foreach rows [list $rows_0 $rows_p $rows_n] which {0 +vd -vd} {
         if {[llength $rows] != 1} {
@@ -77,11 +62,8 @@ proc checks::pair_gm {rows_0 rows_p rows_n {vd 1e-3}} {
         gm_over_id [expr {$gm / (($i1 + $i2) / 2)}]]
 }
 
-# mirror_gout: rows {scale vout scale iout scale vref scale iref} of a sweep
-# of out from vdd/2 (the first row) to the reference's drain voltage.
-# gout is minus the least-squares slope of iout against vout, and the
-# predicted error 100 gout (vref - vdd/2) / iref in %, with vref and iout
-# read in the first row.
+# mirror_gout: rows {scale vout scale iout scale vref scale iref} of out
+# swept from vdd/2 (the first row)
 proc checks::mirror_gout {rows} {
     if {[llength $rows] < 3} {
         error "mirror_gout: [llength $rows] rows, too few for a slope"
@@ -115,9 +97,7 @@ proc checks::mirror_gout {rows} {
         predicted_pct [expr {100 * $gout * ($vref - $vout) / $iref}]]
 }
 
-# mirror headroom: from the rows of a sweep of out from vdd/2 up to vdd,
-# the highest v(out) at which iout is still within pct % of its value at
-# the first row (vdd/2), and vdd less that
+# mirror headroom from a sweep of out from vdd/2 up to vdd
 proc checks::headroom {rows vdd {pct 1}} {
     lassign [lindex $rows 0] - - - start
     set highest {}
@@ -134,9 +114,7 @@ proc checks::headroom {rows vdd {pct 1}} {
     return [dict create vout_max_v $highest headroom_v [expr {$vdd - $highest}]]
 }
 
-# tgate_charge: one row {freq re im} of the current of the AC source on a
-# clock port. Returns its capacitance in fF and the charge in fC that vdd
-# moves through it on one edge.
+# tgate_charge: one row {freq re im} of a clock port's AC current
 proc checks::clock_charge {rows vdd {amp 1e-3}} {
     if {[llength $rows] != 1} {
         error "tgate_charge: [llength $rows] rows, not one frequency"
@@ -149,7 +127,7 @@ proc checks::clock_charge {rows vdd {amp 1e-3}} {
     return [dict create c_ff [expr {$c * 1e15}] q_fc [expr {$c * $vdd * 1e15}]]
 }
 
-# figures of a check deck's run folder, as a dict
+# figures of a check deck's run folder
 proc checks::measure {bench folder} {
     switch -- $bench {
         tgate_ac {
@@ -171,11 +149,10 @@ proc checks::measure {bench folder} {
     }
 }
 
-# --- sums and estimates ---------------------------------------------------
+# sums and estimates
 
-# C_A and C_B in F from an extracted netlist: every cap_mim_m3_1 device
-# with a plate on a or b, at ca (F/um^2) over (w + dw)(l + dw) (dw in um),
-# and every capacitor with one terminal on a or b. Also the unit counts.
+# C_A and C_B (F) over an extracted netlist: each MiM unit at ca (w + dw)
+# (l + dw), ca in F/um^2 and dw in um, and each capacitor on a or b
 proc checks::mim_sum {text ca dw} {
     set total {a 0.0 b 0.0}
     set units {a 0 b 0}
@@ -218,7 +195,7 @@ proc checks::mim_sum {text ca dw} {
         units_a [dict get $units a] units_b [dict get $units b]]
 }
 
-# A SPICE number with an optional scale suffix
+# SPICE number with a scale suffix
 proc checks::value {text} {
     set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
     if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text -> number suffix]} {
@@ -231,8 +208,7 @@ proc checks::value {text} {
     return [expr {$number * $scale}]
 }
 
-# ca (F/um^2) and dw (um) of cap_mim_m3_1 from a run's deck: the capacitor
-# parameter file that it includes and its corner_factor
+# ca (F/um^2) and dw (um) of cap_mim_m3_1 at a run deck's corner
 proc checks::mim_params {deck_text} {
     if {![regexp -line {^\.include (\S*parameters_cap_\w+\.spice)$} $deck_text -> path]} {
         error "mim_params: the deck includes no capacitor parameters"
@@ -256,7 +232,7 @@ proc checks::mim_params {deck_text} {
     return [list $ca [expr {$dw * 1e6}]]
 }
 
-# The kit's Vth mismatch coefficient (V um) of device, from models_global.spice
+# the kit's Vth mismatch coefficient (V um)
 proc checks::avt {text device} {
     if {![regexp -line "sw_mm_vth0_sky130_fd_pr__${device} = (\[0-9.eE+-\]+)" $text -> value]} {
         error "avt: no sw_mm_vth0 for $device"
@@ -264,8 +240,8 @@ proc checks::avt {text device} {
     return $value
 }
 
-# Pelgrom estimate of the offset's sigma (mV) for halves of units devices of
-# w x l um each, every device drawing its own Vth (sigma avt / sqrt(w l))
+# Pelgrom sigma of the offset (mV) for halves of units devices, each
+# drawing its own threshold
 proc checks::pelgrom {avt w l units} {
     return [expr {sqrt(2.0) * $avt / sqrt($w * $l * $units) * 1e3}]
 }
@@ -294,8 +270,8 @@ proc checks::sigma {values} {
     return [expr {sqrt($sum / ([llength $values] - 1))}]
 }
 
-# The 95 % band of a sample sigma over n samples, as factors of the true
-# sigma: sqrt of the chi-square quantiles over n - 1 (Wilson and Hilferty)
+# 95 % band of a sample sigma over n samples, as factors of the true sigma
+# (chi-square quantiles by Wilson and Hilferty)
 proc checks::sigma_band {n} {
     set k [expr {$n - 1}]
     set band {}
@@ -306,12 +282,12 @@ proc checks::sigma_band {n} {
     return $band
 }
 
-# 1 when a and b agree within pct % of b
+# a within pct % of b
 proc checks::agree {a b pct} {
     return [expr {abs($a - $b) <= $pct / 100.0 * abs($b)}]
 }
 
-# --- runs -----------------------------------------------------------------
+# runs
 
 proc checks::read_file {path} {
     set handle [open $path]
@@ -320,7 +296,7 @@ proc checks::read_file {path} {
     return $text
 }
 
-# Runs signoff sim on one bench and returns its run folders' parent
+# signoff sim of one bench; returns the parent of its run folders
 proc checks::sim {config bench arguments} {
     set name [file rootname [file tail $config]]
     set command [list signoff sim $config $bench {*}$arguments]
@@ -335,7 +311,7 @@ proc checks::sim {config bench arguments} {
     return build/signoff/$name.sim.$bench/spec/$bench
 }
 
-# The one run folder of a corner, with or without an at-suffix
+# the one run folder of a corner
 proc checks::folder {parent corner} {
     set found [glob -nocomplain -types d [file join $parent $corner] [file join $parent ${corner}_level_*]]
     if {[llength $found] != 1} {
@@ -483,7 +459,7 @@ proc checks::notes {} {
     return 0
 }
 
-# The [[corner]] entries of the crossings
+# [[corner]] entries of the crossings
 proc checks::corner_text {} {
     variable crossings
     set text ""

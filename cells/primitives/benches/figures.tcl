@@ -1,13 +1,5 @@
-# Figures of the primitive benches (doc/primitives.md, "Benches"), from the
-# tables that their decks write with wrdata into the run folder.
-#
-#   tclsh cells/primitives/benches/figures.tcl BENCH [FOLDER]
-#
-# BENCH is tgate, pair, mirror or mim. FOLDER is $SIGNOFF_DIR unless given.
-# signoff runs this as each bench's post script (signoff/primitives.toml)
-# and reads the "name = number" lines it prints. A missing or garbled
-# table, or a reading against the bench's sense (current against the drop,
-# a negative capacitance), exits non-zero, so the run fails.
+# Figures of the primitive benches from the tables their decks write; run by
+# signoff as each bench's post script: figures.tcl BENCH [FOLDER]
 
 namespace eval figures {
     variable here [file dirname [file normalize [info script]]]
@@ -15,8 +7,7 @@ namespace eval figures {
     variable sizes [file join $root cells primitives sizes.tcl]
 }
 
-# The rows of a wrdata table, each a list of numbers. Every row must hold
-# columns numbers, all finite.
+# rows of a wrdata table, each of columns finite numbers
 proc figures::read_table {path columns} {
     if {![file readable $path]} {
         error "no table $path"
@@ -48,10 +39,8 @@ proc figures::read_table {path columns} {
     return $rows
 }
 
-# tgate: rows of {scale level scale current scale drop}, the current being
-# that of the source that holds b a drop above a (negative while the gate
-# conducts from b to a). Returns the largest on-resistance in kOhm and the
-# level of a where it occurs (the first such level on a tie).
+# tgate: rows {scale level scale current scale drop}. The source that holds
+# b above a carries a negative current while the gate conducts.
 proc figures::tgate {rows} {
     set worst -1
     foreach row $rows {
@@ -71,8 +60,7 @@ proc figures::tgate {rows} {
     return [dict create ron_kohm $worst level_v $at]
 }
 
-# pair: one row {scale v(g1) scale v(g2) scale ihalf}. The offset is
-# v(g1) - v(g2) at equal drain currents, in mV, and offset_mv its magnitude.
+# pair: one row {scale v(g1) scale v(g2) scale ihalf}
 proc figures::pair {rows} {
     if {[llength $rows] != 1} {
         error "pair: [llength $rows] rows, not one operating point"
@@ -86,9 +74,7 @@ proc figures::pair {rows} {
         g1_v $g1 g2_v $g2]
 }
 
-# mirror: one row {scale iout scale iref scale v(ref)}, iout being the
-# current into the source that holds out (out of the mirror) and iref the
-# reference current drawn from ref. error_pct is |iout - iref| / iref in %.
+# mirror: one row {scale iout scale iref scale v(ref)}
 proc figures::mirror {rows} {
     if {[llength $rows] != 1} {
         error "mirror: [llength $rows] rows, not one operating point"
@@ -105,18 +91,13 @@ proc figures::mirror {rows} {
         iout_ua [expr {$iout * 1e6}] ref_v $ref]
 }
 
-# The capacitance driven from one source's AC current (complex, columns
-# real and imaginary), at freq Hz and amp V: positive when the current
-# leads the voltage into the source's plate.
+# capacitance seen by an AC source from the imaginary part of its current
 proc figures::capacitance {im freq amp} {
     return [expr {-$im / (2 * acos(-1) * $freq * $amp)}]
 }
 
-# mim: the tables of the two AC runs, each one row {freq re_a im_a freq
-# re_b im_b} of the currents of the sources on a and on b, with a driven in
-# the first and b in the second. units_a and units_b are the groups' unit
-# counts. Returns both capacitances and the coupling between them in fF,
-# and ratio_error_pct, the magnitude of (C_A / C_B) / (units_a / units_b) - 1 in %.
+# mim: one row {freq re_a im_a freq re_b im_b} from each AC run, a driven
+# in the first and b in the second
 proc figures::mim {rows_a rows_b units_a units_b {amp 1e-3}} {
     foreach rows [list $rows_a $rows_b] which {a b} {
         if {[llength $rows] != 1} {
@@ -143,7 +124,7 @@ proc figures::mim {rows_a rows_b units_a units_b {amp 1e-3}} {
         c_a_ff [expr {$c_a * 1e15}] c_b_ff [expr {$c_b * 1e15}] c_ab_ff [expr {$c_ab * 1e15}]]
 }
 
-# The unit counts {A B} of a MiM array cell of cells/primitives/sizes.tcl
+# unit counts {A B} of a MiM array cell
 proc figures::mim_units {cell {sizes_file {}}} {
     variable sizes
     if {$sizes_file eq {}} {
@@ -155,7 +136,7 @@ proc figures::mim_units {cell {sizes_file {}}} {
     return [list [regexp -all {A} $text] [regexp -all {B} $text]]
 }
 
-# Figures of one bench run in folder, as a dict
+# figures of one run folder
 proc figures::measure {bench folder} {
     switch -- $bench {
         tgate {
