@@ -18,7 +18,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R2
      - CI could not fit its time
      - ``.ci/run`` on a clean clone under ``/usr/bin/time``, and the ngspice CPU-s that each bench run prints in its note, in ``doc/rectifier.md`` and the closing note of each landing
-     - covered for this landing: ``.ci/run`` on a clean clone of be56af9 (2026-12-24, second session, nothing beside it) took 4,843 CPU-s (80.7 CPU-minutes), 23 min 54 s and 661 MB peak, with the held proofs of rect16 at 1,056 and 1,040 CPU-s and of rect8 at 162 and 161. Before that, ``.ci/run`` on a clean clone of e39fd06 took 4,363 CPU-s (72.7 CPU-minutes) and 21 min 50 s under ``/usr/bin/time -v`` with nothing beside it; one bench run took 7.6 to 26.6 ngspice CPU-s for the free starts, 123 and 124 for rect8's held proof and 1,032 and 1,046 for rect16's (``doc/rectifier.md``, "Figures" and "Budget"). On the slower machine of 2026-12-23 the clean-clone run of 419ee96 took 260 CPU-minutes (see R20)
+     - covered for this landing: ``.ci/run`` on a clean clone of 06132ae (2026-12-24, third session, with the primitives' benches and a few short side runs beside it) took 5,056 CPU-s (84.3 CPU-minutes), 24 min 44 s and 688 MB peak, with the held proofs of rect16 at 1,129 and 1,131 CPU-s and of rect8 at 156 and 157. The clean-clone run of be56af9 (second session, nothing beside it) took 4,843 CPU-s (80.7 CPU-minutes) and 23 min 54 s. Before that, ``.ci/run`` on a clean clone of e39fd06 took 4,363 CPU-s (72.7 CPU-minutes) and 21 min 50 s under ``/usr/bin/time -v`` with nothing beside it; one bench run took 7.6 to 26.6 ngspice CPU-s for the free starts, 123 and 124 for rect8's held proof and 1,032 and 1,046 for rect16's (``doc/rectifier.md``, "Figures" and "Budget"). On the slower machine of 2026-12-23 the clean-clone run of 419ee96 took 260 CPU-minutes (see R20)
    * - R3
      - lower bound of the short bench not proven
      - ``make floor`` (the free start with its step and reltol, a four times finer step, a ten times tighter reltol and both; the held proof at 80 steps and reltol 1e-5 against 320 steps and reltol 1e-6), the bench tests bench-sim-1.1 (a start 3 % above the stored point at every node, which must print 0 V) and bench-sim-1.4 (a held proof with the pumps started 1 mV above their stored levels, which must print 0 V), and the held-proof cases bench-held-7.1 to 7.29

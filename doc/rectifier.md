@@ -440,14 +440,14 @@ The plan's budget is 200 CPU-minutes for the whole `.ci/run`. The caps below are
 | held proofs under the lvt fault (a stale state, two windows) | 4 | rect8 22.3, 23.7, rect16 52.8, 53.8; caps 30 and 60 | 3.0 |
 | lvt faults on the free-start corners of rect8 and rect16 (a stale point, 90 cycles) | 8 | 6.1 to 16.4; cap 20 | 2.7 |
 | rect8_nvt, 3 corners x 2 frequencies | 6 | 8.3 to 12.6 (clean-clone run of ffde354); cap 40 | 4.0 |
-| primitives | about 70 | the ring check only, once for each of three corners, 4.6 CPU-s a run under `/usr/bin/time` outside signoff (`doc/primitives.md`); the benches are not written; the plan's cap 5 | 6.0 |
+| primitives | 72 | the ring check, once for each of three corners, 4.6 CPU-s a run under `/usr/bin/time` outside signoff; the 69 bench runs 0.18 to 0.73 ngspice CPU-s each (runs of 97a43d6, `doc/primitives.md`, "Benches"); the plan's cap 5 | 6.0 |
 | chopper amplifier | 39 | not built; the plan's cap 20 | 13.0 |
 | builds, DRC, LVS, extraction, fault copies, unit tests | | 152 CPU-s in all (the run's 4,363 CPU-s less its ngspice runs) | 15.0 |
 | total | | 72.7 CPU-minutes measured | 147.4 |
 
 The caps hold on the machine of that run. The machine of the session before ran ngspice about three times slower: there the clean-clone run of 419ee96 took 260 CPU-minutes (rect16's held proof 3,076 and 3,231 CPU-s, with its free start still at reltol 1e-5 and side runs on the machine), and a run's CPU grew with the number of runs at once (the same deck took 28.1 CPU-s with four runs on the eight cores and 44.6 with eleven). So the table's sum is within the plan's 200 on a machine as fast as this one, and over it on one three times slower; the plan's caps of 150 and 300 CPU-s for the held proofs are not met by rect16 on either.
 
-The clean-clone run of be56af9 (second session of 2026-12-24, nothing beside it, primitives included) took 4,843 CPU-s (80.7 CPU-minutes) and 23 min 54 s; rect16's held proofs took 1,056 and 1,040 CPU-s and rect8's 162 and 161, so that machine ran ngspice about 1.4 times slower than the fourth review's.
+The clean-clone run of be56af9 (second session of 2026-12-24, nothing beside it, primitives included) took 4,843 CPU-s (80.7 CPU-minutes) and 23 min 54 s; rect16's held proofs took 1,056 and 1,040 CPU-s and rect8's 162 and 161, so that machine ran ngspice about 1.4 times slower than the fourth review's. The clean-clone run of 06132ae (third session, with the primitives' 69 bench runs, and with a few short side runs beside it) took 5,056 CPU-s (84.3 CPU-minutes) and 24 min 44 s; rect16's held proofs took 1,129 and 1,131 CPU-s and rect8's 156 and 157.
 
 ### rect16's held proof against its cap
 
