@@ -8,7 +8,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source cells/primitives/benches/checks.tcl
-source cells/primitives/sizes.tcl
+source cells/rectifier/benches/bench.tcl
 
 set cases tests/cases/primitives
 set folder build/test_primitive_benches
@@ -43,16 +43,7 @@ proc stub_run {deck stub name {params {}}} {
     set handle [open $run/run.sp w]
     puts $handle $text
     close $handle
-    set handle [open $run/.spiceinit w]
-    puts $handle "set num_threads=1"
-    close $handle
-    set here [pwd]
-    cd $run
-    set failed [catch {exec ngspice -b run.sp >& run.log} message]
-    cd $here
-    if {$failed} {
-        error "ngspice on $name: $message"
-    }
+    bench::run_ngspice $run/run.sp $run/run.log
     return $run
 }
 
@@ -295,21 +286,21 @@ test primcheck-3.6 {clock charge: a negative capacitance fails} -body {
 # second checks: sums and estimates
 
 test primcheck-4.1 {mim_sum: units at ca (w + dw)(l + dw) and the wiring on each net} -body {
-    set sum [checks::mim_sum [checks::read_file $cases/mim_netlist.spice] 2e-15 0.15]
+    set sum [checks::mim_sum [figures::read_file $cases/mim_netlist.spice] 2e-15 0.15]
     list [format %.4f [expr {[dict get $sum c_a] * 1e15}]] [format %.4f [expr {[dict get $sum c_b] * 1e15}]] \
         [dict get $sum units_a] [dict get $sum units_b]
 } -result {422.5900 208.0450 2 1}
 
 test primcheck-4.2 {mim_sum: a netlist without MiM devices fails} -body {
-    checks::mim_sum [checks::read_file $cases/mim_netlist_none.spice] 2e-15 0.15
+    checks::mim_sum [figures::read_file $cases/mim_netlist_none.spice] 2e-15 0.15
 } -returnCodes error -result {mim_sum: no MiM device in the netlist}
 
 test primcheck-4.3 {mim_params: ca and dw of the included parameter file at its corner factor} -body {
-    lmap x [checks::mim_params [checks::read_file $cases/run_cap.sp]] {format %.4g $x}
+    lmap x [checks::mim_params [figures::read_file $cases/run_cap.sp]] {format %.4g $x}
 } -result {2.1e-15 0.2}
 
 test primcheck-4.4 {mim_params: a deck without capacitor parameters fails} -body {
-    checks::mim_params [checks::read_file $cases/run_cap_none.sp]
+    checks::mim_params [figures::read_file $cases/run_cap_none.sp]
 } -returnCodes error -result {mim_params: the deck includes no capacitor parameters}
 
 test primcheck-4.5 {value: scale suffixes} -body {
@@ -321,12 +312,12 @@ test primcheck-4.6 {value: a word fails} -body {
 } -returnCodes error -result {not a number: "abc"}
 
 test primcheck-5.1 {avt and the Pelgrom estimate of pair_n} -body {
-    set avt [checks::avt [checks::read_file $cases/models_global_case.spice] nfet_01v8_lvt]
+    set avt [checks::avt [figures::read_file $cases/models_global_case.spice] nfet_01v8_lvt]
     list $avt [format %.4f [checks::pelgrom $avt 8 2 2]]
 } -result {5.456e-03 1.3640}
 
 test primcheck-5.2 {avt of a device the models do not hold fails} -body {
-    checks::avt [checks::read_file $cases/models_global_case.spice] nokit_nfet
+    checks::avt [figures::read_file $cases/models_global_case.spice] nokit_nfet
 } -returnCodes error -result {avt: no sw_mm_vth0 for nokit_nfet}
 
 test primcheck-5.3 {the 95 % band of a sigma over 30 samples} -body {

@@ -2,6 +2,7 @@
 # checks.tcl checks|notes|crossings|all (make primitives-checks)
 
 source [file join [file dirname [file normalize [info script]]] figures.tcl]
+source [file join $figures::root cells corners.tcl]
 
 namespace eval checks {
     variable config cells/primitives/benches/checks.toml
@@ -11,15 +12,7 @@ namespace eval checks {
     # tolerances, in % of the bench's figure (mim: of the ratio)
     variable tolerance {tgate 2 pair 5 mirror 10 mim 0.05}
 
-    # corners outside the limits file, as in make crossings of the rectifier
-    variable crossings {
-        ss_hot  {process ss vdd 1.32 temp 85 res low cap low}
-        ff_cold {process ff vdd 1.08 temp -40 res high cap high}
-        fs_cold {process fs vdd 1.08 temp -40 res high cap high}
-        fs_hot  {process fs vdd 1.32 temp 85 res low cap low}
-        sf_cold {process sf vdd 1.08 temp -40 res high cap high}
-        sf_hot  {process sf vdd 1.32 temp 85 res low cap low}
-    }
+    variable crossings $::corners::crossings
     variable corners {tt ss_cold ff_hot}
     variable vdd {tt 1.2 ss_cold 1.08 ff_hot 1.32}
 }
@@ -28,10 +21,7 @@ namespace eval checks {
 
 # tgate_ac: one row {freq re im}
 proc checks::tgate_z {rows {amp 1e-3}} {
-    if {[llength $rows] != 1} {
-        error "tgate_ac: [llength $rows] rows, not one frequency"
-    }
-    lassign [lindex $rows 0] - re im
+    lassign [figures::only_row $rows tgate_ac] - re im
     set magnitude [expr {hypot($re, $im)}]
     if {$magnitude == 0} {
         error "tgate_ac: no current through the gate"
@@ -42,14 +32,9 @@ proc checks::tgate_z {rows {amp 1e-3}} {
 # pair_gm: one row {scale i1 scale i2} at inputs of 0, +vd and -vd; the
 # offset -di(0) / gm has the bench's sense, v(g1) - v(g2)
 proc checks::pair_gm {rows_0 rows_p rows_n {vd 1e-3}} {
-    foreach rows [list $rows_0 $rows_p $rows_n] which {0 +vd -vd} {
-        if {[llength $rows] != 1} {
-            error "pair_gm: [llength $rows] rows at $which, not one operating point"
-        }
-    }
-    lassign [lindex $rows_0 0] - i1 - i2
-    lassign [lindex $rows_p 0] - p1 - p2
-    lassign [lindex $rows_n 0] - n1 - n2
+    lassign [figures::only_row $rows_0 "pair_gm at 0"] - i1 - i2
+    lassign [figures::only_row $rows_p "pair_gm at +vd"] - p1 - p2
+    lassign [figures::only_row $rows_n "pair_gm at -vd"] - n1 - n2
     if {$i1 <= 0 || $i2 <= 0} {
         error "pair_gm: drain currents [format %.4g $i1] and [format %.4g $i2] A"
     }
@@ -116,10 +101,7 @@ proc checks::headroom {rows vdd {pct 1}} {
 
 # tgate_charge: one row {freq re im} of a clock port's AC current
 proc checks::clock_charge {rows vdd {amp 1e-3}} {
-    if {[llength $rows] != 1} {
-        error "tgate_charge: [llength $rows] rows, not one frequency"
-    }
-    lassign [lindex $rows 0] freq - im
+    lassign [figures::only_row $rows tgate_charge] freq - im
     set c [figures::capacitance $im $freq $amp]
     if {$c <= 0} {
         error "tgate_charge: capacitance [format %.4g $c] F"
@@ -216,9 +198,7 @@ proc checks::mim_params {deck_text} {
     if {![regexp -line {^\.param corner_factor=([0-9.eE+-]+)$} $deck_text -> factor]} {
         error "mim_params: the deck sets no corner_factor"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [figures::read_file $path]
     set found {}
     foreach name {ca dw} {
         if {![regexp -line "^\\.param sw_cap_mim_$name = \\{(\[0-9.eE+-\]+)\\+corner_factor\\*(\[0-9.eE+-\]+)\\}" \
@@ -288,13 +268,6 @@ proc checks::agree {a b pct} {
 }
 
 # runs
-
-proc checks::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # signoff sim of one bench; returns the parent of its run folders
 proc checks::sim {config bench arguments} {
@@ -373,9 +346,9 @@ proc checks::checks {} {
     puts [format "pair: %d samples, largest difference %.2f %% at sample %d: %s within %s %%%s" $samples $worst \
         $worst_sample [verdict $ok] [dict get $tolerance pair] \
         [expr {$ok ? "" : " (samples $disagree)"}]]
-    set sizes [dict get [primitives::cell pair_n] params]
+    set sizes [figures::params pair_n]
     set models [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
-    set avt [avt [read_file $models] nfet_01v8_lvt]
+    set avt [avt [figures::read_file $models] nfet_01v8_lvt]
     set estimate [pelgrom $avt [dict get $sizes w] [dict get $sizes l] [dict get $sizes units]]
     set measured [sigma $offsets]
     lassign [sigma_band $samples] low high
@@ -413,8 +386,8 @@ proc checks::checks {} {
         set parent [sim $config mim [list --corner $corner --samples 0]]
         set run [folder $parent $corner]
         set bench [figures::measure mim $run]
-        lassign [mim_params [read_file [file join $run run.sp]]] ca dw
-        set sum [mim_sum [read_file [file join $run cells.spice]] $ca $dw]
+        lassign [mim_params [figures::read_file [file join $run run.sp]]] ca dw
+        set sum [mim_sum [figures::read_file [file join $run cells.spice]] $ca $dw]
         if {[dict get $sum units_a] != $units_a || [dict get $sum units_b] != $units_b} {
             error "mim: the netlist holds [dict get $sum units_a] and [dict get $sum units_b] units, sizes.tcl $units_a and $units_b"
         }
@@ -459,18 +432,6 @@ proc checks::notes {} {
     return 0
 }
 
-# [[corner]] entries of the crossings
-proc checks::corner_text {} {
-    variable crossings
-    set text ""
-    dict for {corner entry} $crossings {
-        dict with entry {
-            append text "\n\[\[corner\]\]\nname = \"$corner\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\nres = \"$res\"\ncap = \"$cap\"\n"
-        }
-    }
-    return $text
-}
-
 proc checks::crossings {} {
     variable config
     variable crossing_config
@@ -479,7 +440,7 @@ proc checks::crossings {} {
     set handle [open $crossing_config w]
     puts $handle "# written by cells/primitives/benches/checks.tcl: the crossings of the primitive benches"
     puts $handle "include = \"$config\""
-    puts -nonewline $handle [corner_text]
+    puts -nonewline $handle [::corners::config_text $crossings]
     close $handle
     set rows {tgate {ron_kohm 100} mirror {error_pct 1} mim {ratio_error_pct 0.5}}
     set failures 0
@@ -503,25 +464,11 @@ proc checks::crossings {} {
 }
 
 proc checks::main {arguments} {
-    if {[llength $arguments] < 1} {
-        puts stderr "usage: checks.tcl checks|notes|crossings|all | figures BENCH \[FOLDER\]"
+    if {[llength $arguments] != 1} {
+        puts stderr "usage: checks.tcl checks|notes|crossings|all"
         exit 2
     }
     set mode [lindex $arguments 0]
-    if {$mode eq "figures"} {
-        lassign [lrange $arguments 1 end] bench folder
-        if {$folder eq {}} {
-            set folder $::env(SIGNOFF_DIR)
-        }
-        if {[catch {measure $bench $folder} values]} {
-            puts stderr "checks: $values"
-            exit 1
-        }
-        dict for {name value} $values {
-            puts "$name = [format %.6g $value]"
-        }
-        return
-    }
     set modes [expr {$mode eq "all" ? {checks notes crossings} : [list $mode]}]
     set failures 0
     foreach each $modes {
@@ -540,6 +487,5 @@ proc checks::main {arguments} {
 }
 
 if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
-    source [file join $figures::root cells primitives sizes.tcl]
     checks::main $::argv
 }

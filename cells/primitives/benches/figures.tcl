@@ -7,14 +7,19 @@ namespace eval figures {
     variable sizes [file join $root cells primitives sizes.tcl]
 }
 
+proc figures::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # rows of a wrdata table, each of columns finite numbers
 proc figures::read_table {path columns} {
     if {![file readable $path]} {
         error "no table $path"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [read_file $path]
     set rows {}
     set number 0
     foreach line [split $text \n] {
@@ -37,6 +42,14 @@ proc figures::read_table {path columns} {
         error "$path holds no rows"
     }
     return $rows
+}
+
+# the one row of a table of one operating point or frequency
+proc figures::only_row {rows what} {
+    if {[llength $rows] != 1} {
+        error "$what: [llength $rows] rows, not one"
+    }
+    return [lindex $rows 0]
 }
 
 # tgate: rows {scale level scale current scale drop}. The source that holds
@@ -62,10 +75,7 @@ proc figures::tgate {rows} {
 
 # pair: one row {scale v(g1) scale v(g2) scale ihalf}
 proc figures::pair {rows} {
-    if {[llength $rows] != 1} {
-        error "pair: [llength $rows] rows, not one operating point"
-    }
-    lassign [lindex $rows 0] - g1 - g2 - ihalf
+    lassign [only_row $rows pair] - g1 - g2 - ihalf
     if {$ihalf <= 0} {
         error "pair: design current [format %.4g $ihalf] A"
     }
@@ -76,10 +86,7 @@ proc figures::pair {rows} {
 
 # mirror: one row {scale iout scale iref scale v(ref)}
 proc figures::mirror {rows} {
-    if {[llength $rows] != 1} {
-        error "mirror: [llength $rows] rows, not one operating point"
-    }
-    lassign [lindex $rows 0] - iout - iref - ref
+    lassign [only_row $rows mirror] - iout - iref - ref
     if {$iref <= 0} {
         error "mirror: reference current [format %.4g $iref] A"
     }
@@ -99,13 +106,8 @@ proc figures::capacitance {im freq amp} {
 # mim: one row {freq re_a im_a freq re_b im_b} from each AC run, a driven
 # in the first and b in the second
 proc figures::mim {rows_a rows_b units_a units_b {amp 1e-3}} {
-    foreach rows [list $rows_a $rows_b] which {a b} {
-        if {[llength $rows] != 1} {
-            error "mim: the run on $which has [llength $rows] rows, not one frequency"
-        }
-    }
-    lassign [lindex $rows_a 0] freq_a - im_aa - - im_ab
-    lassign [lindex $rows_b 0] freq_b - - - - im_bb
+    lassign [only_row $rows_a "mim, a driven"] freq_a - im_aa - - im_ab
+    lassign [only_row $rows_b "mim, b driven"] freq_b - - - - im_bb
     if {$freq_a <= 0 || $freq_a != $freq_b} {
         error "mim: frequencies $freq_a and $freq_b Hz"
     }
@@ -124,15 +126,18 @@ proc figures::mim {rows_a rows_b units_a units_b {amp 1e-3}} {
         c_a_ff [expr {$c_a * 1e15}] c_b_ff [expr {$c_b * 1e15}] c_ab_ff [expr {$c_ab * 1e15}]]
 }
 
-# unit counts {A B} of a MiM array cell
-proc figures::mim_units {cell {sizes_file {}}} {
+# generator parameters of a primitive cell, from sizes.tcl
+proc figures::params {cell} {
     variable sizes
-    if {$sizes_file eq {}} {
-        set sizes_file $sizes
+    if {[info commands ::primitives::cell] eq {}} {
+        namespace eval :: [list source $sizes]
     }
-    namespace eval :: [list source $sizes_file]
-    set params [dict get [::primitives::cell $cell] params]
-    set text [join [dict get $params assignment] ""]
+    return [dict get [::primitives::cell $cell] params]
+}
+
+# unit counts {A B} of a MiM array cell
+proc figures::mim_units {cell} {
+    set text [join [dict get [params $cell] assignment] ""]
     return [list [regexp -all {A} $text] [regexp -all {B} $text]]
 }
 

@@ -12,22 +12,15 @@
 
 # op.tcl sources hold.tcl, which sources runs.tcl and the bench
 source [file join [file dirname [file normalize [info script]]] op.tcl]
+source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] corners.tcl]
 
 namespace eval crossings {
     variable folder build/crossings
     variable cells {rect8 rect16 rect8_nvt}
     variable frequencies $op::frequencies
 
-    # Corners outside the limits file. Cold corners take high passives and
-    # hot ones low. vdd is only carried, because the rectifier has no rail.
-    variable corners {
-        ss_hot  {process ss vdd 1.32 temp 85 res low cap low}
-        ff_cold {process ff vdd 1.08 temp -40 res high cap high}
-        fs_cold {process fs vdd 1.08 temp -40 res high cap high}
-        fs_hot  {process fs vdd 1.32 temp 85 res low cap low}
-        sf_cold {process sf vdd 1.08 temp -40 res high cap high}
-        sf_hot  {process sf vdd 1.32 temp 85 res low cap low}
-    }
+    # vdd is only carried, because the rectifier has no rail
+    variable corners $::corners::crossings
 
     # The kit's sf corner has the slowest pfet_01v8_lvt (mean vth0 over the
     # bins -0.562 V, against -0.519 V at ss), so sf_cold is proven held, as
@@ -87,20 +80,9 @@ proc crossings::result_path {cell corner freq} {
     return [file join $folder results [runs::name $cell $corner $freq].log]
 }
 
-# The [[corner]] entries of a sim configuration
-proc crossings::corner_text {} {
-    variable corners
-    set text ""
-    dict for {corner entry} $corners {
-        dict with entry {
-            append text "\n\[\[corner\]\]\nname = \"$corner\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp\nres = \"$res\"\ncap = \"$cap\"\n"
-        }
-    }
-    return $text
-}
-
 proc crossings::config_text {name cell command minutes} {
-    return "[runs::config cells/rectifier/study/crossings.tcl $name crossing $cell $command $minutes][corner_text]"
+    variable corners
+    return "[runs::config cells/rectifier/study/crossings.tcl $name crossing $cell $command $minutes][::corners::config_text $corners]"
 }
 
 # The start of a point's search: a search stopped before goes on from its
