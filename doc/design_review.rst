@@ -46,7 +46,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R9
      - primitives configuration could never pass
      - signoff run of the primitives configuration
-     - covered: ``signoff/primitives.toml`` holds the locked table with a binding row per generator, and its lock, drc, lvs, pex, spec and faults checks run in every ``make test``. The four benches of ``cells/primitives/benches/`` measure tg_ron, mirror_error and mim_ratio at tt, ss_cold and ff_hot and pair_offset_mc and mirror_error_mc over 30 samples at tt on the extracted cells, and all five rows pass (86.12 kOhm, 2.873 mV, 0.226 %, 2.896 % and 0.099 % at their worst; ``doc/primitives.md``, "Figures"), after the transmission gate was widened to 32 um / 64 um; no primitives row stands in ``signoff/pending``, so the run ends ``SIGNOFF PASS``. Each figure's second check runs in ``make primitives-checks`` (``doc/primitives.md``, "Second checks"), and the bench code's tests are ``tests/primitive_benches.test``
+     - covered: ``signoff/primitives.toml`` holds the locked table with a binding row per generator, and its lock, drc, lvs, pex, spec and faults checks run in every ``make test``. The four benches of ``cells/primitives/benches/`` measure tg_ron, mirror_error and mim_ratio at tt, ss_cold and ff_hot and pair_offset_mc and mirror_error_mc over 30 samples at tt on the extracted cells, and all five rows pass (86.12 kOhm, 2.873 mV, 0.226 %, 2.896 % and 0.099 % at their worst; ``doc/primitives.md``, "Figures"), after the transmission gate was widened to 32 um / 64 um, both devices together as the review's note on tg_ron asks (three recorded sizes in ``doc/primitives.md``, "Transmission gate"); no primitives row stands in ``signoff/pending``, so the run ends ``SIGNOFF PASS`` (``make test`` on 97a43d6, and the clean-clone ``.ci/run`` of each later commit of this issue). Each figure's second check runs in ``make primitives-checks`` (``doc/primitives.md``, "Second checks"), and the bench code's tests are ``tests/primitive_benches.test``
    * - R10
      - chopper amplifier without DC bias or output common mode
      - power-up run of chopper_amp in the study notes, and the amp bench solving its own operating point
