@@ -4,8 +4,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LIBRARY := $(wildcard lib/*.tcl)
 RECTIFIER_CELLS := rect8 rect16 rect8_nvt
 RECTIFIER_SOURCES := cells/rectifier/sizing.tcl cells/rectifier/rectifier.tcl cells/rectifier/build.tcl
-PRIMITIVE_CELLS := tgate tgate_small tgate_large pair_n pair_n_small pair_p \
-	mirror_p mirror_p_2 mirror_n mim_array mim_array_small mim_array_10
+PRIMITIVE_CELLS := tgate tgate_small tgate_large tgate_long pair_n pair_n_small pair_p \
+	mirror_p mirror_p_2 mirror_n mim_array mim_array_small mim_array_10 \
+	pair_n_long pair_p_long pair_n_xl pair_p_xl tgate_bias tgate_min
 PRIMITIVE_SOURCES := cells/primitives/sizes.tcl cells/primitives/build.tcl
 
 all: $(RECTIFIER_CELLS:%=build/gds/%.gds) $(PRIMITIVE_CELLS:%=build/gds/%.gds)
@@ -41,6 +42,7 @@ unit: all
 signoff: all
 	signoff run signoff/rectifier.toml
 	signoff run signoff/primitives.toml
+	signoff run signoff/chopper.toml
 
 sizing:
 	tclsh cells/rectifier/sizing.tcl
@@ -109,7 +111,18 @@ nvt-body:
 primitives-checks: all
 	tclsh cells/primitives/benches/checks.tcl all
 
+# branch headroom at five corners, the power-up settling and the CPU cost of
+# one amp run of chopper_amp on its schematic (doc/chopper.md), outside CI
+chopper-headroom:
+	tclsh cells/chopper/benches/study.tcl headroom
+
+powerup:
+	tclsh cells/chopper/benches/study.tcl powerup
+
+chopper-cost:
+	tclsh cells/chopper/benches/study.tcl cost
+
 clean:
 	rm -rf build
 
-.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket bound floor settle start nvt-study nvt-body crossings primitives-checks clean
+.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket bound floor settle start nvt-study nvt-body crossings primitives-checks chopper-headroom powerup chopper-cost clean

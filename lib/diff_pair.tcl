@@ -25,7 +25,7 @@ proc nanotagcells::diff_pair {params} {
 
     # one finger per unit, so a larger half takes more units instead
     set w [length $who $params w [dict get $limits wmin] 20.0]
-    set l [length $who $params l [dict get $limits lmin] 10.0]
+    set l [length $who $params l [dict get $limits lmin] 20.0]
     set units [count $who $params units 2 8]
     if {$units % 2} {
         error "$who: parameter units = $units must be even, so that both halves share one centroid"

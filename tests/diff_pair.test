@@ -196,9 +196,9 @@ test pair-l-below-pfet {l just under the pfet_01v8_lvt minimum of 0.35 um} -body
     pair device sky130_fd_pr__pfet_01v8_lvt l 0.345
 } -returnCodes error -match glob -result {diff_pair: parameter l = 0.345 um is below the minimum of 0.35*}
 
-test pair-l-above {l just over 10 um} -body {
-    pair l 10.005
-} -returnCodes error -match glob -result {diff_pair: parameter l = 10.005 um is above*}
+test pair-l-above {l just over 20 um} -body {
+    pair l 20.005
+} -returnCodes error -match glob -result {diff_pair: parameter l = 20.005 um is above*}
 
 test pair-l-grid {l off the 5 nm grid} -body {
     pair l 2.001
@@ -259,5 +259,27 @@ test pair-checks-first {a failed check draws nothing} -body {
     list [cellname list exists pair_refused] \
         [file exists [file join $nanotagcells::magdir pair_refused.mag]]
 } -result {0 0}
+
+# long pairs in the full rules
+proc full_drc {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}
+
+foreach {label params} {
+    nfet_l16 {device sky130_fd_pr__nfet_01v8_lvt w 16 l 16}
+    pfet_l20 {device sky130_fd_pr__pfet_01v8_lvt w 8 l 20}
+} {
+    test pair-drc-$label "a pair of $params draws clean in the full rules" -body {
+        full_drc [pair {*}$params]
+    } -result 0
+}
 
 cleanupTests

@@ -93,6 +93,18 @@ proc summary {devices} {
     return $result
 }
 
+proc full_drc {cell} {
+    load $cell
+    select top cell
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    set count [drc list count total]
+    drc off
+    return $count
+}
+
 # valid calls
 
 test tgate-valid {the standard size draws a cell with its ring and the six ports in order} -body {
@@ -143,6 +155,22 @@ test tgate-small {one nfet finger and two pfet fingers, named devices given} -bo
 test tgate-other-nfet {a standard-threshold nfet of the library list draws as asked} -body {
     lsort [dict keys [kit_devices [gate nfet sky130_fd_pr__nfet_01v8 nw 8 nf_n 2 pw 16 nf_p 4]]]
 } -result {sky130_fd_pr__nfet_01v8 sky130_fd_pr__pfet_01v8_lvt}
+
+# long channels
+
+foreach {id sizes} {
+    1um-one-finger  {nw 2 nl 1 nf_n 1 pw 4 pl 1 nf_p 1}
+    1um-two-fingers {nw 4 nl 1 nf_n 2 pw 8 pl 1 nf_p 2}
+    4um-longest     {nw 4 nl 4 nf_n 1 pw 8 pl 4 nf_p 2}
+} {
+    test tgate-drc-$id "$sizes draws clean in the full rules" -body {
+        full_drc [gate {*}$sizes]
+    } -result 0
+}
+
+test tgate-long-extracted {a 1 um gate extracts at its drawn length, every finger between a and b} -body {
+    summary [extracted [gate nw 4 nl 1 nf_n 1 pw 8 pl 1 nf_p 2]]
+} -result {sky130_fd_pr__nfet_01v8_lvt {count 1 width 4.000 l 1 gate clk body vss ends {a b}} sky130_fd_pr__pfet_01v8_lvt {count 2 width 8.000 l 1 gate clkb body vdd ends {a b}}}
 
 test tgate-name-taken {a second cell of the same name} -body {
     gate name standard

@@ -18,6 +18,11 @@ proc primitives::cell {name} {
 dict set primitives::cells tgate {generator tgate params {nw 32 nl 0.15 nf_n 8 pw 64 pl 0.35 nf_p 16}}
 dict set primitives::cells tgate_small {generator tgate params {nw 4 nl 0.15 nf_n 1 pw 8 pl 0.35 nf_p 2}}
 dict set primitives::cells tgate_large {generator tgate params {nw 54.4 nl 0.15 nf_n 8 pw 108.8 pl 0.35 nf_p 16}}
+# long channels for switches whose off-state leakage matters at ff_hot
+dict set primitives::cells tgate_long {generator tgate params {nw 4 nl 1 nf_n 1 pw 8 pl 1 nf_p 2}}
+# smallest gates, for the chopper's bias and output switches
+dict set primitives::cells tgate_bias {generator tgate params {nw 1 nl 1 nf_n 1 pw 2 pl 1 nf_p 1}}
+dict set primitives::cells tgate_min {generator tgate params {nw 1 nl 0.15 nf_n 1 pw 2 pl 0.35 nf_p 1}}
 
 # input pairs
 
@@ -25,6 +30,12 @@ dict set primitives::cells tgate_large {generator tgate params {nw 54.4 nl 0.15 
 dict set primitives::cells pair_n {generator diff_pair params {device sky130_fd_pr__nfet_01v8_lvt w 8 l 2 units 2 dummies 1}}
 dict set primitives::cells pair_n_small {generator diff_pair params {device sky130_fd_pr__nfet_01v8_lvt w 2 l 1 units 2 dummies 1}}
 dict set primitives::cells pair_p {generator diff_pair params {device sky130_fd_pr__pfet_01v8_lvt w 8 l 2 units 2 dummies 1}}
+# long pairs give the chopper's first stage and its replicas their output resistance
+dict set primitives::cells pair_n_long {generator diff_pair params {device sky130_fd_pr__nfet_01v8_lvt w 8 l 8 units 2 dummies 1}}
+dict set primitives::cells pair_p_long {generator diff_pair params {device sky130_fd_pr__pfet_01v8_lvt w 8 l 8 units 2 dummies 1}}
+# second stage of the chopper: the long pairs' W/L at four times their area
+dict set primitives::cells pair_n_xl {generator diff_pair params {device sky130_fd_pr__nfet_01v8_lvt w 16 l 16 units 2 dummies 1}}
+dict set primitives::cells pair_p_xl {generator diff_pair params {device sky130_fd_pr__pfet_01v8_lvt w 16 l 16 units 2 dummies 1}}
 
 # current mirrors
 

@@ -20,7 +20,7 @@ The call writes `build/mag/my_switch.mag` with its subcells and returns the cell
 | generator | parameters | limits |
 |---|---|---|
 | `tgate` | `nw`, `nl`, `nf_n` (nfet total width, length, fingers), `pw`, `pl`, `nf_p`, optional `nfet` and `pfet` device names | 1.8 V devices only; fingers of 1 to 10 um on the grid; length from the kit minimum to 4 um; 1 to 64 fingers |
-| `diff_pair` | `device` (nfet_01v8_lvt or pfet_01v8_lvt), `w`, `l` of one unit, `units` per half, `dummies` at each end | w up to 20 um, l up to 10 um; an even count of 2 to 8 units; 1 to 4 dummies |
+| `diff_pair` | `device` (nfet_01v8_lvt or pfet_01v8_lvt), `w`, `l` of one unit, `units` per half, `dummies` at each end | w and l up to 20 um; an even count of 2 to 8 units; 1 to 4 dummies |
 | `mirror` | `device` (pfet_01v8_lvt or nfet_01v8_lvt), `w` and `l` of a mirror unit, `cascode_w`, `cascode_l`, `bias_w`, `bias_l`, `fingers` (reference units), `ratio` (output units a reference unit), `dummies` at each row end | lengths up to 20 um; w at least 0.55 um and cascode_w 1.25 um, for the metal2 buses over the rows; 1 to 16 fingers; ratio 1 to 8; 1 to 4 dummies |
 | `mim_array` | unit `w` and `l`, `rows` and `columns` of the active part, `assignment` (one string of A, B and D a row), `dummies` (rings of dummy units), `track` (width of a's top-plate tracks) | sides 2 to 30 um; up to 32 rows and columns; both groups centred on the array's centre |
 | `guard_ring` | `box` (inner edge, um), `type` (`ptap` to vss or `ntap` in n-well to vdd), `width` | width 0.41 to 10 um |
@@ -116,8 +116,12 @@ Run on every cell of the project in `signoff run signoff/primitives.toml` (secon
 | pair_n, pair_n_small, pair_p | 6, 6, 6 | closed |
 | mirror_p, mirror_p_2, mirror_n | 21, 17, 21 | closed |
 | mim_array, mim_array_small, mim_array_10 | 153, 16, 35 | closed |
+| tgate_long, tgate_bias, tgate_min | 3, 2, 2 | closed |
+| pair_n_long, pair_p_long, pair_n_xl, pair_p_xl | 6, 6, 6, 6 | closed |
 
-A device is a connected shape of one device layer (a finger, a MiM unit), so the counts are those of the flat extracted netlist before LVS merges parallel fingers. The check took 4.6 CPU-s for the fifteen cells (user and system, Magic included, under `/usr/bin/time` on the layouts of commit 344ac12, second session of 2026-12-24), within the plan's cap of 5 CPU-s a run; signoff runs it once for each of the three corners.
+The last two lines are from the run of the chopper's schematic issue (2026-12-24), which ended `SIGNOFF PASS`.
+
+A device is a connected shape of one device layer (a finger, a MiM unit), so the counts are those of the flat extracted netlist before LVS merges parallel fingers. The check took 4.6 CPU-s for the fifteen cells (user and system, Magic included, under `/usr/bin/time` on the layouts of commit 344ac12, second session of 2026-12-24), within the plan's cap of 5 CPU-s a run; signoff runs it once for each of the three corners. With the seven sizes added for the chopper the check reads 22 cells and took 5.7 CPU-s (5.47 user and 0.21 system under `/usr/bin/time`, nothing else running, 2026-12-24), over that cap; the two extra-long pairs and mim_array account for 2.6 CPU-s of it. The overrun stands in `signoff/pending` as `study:rings_cap`.
 
 The fault `ring_segment_deleted` (`tests/faults/ring_segment_deleted.patch`) drops the east segment from every ring the generator draws; its build redraws every layout, and spec:rings must fail.
 
@@ -139,6 +143,15 @@ Areas and LVS from `signoff run signoff/primitives.toml` (second session of 2026
 | mim_array | mim_array | 10 x 10 um units, A 100, B 1, 4 inner and 48 ring dummies | 43,316 | 153 | match |
 | mim_array_small | mim_array | 4 x 4 um units, A 2, B 2 in a cross, 12 ring dummies | 1,574 | 16 | match |
 | mim_array_10 | mim_array | 10 x 10 um units, A 10, B 1, 4 inner and 20 ring dummies | 9,743.9 | 35 | match |
+| tgate_long | tgate | nfet 4 / 1 um, pfet 8 / 1 um in 2 | 53.95 | 2 | match |
+| tgate_bias | tgate | nfet 1 / 1 um, pfet 2 / 1 um | 32.22 | 2 | match |
+| tgate_min | tgate | nfet 1 / 0.15 um, pfet 2 / 0.35 um | 24.49 | 2 | match |
+| pair_n_long | diff_pair | nfet_01v8_lvt, units 8 x 8 um, 2 a half, 1 dummy a side | 794.51 | 6 | match |
+| pair_p_long | diff_pair | pfet_01v8_lvt, units 8 x 8 um, 2 a half, 1 dummy a side | 804.77 | 6 | match |
+| pair_n_xl | diff_pair | nfet_01v8_lvt, units 16 x 16 um, 2 a half, 1 dummy a side | 2,307.4 | 6 | match |
+| pair_p_xl | diff_pair | pfet_01v8_lvt, units 16 x 16 um, 2 a half, 1 dummy a side | 2,326.0 | 6 | match |
+
+The last seven sizes were added for the chopper amplifier (`doc/chopper.md`); their areas are from `signoff run signoff/primitives.toml` on the tree of the chopper's schematic issue (2026-12-24), which ended `SIGNOFF PASS`. Long-channel gates first failed DRC and LVS because Magic writes a kit device cell at half scale (without `magscale 1 2`) when all its coordinates are even, and the generator read such a cell at the wrong scale; `lib/tgate.tcl` now applies each device file's own scale, and `tests/tgate.test` runs Magic's full DRC on gates of 1 um and 4 um channels. diff_pair now accepts lengths up to 20 um, as the mirror does, and `tests/diff_pair.test` runs the full DRC on a 16 um and a 20 um pair. `nanotagcells::shapes` and `well_tap` in `lib/devices.tcl`, which diff_pair and mirror use, still read a device cell without its scale; every pair and mirror size drawn so far was written at full scale, so none is affected.
 
 Every cell passes Magic's full DRC and the kit's KLayout deck and extracts for pex in the same run.
 
