@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier is not built yet.
+Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier exists as a schematic (``cells/chopper/chopper_amp.spice``) with its amp, powerup and headroom benches; its layout, PSRR, noise bench and fault are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R10
      - chopper amplifier without DC bias or output common mode
      - power-up run of chopper_amp in the study notes, and the amp bench solving its own operating point
-     - open: the chopper amplifier is not built (``chopper:*``, ``study:chopper_powerup``)
+     - covered on the schematic: rst ties the virtual grounds to vgb and both stages' outputs and common-mode nodes to their bias, the amp bench starts from the operating point that ngspice solves with rst high and no ``.ic``, and ``make powerup`` (vdd from 0 V in 10 us, every capacitor empty) settles within 10 uV at the input 140 to 180 us after rst falls at tt, ss_cold and ff_hot (``doc/chopper.md``, "Power-up")
    * - R11
      - a start deficit largest in the middle makes vout fall
      - bench test bench-sim-1.2 (a start below the stored point by a half-sine largest in the middle of the chain, which must print 0 V), and the bench's own parabola in every CI run, whose note prints the least rise of each pair
@@ -98,23 +98,23 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R22
      - the offset could be read before the loop settles from rst
      - amp bench tests (two groups that agree and two that don't); the power-up run's settling time in the design notes
-     - open: the chopper amplifier is not built (``chopper:*``)
+     - covered: chopbench-2.3 to 2.6 (groups 0.98 and 1.02 uV apart at the input, each in both orders; the second pair prints vdd over the gain), and the amp bench's counts (40 periods of settling after 5 of rst) rest on ``make powerup``, whose slowest corner came within 1 uV 13 periods after rst (``doc/chopper.md``, "Benches" and "Power-up"); over the 30 samples of the schematic run the two groups differed by 0.18 uV at most
    * - R23
      - static_clock was caught by a rail, not by the offset
      - the fault's 30 samples, each printing its figure with its sign beside the sign of its pair offset
-     - open: the chopper amplifier and its fault are not built (``chopper:*``)
+     - open: the fault is not written yet (``study:fault_static_clock``)
    * - R24
      - no run joins mismatch with the corners where the residual offset is largest
      - the crossing table of chopper_amp (``make crossings``, offset and PSRR over the same 30 seeds at ss_cold and ff_hot)
-     - open: the chopper amplifier is not built (``chopper:*``)
+     - open: the crossings wait for the layout (``study:chopper_crossings``)
    * - R25
      - the second simulation ran the same arithmetic twice
      - the make target of the known-input checks, its figures in the design notes
-     - open: the chopper amplifier is not built (``chopper:*``)
+     - open: the known-input checks are not written yet (``study:chopper_known_input``); the decks' arithmetic is checked on stand-in cells of known gain, offset and current in ``tests/chopper_benches.test`` (chopbench-5.1 and 5.2), which is not the second simulation that R25 asks for
    * - R26
      - the amp's cap could not hold its run
      - the amp runs' CPU-s in the signoff notes and the closing note, against the table
-     - open: the chopper amplifier is not built (``chopper:*``)
+     - covered on the schematic: one amp run, rerun alone from signoff's deck under ``/usr/bin/time`` (``make chopper-cost``), took 16.8 to 24.5 CPU-s at tt, ss_cold and ff_hot against the cap of 60, with 78 clock periods at 50 kHz and 200 steps a period (``doc/chopper.md``, "Cost"); the extracted netlist's runs come with the layout
 
 Second review of the plan
 -------------------------
@@ -132,7 +132,7 @@ Five cases were filed against the plan from a reading of it, with nothing simula
    * - 1
      - chopper amplifier with no DC feedback, so mismatch drives the OTA to a rail
      - yes, by reading: nothing sets the OTA's differential DC output
-     - not built yet. The rule is in ``doc/chopper.md``, open as ``chopper:spec:offset_mc``
+     - covered on the schematic: the output chopper sits between the first stage and an integrating second stage and the outputs return through CHfb and Cfb, so the loop holds the OTA's differential DC output; all 30 samples of the schematic run read their offset within 7.6 uV and their ripple (at most 116 mV peak to peak, an OTA offset of 3.7 mV) around the output common mode, where an OTA at a rail would read millivolts (``doc/chopper.md``)
    * - 2
      - the vout search draws new mismatch at each reset
      - the plan relies on signoff, whose manual says a run keeps its sample's mismatch across ``alterparam`` and ``reset``; not run here
@@ -148,9 +148,9 @@ Five cases were filed against the plan from a reading of it, with nothing simula
    * - 5
      - the amplifier's bias takes tens of milliseconds after power-up
      - yes, by reading: 5 GOhm and 5 pF give 25 ms
-     - not built yet. The rule is in ``doc/chopper.md``, open as ``study:chopper_powerup``
+     - covered on the schematic: rst ties the virtual grounds to their bias for the first 5 clock periods, so the switched-capacitor bias never has to pull them in, and ``make powerup`` settles within 10 uV 140 to 180 us after rst falls (see R10)
 
 How R6 is checked
 -----------------
 
-``signoff lock`` compares our copies of the locked files with the lock, and its last line must be ``LOCK PASS``. A run that finds no lock to compare against (``LOCK N/A``) counts as a failure. After the signoff runs, the test driver reads ``signoff/pending`` and fails if any row key with a ``*`` covers a block that has both a configuration in ``signoff/`` and a folder in ``cells/``. For example, ``rectifier:*`` fails once ``signoff/rectifier.toml`` and ``cells/rectifier/`` exist, while ``chopper:*`` is accepted until the chopper amplifier lands.
+``signoff lock`` compares our copies of the locked files with the lock, and its last line must be ``LOCK PASS``. A run that finds no lock to compare against (``LOCK N/A``) counts as a failure. After the signoff runs, the test driver reads ``signoff/pending`` and fails if any row key with a ``*`` covers a block that has both a configuration in ``signoff/`` and a folder in ``cells/``. For example, ``rectifier:*`` fails once ``signoff/rectifier.toml`` and ``cells/rectifier/`` exist, while ``chopper:*`` was accepted until the chopper amplifier's netlist landed; its rows are now listed one by one.

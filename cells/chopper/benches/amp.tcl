@@ -1,0 +1,199 @@
+# Figures of the amp bench from its waveform; run by signoff as the bench's
+# post script: amp.tcl [FOLDER]
+
+namespace eval amp {
+    # both offset groups must agree within this at the input, V
+    variable settled 1e-6
+    variable nominal_gain 100
+}
+
+# rows {time vdiff idd} of the run's wrdata table {time vdiff time idd}
+proc amp::read_table {path} {
+    if {![file readable $path]} {
+        error "no table $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number 0
+    set last -Inf
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set row [regexp -all -inline {\S+} $line]
+        if {[llength $row] != 4} {
+            error "$path line $number: [llength $row] columns, not 4"
+        }
+        foreach value $row {
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                error "$path line $number: \"$value\" is not a finite number"
+            }
+        }
+        lassign $row time vdiff time2 idd
+        if {$time2 != $time} {
+            error "$path line $number: the two time columns differ"
+        }
+        if {$time < $last} {
+            error "$path line $number: time runs backwards"
+        }
+        set last $time
+        lappend rows [list $time $vdiff $idd]
+    }
+    if {[llength $rows] < 2} {
+        error "$path holds fewer than two rows"
+    }
+    return $rows
+}
+
+# the counts and levels that the run's deck sets with .param
+proc amp::read_params {path} {
+    if {![file readable $path]} {
+        error "no deck $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set params [dict create]
+    foreach {- body} [regexp -all -inline -line {^\.param (.*)$} $text] {
+        foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*([^\s{}]+)(?=\s|$)} $body] {
+            dict set params [string tolower $name] $value
+        }
+    }
+    foreach name {vdd period nrst nsettle ngroup nstep step} {
+        if {![dict exists $params $name]} {
+            error "$path sets no $name"
+        }
+        dict set params $name [number [dict get $params $name]]
+    }
+    foreach name {nrst nsettle ngroup nstep} {
+        set value [dict get $params $name]
+        if {$value != round($value) || $value < 1} {
+            error "$path: $name = $value is not a count of periods"
+        }
+    }
+    return $params
+}
+
+# a SPICE number with its scale suffix
+proc amp::number {text} {
+    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[kmunpf])?$} $text -> value suffix]} {
+        error "not a number: \"$text\""
+    }
+    if {$suffix ne ""} {
+        set value [expr {$value * [dict get $scales [string tolower $suffix]]}]
+    }
+    return $value
+}
+
+# column (1 vdiff, 2 idd) at time t, linear between the simulator's points
+proc amp::at {rows column t} {
+    set low 0
+    set high [expr {[llength $rows] - 1}]
+    if {$t < [lindex $rows $low 0] || $t > [lindex $rows $high 0]} {
+        error "time $t s is outside the run"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $rows $middle 0] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    lassign [lindex $rows $low] t0
+    lassign [lindex $rows $high] t1
+    set y0 [lindex $rows $low $column]
+    set y1 [lindex $rows $high $column]
+    if {$t1 == $t0} {
+        return $y1
+    }
+    return [expr {$y0 + ($y1 - $y0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Mean of a column over count whole periods from start, by the trapezoid
+# rule on the simulator's points.
+proc amp::window_mean {rows column start count period} {
+    if {$count < 1 || $count != round($count)} {
+        error "a window of $count periods is not a whole number of periods"
+    }
+    set stop [expr {$start + $count * $period}]
+    set area 0.0
+    set time $start
+    set value [at $rows $column $start]
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t <= $start} {
+            continue
+        }
+        if {$t >= $stop} {
+            break
+        }
+        set y [lindex $row $column]
+        set area [expr {$area + ($t - $time) * ($value + $y) / 2}]
+        set time $t
+        set value $y
+    }
+    set y [at $rows $column $stop]
+    set area [expr {$area + ($stop - $time) * ($value + $y) / 2}]
+    return [expr {$area / ($stop - $start)}]
+}
+
+# Figures from the waveform and the deck's counts. An offset that moved by
+# more than amp::settled between its two groups is not printed: the largest
+# offset the output can show, vdd over the gain, stands in its place.
+proc amp::figures {rows params} {
+    variable settled
+    variable nominal_gain
+    dict with params {}
+    set first [expr {($nrst + $nsettle) * $period}]
+    set second [expr {$first + $ngroup * $period}]
+    set last [expr {$second + ($ngroup + $nstep) * $period}]
+    set mean1 [window_mean $rows 1 $first $ngroup $period]
+    set mean2 [window_mean $rows 1 $second $ngroup $period]
+    set mean3 [window_mean $rows 1 $last $ngroup $period]
+    set gain [expr {($mean3 - $mean2) / $step}]
+    set bound [expr {max($gain, 1.0)}]
+    set drift [expr {abs($mean2 - $mean1) / $bound}]
+    set offset [expr {$mean2 / $bound}]
+    if {$drift <= $settled} {
+        set printed [expr {abs($offset) * 1e6}]
+    } else {
+        set printed [expr {$vdd / $bound * 1e6}]
+    }
+    set idd [expr {([window_mean $rows 2 $first $ngroup $period] + [window_mean $rows 2 $second $ngroup $period]) / 2}]
+    return [dict create offset_uv $printed offset_signed_uv [expr {$offset * 1e6}] \
+        drift_uv [expr {$drift * 1e6}] gain $gain \
+        gain_error_pct [expr {abs($gain / $nominal_gain - 1) * 100}] idd_ua [expr {$idd * 1e6}]]
+}
+
+proc amp::main {arguments} {
+    if {[llength $arguments] > 1} {
+        puts stderr "usage: amp.tcl \[FOLDER\]"
+        exit 2
+    }
+    set folder [lindex $arguments 0]
+    if {$folder eq {}} {
+        if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+            puts stderr "amp: SIGNOFF_DIR is not set"
+            exit 2
+        }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {[catch {
+        figures [read_table [file join $folder amp.dat]] [read_params [file join $folder run.sp]]
+    } values]} {
+        puts stderr "amp: $values"
+        exit 1
+    }
+    dict for {name value} $values {
+        puts "$name = [format %.6g $value]"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize [info script]] eq [file normalize $::argv0]} {
+    amp::main $::argv
+}

@@ -1,0 +1,4 @@
+deck of the synthetic waveforms
+.param period=20u nrst=2 nsettle=3 ngroup=2 nstep=2 step=1m
+.param tstep={(nrst+nsettle+2*ngroup)*period}
+.param vdd=1.2

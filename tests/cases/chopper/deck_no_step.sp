@@ -1,0 +1,3 @@
+deck without a step
+.param period=20u nrst=5 nsettle=40 ngroup=4 nstep=25
+.param vdd=1.2
