@@ -272,11 +272,11 @@ test chopbench-5.5 {the settling rule on means that fall and on means that rise}
 # the design runs' reader
 
 test chopbench-6.1 {the figures of a run's log, numbers only, negative ones kept} -body {
-    study::printed $cases/headroom_run.log
+    study::printed $cases/headroom_run.txt
 } -result {vgn 0.424 vgb 6.45e-01 bias_feed_margin -0.004}
 
 test chopbench-6.2 {a missing log fails} -body {
-    study::printed $cases/no_such_run.log
+    study::printed $cases/no_such_run.txt
 } -returnCodes error -match glob -result {no log *}
 
 cleanupTests
