@@ -122,7 +122,18 @@ powerup:
 chopper-cost:
 	tclsh cells/chopper/benches/study.tcl cost
 
+# the static_clock fault's 30 samples beside their input pairs' offsets, from
+# the last signoff run of the chopper, outside CI
+chopper-fault:
+	tclsh cells/chopper/benches/study.tcl fault
+
+# known inputs through the amp bench's code on one mismatch sample, and the
+# same sample at a finer step and reltol (doc/chopper.md), outside CI; reads
+# the primitives' mim run, so signoff/primitives.toml must have run
+known-input:
+	tclsh cells/chopper/benches/known.tcl
+
 clean:
 	rm -rf build
 
-.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket bound floor settle start nvt-study nvt-body crossings primitives-checks chopper-headroom powerup chopper-cost clean
+.PHONY: all test unit signoff sizing sizing-study sizing-check op bracket bound floor settle start nvt-study nvt-body crossings primitives-checks chopper-headroom powerup chopper-cost known-input chopper-fault clean

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier exists as a schematic (``cells/chopper/chopper_amp.spice``) with its amp, powerup and headroom benches; its layout, PSRR, noise bench and fault are not built yet.
+Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier exists as a schematic (``cells/chopper/chopper_amp.spice``) with its amp bench (offset, supply rejection, gain and current), its static_clock fault and its powerup, headroom, ota and known-input runs; its layout and noise bench are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,11 +98,11 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R22
      - the offset could be read before the loop settles from rst
      - amp bench tests (two groups that agree and two that don't); the power-up run's settling time in the design notes
-     - covered: chopbench-2.3 to 2.6 (groups 0.98 and 1.02 uV apart at the input, each in both orders; the second pair prints vdd over the gain), and the amp bench's counts (40 periods of settling after 5 of rst) rest on ``make powerup``, whose slowest corner came within 1 uV 13 periods after rst (``doc/chopper.md``, "Benches" and "Power-up"); over the 30 samples of the schematic run the two groups differed by 0.18 uV at most
+     - covered: chopbench-2.3 to 2.6 (groups 0.98 and 1.02 uV apart at the input, each in both orders; the second pair prints vdd over the gain), and the amp bench's counts (25 periods of settling after 5 of rst) rest on ``make powerup``, whose slowest corner came within 1 uV 13 periods after rst (``doc/chopper.md``, "Benches" and "Power-up"); over the 30 samples of the schematic run the two groups differed by 0.26 uV at most
    * - R23
      - static_clock was caught by a rail, not by the offset
      - the fault's 30 samples, each printing its figure with its sign beside the sign of its pair offset
-     - open: the fault is not written yet (``study:fault_static_clock``)
+     - covered on the schematic: ``tests/faults/static_clock.patch`` ties only the three choppers' gates, and signoff's faults check ran offset_mc's 30 samples under it, every one failing the row (least printed figure 3,356 uV); ``make chopper-fault`` lists each sample's signed offset beside its input pair's threshold mismatch from the ota bench, with the signs agreeing in 24 of 30 (``doc/chopper.md``, "Fault"). The layout's half of the patch comes with the layout
    * - R24
      - no run joins mismatch with the corners where the residual offset is largest
      - the crossing table of chopper_amp (``make crossings``, offset and PSRR over the same 30 seeds at ss_cold and ff_hot)
@@ -110,11 +110,11 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R25
      - the second simulation ran the same arithmetic twice
      - the make target of the known-input checks, its figures in the design notes
-     - open: the known-input checks are not written yet (``study:chopper_known_input``); the decks' arithmetic is checked on stand-in cells of known gain, offset and current in ``tests/chopper_benches.test`` (chopbench-5.1 and 5.2), which is not the second simulation that R25 asks for
+     - partly covered: ``make known-input`` on one mismatch sample reads +19.84 uV for +20 uV at the bridge, -19.96 uV for its reversal and 60.03 dB for 10 uV at 1 kHz without ripple, and a four times finer step with reltol 1e-4 moves the offset by 0.17 uV; the same run moves the sample's rejection by 2.38 dB (108.24 to 110.62 dB) against the 1 dB asked, so the item stays open as ``study:chopper_known_input`` (``doc/chopper.md``, "Known inputs"). The tests chopbench-7.1 to 7.6 run the same deck copies on a stand-in cell
    * - R26
      - the amp's cap could not hold its run
      - the amp runs' CPU-s in the signoff notes and the closing note, against the table
-     - covered on the schematic: one amp run, rerun alone from signoff's deck under ``/usr/bin/time`` (``make chopper-cost``), took 16.8 to 24.5 CPU-s at tt, ss_cold and ff_hot against the cap of 60, with 78 clock periods at 50 kHz and 200 steps a period (``doc/chopper.md``, "Cost"); the extracted netlist's runs come with the layout
+     - covered on the schematic: one amp run, rerun alone from signoff's deck under ``/usr/bin/time`` (``make chopper-cost``), took 36.2 to 50.7 CPU-s at tt, ss_cold and ff_hot against the cap of 60, with 162 clock periods at 50 kHz (the offset groups, two ripple periods and the gain step) and 200 steps a period (``doc/chopper.md``, "Cost"); the static_clock runs take the whole bench, over the plan's 30 CPU-s for them; the extracted netlist's runs come with the layout
 
 Second review of the plan
 -------------------------

@@ -9,6 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source cells/chopper/benches/powerup.tcl
 source cells/chopper/benches/study.tcl
+source cells/chopper/benches/known.tcl
 source cells/rectifier/benches/bench.tcl
 
 set cases tests/cases/chopper
@@ -20,32 +21,49 @@ set period 20e-6
 
 # Rows {time vdiff idd} of a level that is constant in each period, from
 # levels (one a period), plus a triangle of the given amplitude and zero
-# mean over each period. Forty points a period hold the triangle's corners,
-# and a point 0.1 fs before each period's end holds the old level.
-proc wave {levels ripple {idd 4e-6}} {
+# mean over each period, plus a tone {amplitude frequency start phase}.
+# Forty points a period hold the triangle's corners, and a point 0.1 fs
+# before each period's end holds the old level.
+proc wave {levels ripple {idd 4e-6} {tone {0 25e3 0 0}}} {
+    lassign $tone amplitude frequency start phase
+    set omega [expr {2 * acos(-1) * $frequency}]
     set rows {}
     set count [llength $levels]
-    for {set index 0} {$index < $count * 40} {incr index} {
+    for {set index 0} {$index <= $count * 40} {incr index} {
         set t [expr {$index * $::period / 40}]
-        set phase [expr {($index % 40) / 40.0}]
-        set level [lindex $levels [expr {$index / 40}]]
-        set triangle [expr {$ripple * (1 - 4 * abs($phase - 0.5))}]
-        lappend rows [list $t [expr {$level + $triangle}] $idd]
+        set phase_in [expr {($index % 40) / 40.0}]
+        set level [lindex $levels [expr {min($index / 40, $count - 1)}]]
+        if {$index == $count * 40} {
+            set phase_in 0.0
+        }
+        set y [expr {$level + $ripple * (1 - 4 * abs($phase_in - 0.5))}]
+        if {$t >= $start} {
+            set y [expr {$y + $amplitude * sin($omega * ($t - $start) + $phase)}]
+        }
+        lappend rows [list $t $y $idd]
         if {$index % 40 == 39} {
             set end [expr {($index + 1) * $::period / 40 - 1e-16}]
-            lappend rows [list $end [expr {$level - $ripple}] $idd]
+            set y [expr {$level - $ripple}]
+            if {$end >= $start} {
+                set y [expr {$y + $amplitude * sin($omega * ($end - $start) + $phase)}]
+            }
+            lappend rows [list $end $y $idd]
         }
     }
-    set t [expr {$count * $::period}]
-    lappend rows [list $t [expr {[lindex $levels end] - $ripple}] $idd]
     return $rows
 }
 
-# Levels of the synthetic deck's 13 periods: rst and settling (5), the two
-# offset groups (2 each), the step's settling (2), the gain group (2).
+# Levels of the synthetic deck's 17 periods: rst and settling (5), the two
+# offset groups (2 each), the tone's settling and measurement (one 25 kHz
+# period, two clock periods, each), the step's settling (2) and the gain
+# group (2).
 proc levels {first second gain_level} {
-    return [list 0.2 0.1 0.05 0.02 0.01 $first $first $second $second 0.3 0.2 $gain_level $gain_level]
+    return [list 0.2 0.1 0.05 0.02 0.01 $first $first $second $second \
+        $second $second $second $second 0.3 0.2 $gain_level $gain_level]
 }
+
+# a tone from the start of period 9, 1 mV at the output
+set tone {1e-3 25e3 180e-6 0}
 
 proc params {} {
     return [amp::read_params $::cases/deck_counts.sp]
@@ -134,47 +152,81 @@ test chopbench-1.6 {a window past the end of the run is refused} -body {
 # offset, gain and the settling rule
 
 test chopbench-2.1 {equal groups: the offset is the second group over the gain} -body {
-    set values [amp::figures [wave [levels 0.5e-3 0.5e-3 100.5e-3] 0.05] [params]]
+    set values [amp::figures [wave [levels 0.5e-3 0.5e-3 100.5e-3] 0.05 4e-6 $tone] [params]]
     list {*}[pick $values {offset_uv offset_signed_uv gain}] \
         [expr {[dict get $values drift_uv] < 1e-6}] [expr {[dict get $values gain_error_pct] < 1e-6}]
 } -result {offset_uv 5 offset_signed_uv 5 gain 100 1 1}
 
 test chopbench-2.2 {a negative offset prints its magnitude and keeps its sign} -body {
-    pick [amp::figures [wave [levels -0.5e-3 -0.5e-3 99.5e-3] 0.05] [params]] {offset_uv offset_signed_uv gain}
+    pick [amp::figures [wave [levels -0.5e-3 -0.5e-3 99.5e-3] 0.05 4e-6 $tone] [params]] {offset_uv offset_signed_uv gain}
 } -result {offset_uv 5 offset_signed_uv -5 gain 100}
 
 test chopbench-2.3 {groups 0.98 uV apart at the input, the first lower: the offset stands} -body {
-    pick [amp::figures [wave [levels 0.402e-3 0.5e-3 100.5e-3] 0.05] [params]] {offset_uv drift_uv} 4
+    pick [amp::figures [wave [levels 0.402e-3 0.5e-3 100.5e-3] 0.05 4e-6 $tone] [params]] {offset_uv drift_uv} 4
 } -result {offset_uv 5 drift_uv 0.98}
 
 test chopbench-2.4 {groups 1.02 uV apart, the first lower: vdd over the gain stands in} -body {
-    pick [amp::figures [wave [levels 0.398e-3 0.5e-3 100.5e-3] 0.05] [params]] {offset_uv drift_uv} 5
+    pick [amp::figures [wave [levels 0.398e-3 0.5e-3 100.5e-3] 0.05 4e-6 $tone] [params]] {offset_uv drift_uv} 5
 } -result {offset_uv 12000 drift_uv 1.02}
 
 test chopbench-2.5 {groups 0.98 uV apart, the first higher: the offset stands} -body {
-    pick [amp::figures [wave [levels 0.598e-3 0.5e-3 100.5e-3] 0.05] [params]] {offset_uv drift_uv} 4
+    pick [amp::figures [wave [levels 0.598e-3 0.5e-3 100.5e-3] 0.05 4e-6 $tone] [params]] {offset_uv drift_uv} 4
 } -result {offset_uv 5 drift_uv 0.98}
 
 test chopbench-2.6 {groups 1.02 uV apart, the first higher: vdd over the gain stands in} -body {
-    pick [amp::figures [wave [levels 0.602e-3 0.5e-3 100.5e-3] 0.05] [params]] {offset_uv drift_uv} 5
+    pick [amp::figures [wave [levels 0.602e-3 0.5e-3 100.5e-3] 0.05 4e-6 $tone] [params]] {offset_uv drift_uv} 5
 } -result {offset_uv 12000 drift_uv 1.02}
 
 test chopbench-2.7 {a gain of 0.5 is bounded at 1, so the offset reads the whole output} -body {
-    pick [amp::figures [wave [levels 0.5e-3 0.5e-3 1e-3] 0] [params]] {offset_uv gain}
+    pick [amp::figures [wave [levels 0.5e-3 0.5e-3 1e-3] 0 4e-6 $tone] [params]] {offset_uv gain}
 } -result {offset_uv 500 gain 0.5}
 
 test chopbench-2.8 {a gain of 2 is used as it is} -body {
-    pick [amp::figures [wave [levels 0.5e-3 0.5e-3 2.5e-3] 0] [params]] {offset_uv gain}
+    pick [amp::figures [wave [levels 0.5e-3 0.5e-3 2.5e-3] 0 4e-6 $tone] [params]] {offset_uv gain}
 } -result {offset_uv 250 gain 2}
 
 test chopbench-2.9 {a gain of 99 and a gain of 101 are both 1 % off} -body {
-    list [pick [amp::figures [wave [levels 0 0 99e-3] 0] [params]] gain_error_pct] \
-        [pick [amp::figures [wave [levels 0 0 101e-3] 0] [params]] gain_error_pct]
+    list [pick [amp::figures [wave [levels 0 0 99e-3] 0 4e-6 $tone] [params]] gain_error_pct] \
+        [pick [amp::figures [wave [levels 0 0 101e-3] 0 4e-6 $tone] [params]] gain_error_pct]
 } -result {{gain_error_pct 1} {gain_error_pct 1}}
 
 test chopbench-2.10 {the supply current is its mean over the offset groups} -body {
-    pick [amp::figures [wave [levels 0 0 100e-3] 0 7.25e-6] [params]] idd_ua
+    pick [amp::figures [wave [levels 0 0 100e-3] 0 7.25e-6 $tone] [params]] idd_ua
 } -result {idd_ua 7.25}
+
+# the tone and the supply rejection
+
+test chopbench-2.11 {a sine of 1 mV, the triangle and a level beside it read 1 mV} -body {
+    format %.6f [expr {1e3 * [amp::tone [wave [levels 0 0 0.1] 0.05 4e-6 $tone] 1 220e-6 1 25e3 $period]}]
+} -result 1.000000
+
+test chopbench-2.12 {a cosine of 1 mV reads 1 mV as well} -body {
+    set cosine [list 1e-3 25e3 180e-6 [expr {acos(-1) / 2}]]
+    format %.6f [expr {1e3 * [amp::tone [wave [levels 0 0 0.1] 0.05 4e-6 $cosine] 1 220e-6 1 25e3 $period]}]
+} -result 1.000000
+
+test chopbench-2.13 {a tone window of one and a half periods is refused} -body {
+    amp::tone [wave [levels 0 0 0.1] 0 4e-6 $tone] 1 220e-6 1.5 25e3 $period
+} -returnCodes error -result {a window of 1.5 tone periods is not a whole number of periods}
+
+test chopbench-2.14 {a tone whose period is not a whole number of clock periods is refused} -body {
+    amp::tone [wave [levels 0 0 0.1] 0 4e-6 $tone] 1 220e-6 1 30e3 $period
+} -returnCodes error -match glob -result {a window of 1.666* clock periods is not a whole number of clock periods}
+
+test chopbench-2.15 {1 mV at the output with a gain of 100 is 10 uV at the input, 60 dB under 10 mV} -body {
+    pick [amp::figures [wave [levels 0 0 100e-3] 0.05 4e-6 $tone] [params]] {psrr_db tone_uv}
+} -result {psrr_db 60 tone_uv 10}
+
+test chopbench-2.16 {half the tone is 6 dB more rejection, twice the gain 6 dB more too} -body {
+    list [pick [amp::figures [wave [levels 0 0 100e-3] 0.05 4e-6 {0.5e-3 25e3 180e-6 0}] [params]] psrr_db 5] \
+        [pick [amp::figures [wave [levels 0 0 200e-3] 0.05 4e-6 $tone] [params]] psrr_db 5]
+} -result {{psrr_db 66.021} {psrr_db 66.021}}
+
+test chopbench-2.17 {an output of exact zeros in the tone's window fails} -body {
+    set rows [wave [levels 0 0 100e-3] 0]
+    set flat [lmap row $rows {expr {[lindex $row 0] >= 219.99e-6 && [lindex $row 0] <= 260.01e-6 ? [list [lindex $row 0] 0.0 4e-6] : $row}}]
+    amp::figures $flat [params]
+} -returnCodes error -match glob -result {no component at 25000* Hz in the output}
 
 # tables and decks that must fail
 
@@ -206,7 +258,7 @@ test chopbench-3.11 {a missing deck fails} -body {
 } -returnCodes error -match glob -result {no deck *}
 
 test chopbench-3.12 {a run cut off before its gain group fails} -body {
-    amp::figures [wave [lrange [levels 0 0 0.1] 0 10] 0] [params]
+    amp::figures [wave [lrange [levels 0 0 0.1] 0 14] 0 4e-6 $tone] [params]
 } -returnCodes error -match glob -result {time * s is outside the run}
 
 test chopbench-3.13 {the numbers of a deck, with and without a scale} -body {
@@ -234,15 +286,15 @@ test chopbench-4.3 {powerup.tcl in a folder without a table exits 1} -body {
 
 # the decks on stand-in cells
 
-test chopbench-5.1 {amp.sp on a stand-in of gain 100 and +5 uV reads both, and its 3 uA} -body {
+test chopbench-5.1 {amp.sp on a stand-in of gain 100, +5 uV and 2 mV a volt of supply reads all three, and its 3 uA} -body {
     set run [stub_run cells/chopper/benches/amp.sp stub_amp.spice amp]
     lassign [script cells/chopper/benches/amp.tcl [list $run]] status output
     set values [dict create]
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
         dict set values $name $value
     }
-    list $status [pick $values {offset_uv offset_signed_uv gain idd_ua} 4]
-} -result {0 {offset_uv 5 offset_signed_uv 5 gain 100 idd_ua 3}}
+    list $status [pick $values {offset_uv offset_signed_uv gain idd_ua psrr_db} 4]
+} -result {0 {offset_uv 5 offset_signed_uv 5 gain 100 idd_ua 3 psrr_db 93.98}}
 
 test chopbench-5.2 {amp.sp on a stand-in of reversed sense reads a negative gain and no small offset} -body {
     set run [stub_run cells/chopper/benches/amp.sp stub_amp_reversed.spice amp_reversed]
@@ -278,5 +330,54 @@ test chopbench-6.1 {the figures of a run's log, numbers only, negative ones kept
 test chopbench-6.2 {a missing log fails} -body {
     study::printed $cases/no_such_run.txt
 } -returnCodes error -match glob -result {no log *}
+
+# the known-input checks' deck copies, on the stand-in of gain 100 and +5 uV
+
+set known::folder $folder/known
+set stub_source [file dirname [stub_run cells/chopper/benches/amp.sp stub_amp.spice known_source]/run.sp]
+close [open $stub_source/cells.spice w]
+
+test chopbench-7.1 {20 uV at the bridge moves the offset by +20 uV, its ends swapped by -20 uV} -body {
+    lmap {name params} {base {} plus {vdc 20u} swapped {vdc -20u}} {
+        format %.3f [dict get [known::variant $stub_source $name $params] offset_signed_uv]
+    }
+} -result {5.000 25.000 -15.000}
+
+test chopbench-7.2 {10 uV at 1 kHz with no ripple reads 60 dB} -body {
+    format %.2f [dict get [known::variant $stub_source tone {rippleon 0 vsig 10u}] psrr_db]
+} -result 60.00
+
+test chopbench-7.3 {the finer copy runs a quarter of the step at reltol 1e-4 and reads the same} -body {
+    set values [known::variant $stub_source finer {} 1]
+    set handle [open $known::folder/finer/run.sp]
+    set text [read $handle]
+    close $handle
+    list [regexp -line {^\.tran \{period/800\} \{tstop\}$} $text] [regexp -line {^\.options reltol=1e-4$} $text] \
+        [format %.3f [dict get $values offset_signed_uv]]
+} -result {1 1 5.000}
+
+test chopbench-7.4 {a deck without the bench's .tran line can't be refined} -setup {
+    file mkdir $folder/no_tran
+    close [open $folder/no_tran/cells.spice w]
+    set handle [open $folder/no_tran/run.sp w]
+    puts $handle "title\n.tran 1u 1m\n.end"
+    close $handle
+} -body {
+    known::variant $folder/no_tran finer {} 1
+} -returnCodes error -match glob -result {no .tran line to refine in *}
+
+test chopbench-7.5 {a deck without .end fails} -setup {
+    file mkdir $folder/no_end
+    close [open $folder/no_end/cells.spice w]
+    set handle [open $folder/no_end/run.sp w]
+    puts $handle "title\n.tran {period/200} {tstop}"
+    close $handle
+} -body {
+    known::variant $folder/no_end base {}
+} -returnCodes error -match glob -result {no .end in *}
+
+test chopbench-7.6 {the agreement check just inside and just outside its tolerance, on either side} -body {
+    lmap value {20.99 21.01 19.01 18.99} {known::check test $value 20 1 uV}
+} -output {*} -match glob -result {0 1 0 1}
 
 cleanupTests

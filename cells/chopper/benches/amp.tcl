@@ -62,13 +62,13 @@ proc amp::read_params {path} {
             dict set params [string tolower $name] $value
         }
     }
-    foreach name {vdd period nrst nsettle ngroup nstep step} {
+    foreach name {vdd period nrst nsettle ngroup nstep step fripple ripple nsettle_ripple nripple} {
         if {![dict exists $params $name]} {
             error "$path sets no $name"
         }
         dict set params $name [number [dict get $params $name]]
     }
-    foreach name {nrst nsettle ngroup nstep} {
+    foreach name {nrst nsettle ngroup nstep nsettle_ripple nripple} {
         set value [dict get $params $name]
         if {$value != round($value) || $value < 1} {
             error "$path: $name = $value is not a count of periods"
@@ -142,6 +142,42 @@ proc amp::window_mean {rows column start count period} {
     return [expr {$area / ($stop - $start)}]
 }
 
+# Amplitude of the component at frequency of a column, over count whole
+# periods of it from start, by the trapezoid rule on the products. The
+# window must also hold whole clock periods, so the chopper's ripple drops out.
+proc amp::tone {rows column start count frequency clock} {
+    if {$count < 1 || $count != round($count)} {
+        error "a window of $count tone periods is not a whole number of periods"
+    }
+    set length [expr {$count / $frequency}]
+    set clocks [expr {$length / $clock}]
+    if {abs($clocks - round($clocks)) > 1e-6 * $clocks} {
+        error "a window of $clocks clock periods is not a whole number of clock periods"
+    }
+    set stop [expr {$start + $length}]
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set time $start
+    set value [at $rows $column $start]
+    set samples {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {$t > $start && $t < $stop} {
+            lappend samples $t [lindex $row $column]
+        }
+    }
+    lappend samples $stop [at $rows $column $stop]
+    foreach {t y} $samples {
+        set step [expr {$t - $time}]
+        set in_phase [expr {$in_phase + $step * ($value * cos($omega * $time) + $y * cos($omega * $t)) / 2}]
+        set quadrature [expr {$quadrature + $step * ($value * sin($omega * $time) + $y * sin($omega * $t)) / 2}]
+        set time $t
+        set value $y
+    }
+    return [expr {2 / $length * hypot($in_phase, $quadrature)}]
+}
+
 # Figures from the waveform and the deck's counts. An offset that moved by
 # more than amp::settled between its two groups is not printed: the largest
 # offset the output can show, vdd over the gain, stands in its place.
@@ -151,7 +187,12 @@ proc amp::figures {rows params} {
     dict with params {}
     set first [expr {($nrst + $nsettle) * $period}]
     set second [expr {$first + $ngroup * $period}]
-    set last [expr {$second + ($ngroup + $nstep) * $period}]
+    set ripple_start [expr {$second + $ngroup * $period + $nsettle_ripple / $fripple}]
+    set ripple_clocks [expr {($nsettle_ripple + $nripple) / $fripple / $period}]
+    if {abs($ripple_clocks - round($ripple_clocks)) > 1e-6 * $ripple_clocks} {
+        error "the ripple's $ripple_clocks clock periods are not a whole number"
+    }
+    set last [expr {$second + ($ngroup + round($ripple_clocks) + $nstep) * $period}]
     set mean1 [window_mean $rows 1 $first $ngroup $period]
     set mean2 [window_mean $rows 1 $second $ngroup $period]
     set mean3 [window_mean $rows 1 $last $ngroup $period]
@@ -165,9 +206,17 @@ proc amp::figures {rows params} {
         set printed [expr {$vdd / $bound * 1e6}]
     }
     set idd [expr {([window_mean $rows 2 $first $ngroup $period] + [window_mean $rows 2 $second $ngroup $period]) / 2}]
+
+    # supply rejection: the tone at the input against the ripple's amplitude
+    set output [tone $rows 1 $ripple_start $nripple $fripple $period]
+    if {$output <= 0} {
+        error "no component at $fripple Hz in the output"
+    }
+    set psrr [expr {20 * log10($ripple / ($output / $bound))}]
     return [dict create offset_uv $printed offset_signed_uv [expr {$offset * 1e6}] \
         drift_uv [expr {$drift * 1e6}] gain $gain \
-        gain_error_pct [expr {abs($gain / $nominal_gain - 1) * 100}] idd_ua [expr {$idd * 1e6}]]
+        gain_error_pct [expr {abs($gain / $nominal_gain - 1) * 100}] idd_ua [expr {$idd * 1e6}] \
+        psrr_db $psrr tone_uv [expr {$output / $bound * 1e6}]]
 }
 
 proc amp::main {arguments} {

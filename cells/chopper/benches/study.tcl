@@ -1,6 +1,7 @@
 # Design runs of chopper_amp outside CI: branch headroom at five corners, the
-# power-up settling at three and the CPU cost of one amp run at each
-# (doc/chopper.md). study.tcl headroom|powerup|cost|all
+# power-up settling at three, the CPU cost of one amp run at each, and the
+# static_clock fault's samples beside their input pairs' offsets
+# (doc/chopper.md). study.tcl headroom|powerup|cost|fault|all
 
 source [file join [file dirname [file normalize [info script]]] .. .. corners.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. rectifier benches bench.tcl]
@@ -17,7 +18,7 @@ proc study::write_config {} {
     set handle [open $config w]
     puts $handle "# written by cells/chopper/benches/study.tcl: the chopper's design runs"
     puts $handle "include = \"signoff/chopper.toml\""
-    foreach {bench post} {headroom {} powerup {tclsh cells/chopper/benches/powerup.tcl}} {
+    foreach {bench post} {headroom {} powerup {tclsh cells/chopper/benches/powerup.tcl} ota {}} {
         puts $handle "\n\[\[bench\]\]\nname = \"$bench\"\ncell = \"chopper_amp\"\ndeck = \"cells/chopper/benches/$bench.sp\"\nminutes = 10"
         if {$post ne ""} {
             puts $handle "post = \"$post\""
@@ -128,9 +129,44 @@ proc study::cost {} {
     return 0
 }
 
+# The fault's runs are those of the last signoff run of the chopper.
+proc study::fault {} {
+    variable config
+    set faulted build/signoff/chopper/faults/static_clock/run/spec/amp
+    if {![file isdirectory $faulted]} {
+        error "no runs under the fault in $faulted (signoff run signoff/chopper.toml)"
+    }
+    set command [list signoff sim $config ota --samples 30]
+    if {[catch {exec {*}$command 2>@1} output] && ![string match "*ota tt mismatch*" $output]} {
+        error "[join $command]: $output"
+    }
+    set name [file rootname [file tail $config]]
+    set agree 0
+    set least Inf
+    puts [format "%-7s %12s %14s %14s" sample printed_uv signed_uv pair_offset_mv]
+    for {set sample 1} {$sample <= 30} {incr sample} {
+        set values [printed $faulted/tt_sample_$sample/post.log]
+        set pair [printed build/signoff/$name.sim.ota/spec/ota/tt_sample_$sample/run.log]
+        foreach {table key} [list values offset_uv values offset_signed_uv pair pair_offset_mv] {
+            if {![dict exists [set $table] $key]} {
+                error "sample $sample printed no $key"
+            }
+        }
+        set signed [dict get $values offset_signed_uv]
+        set offset [dict get $pair pair_offset_mv]
+        if {($signed > 0) == ($offset > 0)} {
+            incr agree
+        }
+        set least [expr {min($least, [dict get $values offset_uv])}]
+        puts [format "%-7d %12.4g %+14.4g %+14.3f" $sample [dict get $values offset_uv] $signed $offset]
+    }
+    puts [format "signs agree in %d of 30 samples; the least printed offset is %.4g uV" $agree $least]
+    return 0
+}
+
 proc study::main {arguments} {
-    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {headroom powerup cost all}} {
-        puts stderr "usage: study.tcl headroom|powerup|cost|all"
+    if {[llength $arguments] != 1 || [lindex $arguments 0] ni {headroom powerup cost fault all}} {
+        puts stderr "usage: study.tcl headroom|powerup|cost|fault|all"
         exit 2
     }
     set mode [lindex $arguments 0]

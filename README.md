@@ -34,7 +34,7 @@ rect8 is sized by the sizing study on extracted tiles at ss_cold (`make sizing-s
 
 The primitive generators and their standard cells (`tgate`, `pair_n`, `mirror_p`, `mim_array`, with two more sizes of each) pass DRC, LVS and extraction in `signoff/primitives.toml`, whose ring check (`lib/checks/rings.tcl`) covers them and the three rectifier cells. The four benches in `cells/primitives/benches/` measure the standard cells after extraction in every signoff run, and all five rows pass (tg_ron, pair_offset_mc, mirror_error, mirror_error_mc, mim_ratio); `make primitives-checks` runs each figure's second check, the chopper's design inputs from these cells and the rows at the six crossings, outside CI. The figures, the runs that made them and the resized transmission gate are in `doc/primitives.md`. Further sizes for the chopper (long and extra-long pairs, the smallest and long-channel gates) pass the same checks.
 
-The chopper amplifier `chopper_amp` exists as a schematic of primitive cells (`cells/chopper/chopper_amp.spice`): a long pfet input pair on cascoded nfet loads, the output chopper into an integrating second stage, the feedback chopper ahead of Cfb, switched-capacitor bias and common-mode feedback, and an rst input. `signoff/chopper.toml` holds the schematic to every row until the layout exists; its amp bench prints the offset, the gain error and the supply current at tt, ss_cold and ff_hot and over 30 samples, and the run ends `SIGNOFF OPEN` with each row listed in `signoff/pending`. `make chopper-headroom`, `make powerup` and `make chopper-cost` are its design runs outside CI, and `doc/chopper.md` gives the design and its figures.
+The chopper amplifier `chopper_amp` exists as a schematic of primitive cells (`cells/chopper/chopper_amp.spice`): a long pfet input pair on cascoded nfet loads, the output chopper into an integrating second stage, the feedback chopper ahead of Cfb, switched-capacitor bias and common-mode feedback, and an rst input. `signoff/chopper.toml` holds the schematic to every row until the layout exists; its amp bench prints the offset, the supply rejection of a 1 kHz ripple, the gain error and the supply current at tt, ss_cold and ff_hot and over 30 samples, the fault `static_clock` is caught by offset_mc, and the run ends `SIGNOFF OPEN` with each row listed in `signoff/pending`. `make chopper-headroom`, `make powerup`, `make chopper-cost`, `make chopper-fault` and `make known-input` are its design runs outside CI, and `doc/chopper.md` gives the design and its figures.
 
 ## Layout
 

@@ -111,7 +111,7 @@ The first stage's offset leaves a triangular ripple of gm1 Vos / (2 f Cint) peak
 | CHin injection | into the bridge's 1.5 kOhm: 2 f Delta q R | 45 nV, with Delta q of 0.3 fC from tgate_large |
 | OTA offset through finite gain | Vos2 / A1 | 2.4 uV, with Vos2 of 0.6 mV and A1 of 250 |
 
-The first stage's own offset drops out: it becomes the ripple, whose mean over whole periods is zero. The estimates sum to about 3.9 uV in quadrature, against the 2.87 uV sigma of the 30 samples. The estimates of the charge terms take half of each channel's charge to each side, which is pessimistic for 50 ns edges. Each source's simulated share, from test copies with that source's devices made unequal on purpose, comes with the next issue.
+The first stage's own offset drops out: it becomes the ripple, whose mean over whole periods is zero. The estimates sum to about 3.9 uV in quadrature, against the 2.87 uV sigma of the 30 samples. The estimates of the charge terms take half of each channel's charge to each side, which is pessimistic for 50 ns edges. Each source's simulated share, from test copies with that source's devices made unequal on purpose, is not run yet (`study:chopper_offset_shares`). In development runs on one sample of the previous revision (tgate_small in CHfb), which read -5.6 uV, each group's mismatch was kept alone in turn: the bias switches gave -1.8 uV, the second stage's load and pair -1.7 and -1.2 uV, CHout -0.5 uV and the first stage's pair -0.25 uV, and every other group under 0.04 uV.
 
 ## Gain error
 
@@ -121,26 +121,59 @@ The closed-loop gain reads 98.67 at tt, 90.89 at ss_cold and 98.62 at ff_hot. Pa
 
 The bridge in every bench is four 3 kOhm arms on a copy of vdd. Every count is in clock periods, fixed in the deck.
 
-**amp** (`cells/chopper/benches/amp.sp`, post script `amp.tcl`). The run starts from the operating point that ngspice solves with rst high and no `.ic`, holds rst for 5 periods, settles for 40, and averages the differential output over two groups of 4 periods by the trapezoid rule over whole periods. A 1 mV differential step of the bridge then settles for 25 periods and is averaged over 4 more. The gain is the step's change over 1 mV, and `offset_uv` is the second group's mean over the gain. It is printed only when the two groups agree within 1 uV at the input. Otherwise the bench prints vdd over the gain, the largest offset the output can show, so an unsettled run fails the row without a crash. `gain_error_pct` is against 100 and `idd_ua` is vdd's mean current over the offset groups. A gain below 1 is taken as 1, so a broken loop prints a large offset. The counts come from `make powerup`: the slowest corner came within 1 uV of its level 13 periods after rst with a 1 mV input, and the 40 periods of settling leave room for the slower tail of a mismatch sample. Over the 30 samples the two groups differed by 0.18 uV at most.
+**amp** (`cells/chopper/benches/amp.sp`, post script `amp.tcl`). The run starts from the operating point that ngspice solves with rst high and no `.ic`, holds rst for 5 periods, settles for 25, and averages the differential output over two groups of 4 periods by the trapezoid rule over whole periods. `offset_uv` is the second group's mean over the gain, printed only when the two groups agree within 1 uV at the input. Otherwise the bench prints vdd over the gain, the largest offset the output can show, so an unsettled run fails the row without a crash. Then a 1 kHz ripple of 10 mV (amplitude) rides on vdd and on the bridge's copy of it for two ripple periods, one to settle and one to measure, and stops at a zero crossing. The clocks follow the rippled supply, as the tag logic's would. `psrr_db` is 20 log10 of 10 mV over the 1 kHz component of the differential output in the second ripple period, referred to the input by the gain. The component is taken from the in-phase and quadrature products over whole ripple periods, which are also whole clock periods, so the chopper's own ripple drops out. Last, a 1 mV differential step of the bridge settles for 20 periods and is averaged over 4 more. The gain is the step's change over 1 mV, `gain_error_pct` is against 100 and `idd_ua` is vdd's mean current over the offset groups. A gain below 1 is taken as 1, so a broken loop prints a large offset and a low rejection. The ripple comes before the step because the step's slow tail at ss_cold, still settling when the ripple began, read as a 1 kHz component of 6.7 uV at the input (63.5 dB) in a development run. The counts come from `make powerup`: the slowest corner came within 1 uV of its level 13 periods after rst with a 1 mV input, and the 25 periods of settling leave room for the slower tail of a mismatch sample. Over the 30 samples the two offset groups differed by 0.26 uV at most.
 
 **powerup** (`powerup.sp`, post script `powerup.tcl`, `make powerup`). vdd ramps from 0 V in 10 us with every capacitor empty (`uic`), the clocks, rst and the bias current follow the ramp, and the bridge is unbalanced by 1 mV so that the output has a level to reach. rst is high for 5 periods and the run goes on for 100. The script prints the time at which the clock-period means come, and stay, within 10 uV (the offset row) and within 1 uV of the final level, both at the input.
 
 **headroom** (`headroom.sp`, `make chopper-headroom`). The operating point with rst high and the clocks static, with every branch device's |vds| and its margin over vdsat.
 
-`make chopper-cost` reruns signoff's deck of one amp run at each corner under `/usr/bin/time`. The tests of the benches' own code are `tests/chopper_benches.test`: the mean of a level with its ripple over whole periods, a window of 2.5 periods refused, groups 0.98 and 1.02 uV apart in both orders, gains on both sides of the bound, broken tables and decks, and both decks run in ngspice on stand-in cells of known gain, offset, current and time constant.
+**ota** (`ota.sp`, used by `make chopper-fault`). The operating point of one mismatch sample, printing the input pair's threshold mismatch (the A halves' mean |vth| less the B halves').
+
+`make chopper-cost` reruns signoff's deck of one amp run at each corner under `/usr/bin/time`, and `make known-input` runs the known-input checks below.
+
+The tests of the benches' own code are `tests/chopper_benches.test`: the mean of a level with its ripple over whole periods, a window of 2.5 periods refused, groups 0.98 and 1.02 uV apart in both orders, gains on both sides of the bound, a 1 kHz tone of either phase, tone windows that are not whole ripple or clock periods refused, the rejection of a known tone, broken tables and decks, the known-input checks' deck copies, and both decks run in ngspice on stand-in cells of known gain, offset, supply sensitivity, current and time constant.
 
 ## Figures
 
-From `signoff run signoff/chopper.toml` on the schematic (the tree of this issue, 2026-12-24):
+From `signoff run signoff/chopper.toml` on the schematic (the tree of the second chopper issue, 2026-12-24):
 
 | row | worst | where | limit | margin |
 |---|---|---|---|---|
-| offset | 1.7e-7 uV | ss_cold | at most 10 uV | |
-| offset_mc | 7.544 uV | sample 4 | at most 10 uV | 25 % |
-| gain_error (stretch) | 9.11 % | ss_cold | at most 1 % | missed |
-| idd (stretch) | 7.76 uA | ff_hot | at most 10 uA | 22 % |
+| offset | 1.6e-7 uV | ff_hot | at most 10 uV | |
+| offset_mc | 7.517 uV | sample 4 | at most 10 uV | 25 % |
+| psrr | 213.4 dB | ss_cold | at least 60 dB | |
+| psrr_mc | 93.08 dB | sample 14 | at least 60 dB | 33 dB |
+| gain_error (stretch) | 9.10 % | ss_cold | at most 1 % | missed |
+| idd (stretch) | 7.79 uA | ff_hot | at most 10 uA | 22 % |
+| noise (stretch) | not measured | | at most 50 nV/rtHz | |
 
-Without mismatch the circuit is symmetric and the offset reads zero at every corner. Over the 30 samples the signed offset runs from -6.01 to +7.54 uV, with a mean of +0.55 uV and a sigma of 2.87 uV, and the gain from 98.53 to 98.86. psrr and psrr_mc are not measured yet, and noise has no bench yet.
+Without mismatch the circuit is symmetric: the offset reads zero and the rejection above 200 dB at every corner. Over the 30 samples the signed offset runs from -6.01 to +7.52 uV, with a mean of +0.54 uV and a sigma of 2.89 uV, the rejection from 93.1 to 123.4 dB, and the gain from 98.5 to 98.9. The first chopper issue's run, before the ripple was added and with 40 and 25 periods of settling, read 7.544 uV at the same sample.
+
+## Supply rejection
+
+A ripple on vdd reaches the amplifier as common mode: through the bridge, whose equal arms split it evenly, and through every device on the rail. The chopper moves whatever the OTA makes of it to the clock frequency, and only what passes CHin as a differential signal stays at 1 kHz. In a symmetric circuit nothing does, hence the 213 dB without mismatch, which is the simulator's floor rather than a property of the circuit. With mismatch the samples read 93 to 123 dB, 33 dB above the row at the least.
+
+## Fault
+
+The fault `static_clock` (`tests/faults/static_clock.patch`) ties the gates of CHin, CHout and CHfb to vdd and vss, the clk side high and the clkb side low, and leaves the bias and common-mode switches clocked. The loop then has no DC path, and each sample's output runs toward a rail. signoff's faults check ran the 30 samples of offset_mc under the patch and every one failed the row. The least printed figure was 3,356 uV; most samples print vdd over the gain, because their two offset groups do not agree. `make chopper-fault` lists each sample's signed offset beside the threshold mismatch of the same sample's input pair (the ota bench): their signs agree in 24 of the 30 samples. In the other six (samples 2, 8, 13, 21, 25 and 27, with pair mismatches of 0.007 to 1.76 mV) the sign differs; the first stage's offset also holds the load mirrors' mismatch, which the ota bench does not read. The fault's runs take the whole amp bench, so they cost as much as the row's own runs.
+
+## Known inputs
+
+`make known-input` runs copies of signoff's deck of one mismatch sample (the fourth of `signoff sim --samples 4` at tt) with a known input added by deck parameters, through the same post script:
+
+| run | offset | psrr | gain |
+|---|---|---|---|
+| base | -3.967 uV | 108.24 dB | 98.569 |
+| +20 uV DC at the bridge | +15.870 uV | 102.12 dB | 98.632 |
+| the 20 uV source's ends swapped | -23.925 uV | 97.92 dB | 98.525 |
+| 10 uV at 1 kHz, no supply ripple | -3.969 uV | 60.03 dB | 98.514 |
+| step / 4, reltol 1e-4 | -4.136 uV | 110.62 dB | 98.557 |
+
+20 uV moves the signed offset by +19.84 uV and its reversal by -19.96 uV, and 10 uV at 1 kHz reads 60.03 dB, so the bench's offset and rejection carry no factor of 2, no single-ended reading and no peak-to-peak slip. The finer step and tighter reltol move the offset by 0.17 uV, within 1 uV, but the sample's rejection by 2.38 dB against the 1 dB asked. At 108 dB the tone is 0.04 uV at the input, where the simulator's own error is of that size; the row sits 48 dB lower. This stands in `signoff/pending` as `study:chopper_known_input`. The gain of 98.57 lies 1.34 % under the ratio of mim_array's extracted groups at tt, 22,329.3 / 223.489 = 99.91 (`doc/primitives.md`), which is the gain error described above.
+
+## Noise
+
+The `noise` bench of the plan runs `.noise` with the switches held in one phase, and it is not built. With the clocks held, the switched-capacitor bias and both stages' common-mode feedback become plain capacitors, so the virtual grounds, cm1 and cm2 have no DC path and there is no operating point to linearise around. Starting from the rst-high point and then releasing rst, ngspice's operating point put the outputs' common mode at 1.2 V at tt and 0.013 V at ff_hot (a development run), where the noise gain is meaningless. By hand, the first stage's two halves each carry the shot noise 2qI of the pair device and of its load's lower device at 0.61 uA, 1.95e-25 A^2/Hz each. Over gm1 of 7.7 uS a half and referred through Ctot / Cin = 1.035, that is about 120 nV/rtHz at the input, against the stretch row's 50. The load mirrors' reference noise is common to both halves and cancels. Meeting 50 nV/rtHz would take about six times the first stage's current. The row stands as `study:stretch_noise`.
 
 ## Power-up
 
@@ -150,8 +183,8 @@ Without mismatch the circuit is symmetric and the offset reads zero at every cor
 | ss_cold | 280 us | 360 us | 13 |
 | ff_hot | 240 us | 320 us | 11 |
 
-Times are from the start of the ramp, with rst falling at 100 us (`make powerup`, 2026-12-24).
+Times are from the start of the ramp, with rst falling at 100 us (`make powerup`, 2026-12-24). Each run covers 105 clock periods; rerun alone from signoff's deck under `/usr/bin/time` it took 33.1 CPU-s at tt, 25.6 at ss_cold and 26.3 at ff_hot, with a clean-clone CI run sharing the machine.
 
 ## Cost
 
-One amp run takes 78 clock periods at 200 steps a period. Rerun alone under `/usr/bin/time` (`make chopper-cost`, 2026-12-24), it took 24.5 CPU-s at tt, 20.5 at ss_cold and 16.8 at ff_hot, and 20.9, 22.4 and 20.9 in an earlier pass with other runs beside it, against the plan's cap of 60 CPU-s. The 33 runs of the amp rows then take about 12 CPU-minutes. Halving the clock would halve the steps a millisecond, but it doubles the ripple and the loop's settling in periods stays the same.
+One amp run takes 162 clock periods (3.24 ms) at 200 steps a period. Rerun alone under `/usr/bin/time` (`make chopper-cost`, 2026-12-24, nothing else running), it took 50.7 CPU-s at tt, 41.8 at ss_cold and 36.2 at ff_hot, against the plan's cap of 60 CPU-s, which it meets by 15 % at tt. Before the ripple was added the run was 78 periods and took 16.8 to 24.5 CPU-s. The fault's 30 runs take the whole bench as well, against the plan's 30 CPU-s for runs that stop after their offset windows, and signoff's faults check also reruns offset_mc's samples without the patch. A slower clock would cut the steps a millisecond, but it doubles the ripple, and the loop's settling in periods stays the same; the ripple's two periods of 1 kHz are fixed by the row.
