@@ -131,6 +131,15 @@ proc nanotagcells::shapes {cell} {
     set text [read $handle]
     close $handle
 
+    # Magic leaves out the magscale line of a cell whose coordinates are all
+    # even on the coarser grid (long-channel kit devices), so each file's own
+    # scale is applied.
+    set file_a 1
+    set file_b 1
+    regexp -line {^magscale (\d+) (\d+)$} $text -> file_a file_b
+    lassign [tech lambda] tech_a tech_b
+    set factor [expr {($tech_b * $file_a) / ($tech_a * $file_b)}]
+
     set result [dict create]
     set layer {}
     set child {}
@@ -141,11 +150,13 @@ proc nanotagcells::shapes {cell} {
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             # checkpaint is Magic's note of where DRC must look again, not paint
             if {$layer ne "checkpaint"} {
-                dict lappend result $layer [list $x1 $y1 $x2 $y2]
+                dict lappend result $layer [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * $factor}}]
             }
         } elseif {[regexp {^use (\S+)} $line -> child]} {
             continue
         } elseif {$child ne {} && [regexp {^transform((?: -?\d+){6})$} $line -> transform]} {
+            lassign $transform a b c d e f
+            set transform [list $a $b [expr {$c * $factor}] $d $e [expr {$f * $factor}]]
             dict for {name rects} [shapes $child] {
                 foreach rect $rects {
                     dict lappend result $name [transformed $rect $transform]

@@ -68,7 +68,7 @@ proc nanotagcells::tgate {params} {
         w $p_finger l $pl nf $nf_p m 1 guard 0 topc 1 botc 1]
     cellname filepath $p_cell $magdir
     writeall force $p_cell
-    tgate_well_tap $p_cell
+    well_tap $p_cell top
     writeall force $p_cell
 
     # the pfet's well keeps 0.4 um from the nfet's diffusion
@@ -149,7 +149,7 @@ proc nanotagcells::tgate {params} {
 #   well     outline of the n-well, or of the diffusion where there is none
 #   outline  every shape of the cell
 proc nanotagcells::tgate_terminals {cell} {
-    set shapes [tgate_shapes $cell]
+    set shapes [shapes $cell]
     set diff [bounds [matching $shapes {^(mv)?[pn]diff$}]]
     lassign $diff - - - dy2
     set diff_contacts [matching $shapes {^(mv)?[pn]diffc$}]
@@ -190,70 +190,6 @@ proc nanotagcells::tgate_terminals {cell} {
     set well [expr {[llength $wells] ? [bounds $wells] : $diff}]
     return [dict create diff $diff strips $strips strip_y [list $strip_y1 $strip_y2] \
         top $top bottom $bottom tap $tap well $well outline [bounds [matching $shapes .]]]
-}
-
-# Rectangles of a saved flat cell in internal units. Magic writes a cell
-# whose coordinates are all even on the coarser lambda grid and then leaves
-# out the magscale line. Long-channel kit devices come out that way, so the
-# file's own scale is applied here.
-proc nanotagcells::tgate_shapes {cell} {
-    variable magdir
-    set shapes [shapes $cell]
-    set handle [open [file join $magdir $cell.mag]]
-    set text [read $handle]
-    close $handle
-
-    set file_a 1
-    set file_b 1
-    regexp -line {^magscale (\d+) (\d+)$} $text -> file_a file_b
-    lassign [tech lambda] tech_a tech_b
-    set factor [expr {($tech_b * $file_a) / ($tech_a * $file_b)}]
-    if {$factor == 1} {
-        return $shapes
-    }
-    dict map {layer rects} $shapes {
-        lmap rect $rects {lmap value $rect {expr {$value * $factor}}}
-    }
-}
-
-# An n-tap strip across the pfet above its top gate row, with the n-well
-# grown over it, as well_tap of devices.tcl draws it but read through
-# tgate_shapes. The strip is as wide as the diffusion, so the well keeps its
-# 0.18 um around both.
-proc nanotagcells::tgate_well_tap {cell} {
-    set shapes [tgate_shapes $cell]
-
-    # the kit hands back a cell it has drawn before, tap and all
-    if {[dict exists $shapes nsubdiff]} {
-        return
-    }
-    lassign [bounds [matching $shapes {^pdiff$}]] dx1 - dx2 -
-    lassign [bounds [matching $shapes {^(poly|polycont|locali|viali|metal1)$}]] - - - gate_y2
-    lassign [bounds [dict get $shapes nwell]] wx1 wy1 wx2 -
-
-    # 0.17 um of li space above the gate pads, then a 0.17 um contact row
-    set y1 [expr {$gate_y2 + 34}]
-    set y2 [expr {$y1 + 34}]
-    set layers [list \
-        nwell [list $wx1 $wy1 $wx2 [expr {$y2 + 36}]] \
-        nsubdiff [list $dx1 $y1 $dx2 $y2] \
-        nsubdiffcont [list [expr {$dx1 + 24}] $y1 [expr {$dx2 - 24}] $y2] \
-        locali [list $dx1 $y1 $dx2 $y2] \
-        viali [list [expr {$dx1 + 24}] $y1 [expr {$dx2 - 24}] $y2] \
-        metal1 [list [expr {$dx1 + 12}] [expr {$y1 - 6}] [expr {$dx2 - 12}] [expr {$y2 + 6}]]]
-
-    set parent [cellname list self]
-    set units [lindex [magic::units] 0]
-    load $cell
-    magic::units internal
-    foreach {layer rect} $layers {
-        paint_box $layer {*}$rect
-    }
-    select clear
-    magic::units $units
-    if {$parent ne "" && $parent ne "(UNNAMED)"} {
-        load $parent
-    }
 }
 
 proc nanotagcells::tgate_overlaps {rect rects} {

@@ -48,8 +48,9 @@ proc amp::read_table {path} {
     return $rows
 }
 
-# the counts and levels that the run's deck sets with .param
-proc amp::read_params {path} {
+# The values that a run's deck sets with .param, for the names asked; each
+# of counts must be a whole count of periods.
+proc amp::deck_params {path names counts} {
     if {![file readable $path]} {
         error "no deck $path"
     }
@@ -62,19 +63,24 @@ proc amp::read_params {path} {
             dict set params [string tolower $name] $value
         }
     }
-    foreach name {vdd period nrst nsettle ngroup nstep step fripple ripple nsettle_ripple nripple} {
+    foreach name $names {
         if {![dict exists $params $name]} {
             error "$path sets no $name"
         }
         dict set params $name [number [dict get $params $name]]
     }
-    foreach name {nrst nsettle ngroup nstep nsettle_ripple nripple} {
+    foreach name $counts {
         set value [dict get $params $name]
         if {$value != round($value) || $value < 1} {
             error "$path: $name = $value is not a count of periods"
         }
     }
-    return $params
+    return [dict filter $params key {*}$names]
+}
+
+proc amp::read_params {path} {
+    return [deck_params $path {vdd period nrst nsettle ngroup nstep step fripple ripple nsettle_ripple nripple} \
+        {nrst nsettle ngroup nstep nsettle_ripple nripple}]
 }
 
 # a SPICE number with its scale suffix

@@ -2,7 +2,7 @@
 # check, on one mismatch sample at tt (doc/chopper.md); outside CI.
 
 source [file join [file dirname [file normalize [info script]]] amp.tcl]
-source [file join [file dirname [file normalize [info script]]] .. .. rectifier benches bench.tcl]
+source [file join [file dirname [file normalize [info script]]] study.tcl]
 
 namespace eval known {
     variable sample 4
@@ -14,11 +14,7 @@ namespace eval known {
 # signoff's deck and cells of the sample, from a run of its first samples
 proc known::sample_folder {} {
     variable sample
-    set command [list signoff sim signoff/chopper.toml amp --corner tt --samples $sample]
-    if {[catch {exec {*}$command 2>@1} output] && ![regexp {row \S+, (met|missed)} $output]} {
-        error "[join $command]: $output"
-    }
-    set path build/signoff/chopper.sim.amp/spec/amp/tt_sample_$sample
+    set path [study::signoff_sim signoff/chopper.toml amp [list --corner tt --samples $sample]]/tt_sample_$sample
     if {![file readable $path/run.sp]} {
         error "no deck in $path"
     }

@@ -11,25 +11,7 @@ namespace eval powerup {
 }
 
 proc powerup::read_params {path} {
-    if {![file readable $path]} {
-        error "no deck $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set params [dict create]
-    foreach {- body} [regexp -all -inline -line {^\.param (.*)$} $text] {
-        foreach {- name value} [regexp -all -inline {(\w+)\s*=\s*([^\s{}]+)(?=\s|$)} $body] {
-            dict set params [string tolower $name] $value
-        }
-    }
-    foreach name {period nrst nrun vin} {
-        if {![dict exists $params $name]} {
-            error "$path sets no $name"
-        }
-        dict set params $name [amp::number [dict get $params $name]]
-    }
-    return $params
+    return [amp::deck_params $path {period nrst nrun vin} {nrst nrun}]
 }
 
 # Start of the first period from which every period's mean stays within

@@ -46,10 +46,10 @@ proc study::printed {path} {
     return $values
 }
 
-proc study::sim {bench corner} {
-    variable config
-    set command [list signoff sim $config $bench --corner $corner --samples 0]
-    # a bench whose rows are missed exits non-zero and still leaves its runs
+# signoff sim of one bench of a configuration; returns the parent of its run
+# folders. A bench whose rows are missed exits non-zero and still leaves its runs.
+proc study::signoff_sim {config bench arguments} {
+    set command [list signoff sim $config $bench {*}$arguments]
     if {[catch {exec {*}$command 2>@1} output] && ![regexp {row \S+, (met|missed)} $output]} {
         error "[join $command]: $output"
     }
@@ -57,7 +57,12 @@ proc study::sim {bench corner} {
         error "[join $command]: $output"
     }
     set name [file rootname [file tail $config]]
-    return build/signoff/$name.sim.$bench/spec/$bench/$corner
+    return build/signoff/$name.sim.$bench/spec/$bench
+}
+
+proc study::sim {bench corner} {
+    variable config
+    return [signoff_sim $config $bench [list --corner $corner --samples 0]]/$corner
 }
 
 proc study::headroom {} {
@@ -136,17 +141,13 @@ proc study::fault {} {
     if {![file isdirectory $faulted]} {
         error "no runs under the fault in $faulted (signoff run signoff/chopper.toml)"
     }
-    set command [list signoff sim $config ota --samples 30]
-    if {[catch {exec {*}$command 2>@1} output] && ![string match "*ota tt mismatch*" $output]} {
-        error "[join $command]: $output"
-    }
-    set name [file rootname [file tail $config]]
+    set pairs [signoff_sim $config ota {--samples 30}]
     set agree 0
     set least Inf
     puts [format "%-7s %12s %14s %14s" sample printed_uv signed_uv pair_offset_mv]
     for {set sample 1} {$sample <= 30} {incr sample} {
         set values [printed $faulted/tt_sample_$sample/post.log]
-        set pair [printed build/signoff/$name.sim.ota/spec/ota/tt_sample_$sample/run.log]
+        set pair [printed $pairs/tt_sample_$sample/run.log]
         foreach {table key} [list values offset_uv values offset_signed_uv pair pair_offset_mv] {
             if {![dict exists [set $table] $key]} {
                 error "sample $sample printed no $key"

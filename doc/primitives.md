@@ -151,7 +151,7 @@ Areas and LVS from `signoff run signoff/primitives.toml` (second session of 2026
 | pair_n_xl | diff_pair | nfet_01v8_lvt, units 16 x 16 um, 2 a half, 1 dummy a side | 2,307.4 | 6 | match |
 | pair_p_xl | diff_pair | pfet_01v8_lvt, units 16 x 16 um, 2 a half, 1 dummy a side | 2,326.0 | 6 | match |
 
-The last seven sizes were added for the chopper amplifier (`doc/chopper.md`); their areas are from `signoff run signoff/primitives.toml` on the tree of the chopper's schematic issue (2026-12-24), which ended `SIGNOFF PASS`. Long-channel gates first failed DRC and LVS because Magic writes a kit device cell at half scale (without `magscale 1 2`) when all its coordinates are even, and the generator read such a cell at the wrong scale; `lib/tgate.tcl` now applies each device file's own scale, and `tests/tgate.test` runs Magic's full DRC on gates of 1 um and 4 um channels. diff_pair now accepts lengths up to 20 um, as the mirror does, and `tests/diff_pair.test` runs the full DRC on a 16 um and a 20 um pair. `nanotagcells::shapes` and `well_tap` in `lib/devices.tcl`, which diff_pair and mirror use, still read a device cell without its scale; every pair and mirror size drawn so far was written at full scale, so none is affected.
+The last seven sizes were added for the chopper amplifier (`doc/chopper.md`); their areas are from `signoff run signoff/primitives.toml` on the tree of the chopper's schematic issue (2026-12-24), which ended `SIGNOFF PASS`. Long-channel gates first failed DRC and LVS because Magic writes a kit device cell at half scale (without `magscale 1 2`) when all its coordinates are even, and the generators read such a cell at the wrong scale. `nanotagcells::shapes` in `lib/devices.tcl`, which every generator reads devices through, now applies each file's own scale; the 22 layouts of the project came out identical before and after the change (KLayout XOR on every layer of a `make all` of each, 2026-12-24), because every device drawn before was written at full scale. `tests/tgate.test` runs Magic's full DRC on gates of 1 um and 4 um channels. diff_pair now accepts lengths up to 20 um, as the mirror does, and `tests/diff_pair.test` runs the full DRC on a 16 um and a 20 um pair.
 
 Every cell passes Magic's full DRC and the kit's KLayout deck and extracts for pex in the same run.
 
