@@ -48,7 +48,7 @@ The MiM unit values are the kit model's at tt: 206 fF for 10 um x 10 um and 34.4
 
 ### Currents
 
-| branch | current at tt |
+| branch | current at tt (operating point with rst high, development run) |
 |---|---|
 | ibias diode | 1.0 uA |
 | nfet replica | 1.0 uA |
@@ -58,7 +58,7 @@ The MiM unit values are the kit model's at tt: 206 fF for 10 um x 10 um and 34.4
 | load feed: X1cm and mirror_p_2 output | 0.5 + 1.0 uA |
 | second stage | 1.3 uA |
 
-The amp bench reads 7.35 uA at tt, 6.64 uA at ss_cold and 7.76 uA at ff_hot (the signoff run below), against the 10 uA stretch row. The first stage runs about 20 % above its replica's current because its drains sit 0.2 V further from the rail than the replica's.
+The amp bench reads 7.35 uA at tt, 6.64 uA at ss_cold and 7.76 uA at ff_hot in the signoff run of aa09b59's tree, and 7.79 uA at ff_hot in the run of "Figures", against the 10 uA stretch row. The first stage runs about 20 % above its replica's current because its drains sit 0.2 V further from the rail than the replica's.
 
 ## Headroom
 
@@ -92,7 +92,7 @@ The common-mode nodes must not carry a component at the clock frequency. With si
 | quantity | value |
 |---|---|
 | clock f | 50 kHz |
-| gm1 (a half, tt / ss_cold / ff_hot) | 7.7 / 7.1 / 7.2 uS |
+| gm1 (a half, tt / ss_cold / ff_hot, operating points with rst high, development runs) | 7.7 / 7.1 / 7.2 uS |
 | Cin, Cfb | 20.6 pF, 0.206 pF (100 units to 1) |
 | Ctot at a virtual ground | about 21.3 pF (Cin, Cfb and the pair's gate) |
 | Cint | 2.27 pF |
@@ -100,7 +100,7 @@ The common-mode nodes must not carry a component at the clock frequency. With si
 
 The loop's time constant after rst was read from `make powerup`, whose output settles to a 1 mV bridge input: within 10 uV at the input 160 us after rst falls and within 1 uV 220 us after, about 4.6 and 6.9 time constants of 33 us. The amp bench's step response at tt, in a development run, fell by 0.55 a period, a time constant of 33 us.
 
-The first stage's offset leaves a triangular ripple of gm1 Vos / (2 f Cint) peak to peak at the output. By hand, the pair_p_long's sigma of 1.36 mV and the two load mirrors' 1.2 % current mismatch (0.96 mV each at the input) give 1.9 mV, so a 3-sigma offset of 5.7 mV makes 190 mV peak to peak. Over the 30 samples of the signoff run the ripple in the second offset group averaged 36 mV and reached 116 mV at most. Its rms of 46 mV corresponds to a sigma of 1.46 mV, so a 3-sigma offset makes 140 mV. That is ±70 mV a side around the output common mode, inside the range of 0.1 V to 0.82 V at ss_cold.
+The first stage's offset leaves a triangular ripple of gm1 Vos / (2 f Cint) peak to peak at the output. By hand, the pair_p_long's sigma of 1.36 mV and the two load mirrors' 1.2 % current mismatch (0.96 mV each at the input) give 1.9 mV, so a 3-sigma offset of 5.7 mV makes 190 mV peak to peak. Over the 30 samples of the signoff run of the first chopper issue's tree (aa09b59, before the ripple was added) the ripple in the second offset group averaged 36 mV and reached 116 mV at most. Its rms of 46 mV corresponds to a sigma of 1.46 mV, so a 3-sigma offset makes 140 mV. That is ±70 mV a side around the output common mode, inside the range of 0.1 V to 0.82 V at ss_cold.
 
 ## Residual offset
 
