@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with twelve cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier exists as a schematic (``cells/chopper/chopper_amp.spice``) with its amp bench (offset, supply rejection, gain and current), its static_clock fault and its powerup, headroom, ota and known-input runs; its layout and noise bench are not built yet.
+Every finding of the design reviews of the plan, and every review case filed against it, has a test or a run in this project that covers it. Where that test or run needs a part that is not built yet, the part's open item stands in ``signoff/pending``, which every ``make test`` prints. So far the rect8, rect16 and rect8_nvt layouts, their netlists, the sizing script, the sizing study, the operating points and held states, the short benches of rect8, rect16 and rect8_nvt (the free start and the held proof), and the drc, lvs, pex, area8, spec and faults checks are built, and so are the five primitive generators with nineteen cells through drc, lvs and pex, the ring check with its fault, and the four benches of the primitives' standard cells with their second checks. The chopper amplifier exists as a schematic (``cells/chopper/chopper_amp.spice``) with its amp bench (offset, supply rejection, gain and current), its static_clock fault and its powerup, headroom, ota and known-input runs; its layout and noise bench are not built yet.
 
 .. list-table::
    :header-rows: 1
