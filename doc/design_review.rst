@@ -106,7 +106,7 @@ Every finding of the design reviews of the plan, and every review case filed aga
    * - R24
      - no run joins mismatch with the corners where the residual offset is largest
      - the crossing table of chopper_amp (``make crossings``, offset and PSRR over the same 30 seeds at ss_cold and ff_hot)
-     - open: the crossings wait for the layout (``study:chopper_crossings``)
+     - open: the schematic misses offset_mc over 30 seeds at ss_cold and at ff_hot (``chopper:spec:offset_mc``); PSRR over those seeds and the other crossings wait for the layout (``study:chopper_crossings``)
    * - R25
      - the second simulation ran the same arithmetic twice
      - the make target of the known-input checks, its figures in the design notes

@@ -111,7 +111,7 @@ The first stage's offset leaves a triangular ripple of gm1 Vos / (2 f Cint) peak
 | CHin injection | into the bridge's 1.5 kOhm: 2 f Delta q R | 45 nV, with Delta q of 0.3 fC from tgate_large |
 | OTA offset through finite gain | Vos2 / A1 | 2.4 uV, with Vos2 of 0.6 mV and A1 of 250 |
 
-The first stage's own offset drops out: it becomes the ripple, whose mean over whole periods is zero. The estimates sum to about 3.9 uV in quadrature, against the 2.87 uV sigma of the 30 samples. The estimates of the charge terms take half of each channel's charge to each side, which is pessimistic for 50 ns edges. Each source's simulated share, from test copies with that source's devices made unequal on purpose, is not run yet (`study:chopper_offset_shares`). In development runs on one sample of the previous revision (tgate_small in CHfb), which read -5.6 uV, each group's mismatch was kept alone in turn: the bias switches gave -1.8 uV, the second stage's load and pair -1.7 and -1.2 uV, CHout -0.5 uV and the first stage's pair -0.25 uV, and every other group under 0.04 uV.
+The first stage's own offset drops out: it becomes the ripple, whose mean over whole periods is zero. The estimates sum to about 3.9 uV in quadrature, against the 2.87 uV sigma of the 30 samples at tt. The estimates of the charge terms take half of each channel's charge to each side, which is pessimistic for 50 ns edges. Each source's simulated share, from test copies with that source's devices made unequal on purpose, is not run yet (`study:chopper_offset_shares`). In development runs on one sample of the previous revision (tgate_small in CHfb), which read -5.6 uV, each group's mismatch was kept alone in turn: the bias switches gave -1.8 uV, the second stage's load and pair -1.7 and -1.2 uV, CHout -0.5 uV and the first stage's pair -0.25 uV, and every other group under 0.04 uV.
 
 ## Gain error
 
@@ -139,19 +139,21 @@ From `signoff run signoff/chopper.toml` on the schematic (the tree of the second
 
 | row | worst | where | limit | margin |
 |---|---|---|---|---|
-| offset | 1.6e-7 uV | ff_hot | at most 10 uV | |
-| offset_mc | 7.517 uV | sample 4 | at most 10 uV | 25 % |
-| psrr | 213.4 dB | ss_cold | at least 60 dB | |
+| offset | 1.6e-7 uV, with exactly complementary clocks | ff_hot | at most 10 uV | |
+| offset_mc | 7.517 uV | tt sample 4 | at most 10 uV | 25 % |
+| psrr | 213.4 dB, with exactly complementary clocks | ss_cold | at least 60 dB | |
 | psrr_mc | 93.08 dB | sample 14 | at least 60 dB | 33 dB |
 | gain_error (stretch) | 9.10 % | ss_cold | at most 1 % | missed |
 | idd (stretch) | 7.79 uA | ff_hot | at most 10 uA | 22 % |
 | noise (stretch) | not measured | | at most 50 nV/rtHz | |
 
-Without mismatch the circuit is symmetric: the offset reads zero and the rejection above 200 dB at every corner. Over the 30 samples the signed offset runs from -6.01 to +7.52 uV, with a mean of +0.54 uV and a sigma of 2.89 uV, the rejection from 93.1 to 123.4 dB, and the gain from 98.5 to 98.9. The first chopper issue's run, before the ripple was added and with 40 and 25 periods of settling, read 7.544 uV at the same sample.
+Over 30 seeds at ss_cold and at ff_hot the schematic misses the offset_mc row.
+
+Without mismatch and with exactly complementary clocks the circuit is symmetric: the offset reads zero and the rejection above 200 dB at every corner. A skew between clk and clkb leaves a residual offset without mismatch. Over the 30 samples the signed offset runs from -6.01 to +7.52 uV, with a mean of +0.54 uV and a sigma of 2.89 uV, the rejection from 93.1 to 123.4 dB, and the gain from 98.5 to 98.9. The first chopper issue's run, before the ripple was added and with 40 and 25 periods of settling, read 7.544 uV at the same sample.
 
 ## Supply rejection
 
-A ripple on vdd reaches the amplifier as common mode: through the bridge, whose equal arms split it evenly, and through every device on the rail. The chopper moves whatever the OTA makes of it to the clock frequency, and only what passes CHin as a differential signal stays at 1 kHz. In a symmetric circuit nothing does, hence the 213 dB without mismatch, which is the simulator's floor rather than a property of the circuit. With mismatch the samples read 93 to 123 dB, 33 dB above the row at the least.
+A ripple on vdd reaches the amplifier as common mode: through the bridge, whose equal arms split it evenly, and through every device on the rail. The chopper moves whatever the OTA makes of it to the clock frequency, and only what passes CHin as a differential signal stays at 1 kHz. In a symmetric circuit nothing does, hence the 213 dB without mismatch and with exactly complementary clocks, which is the simulator's floor rather than a property of the circuit. With mismatch the samples read 93 to 123 dB, 33 dB above the row at the least.
 
 ## Fault
 
@@ -169,7 +171,7 @@ The fault `static_clock` (`tests/faults/static_clock.patch`) ties the gates of C
 | 10 uV at 1 kHz, no supply ripple | -3.969 uV | 60.03 dB | 98.514 |
 | step / 4, reltol 1e-4 | -4.136 uV | 110.62 dB | 98.557 |
 
-20 uV moves the signed offset by +19.84 uV and its reversal by -19.96 uV, and 10 uV at 1 kHz reads 60.03 dB, so the bench's offset and rejection carry no factor of 2, no single-ended reading and no peak-to-peak slip. The finer step and tighter reltol move the offset by 0.17 uV, within 1 uV, but the sample's rejection by 2.38 dB against the 1 dB asked. At 108 dB the tone is 0.04 uV at the input, where the simulator's own error is of that size; the row sits 48 dB lower. This stands in `signoff/pending` as `study:chopper_known_input`. The gain of 98.57 lies 1.34 % under the ratio of mim_array's extracted groups at tt, 22,329.3 / 223.489 = 99.91 (`doc/primitives.md`), which is the gain error described above.
+20 uV moves the signed offset by +19.84 uV and its reversal by -19.96 uV, and 10 uV at 1 kHz reads 60.03 dB, so the bench's offset and rejection carry no factor of 2, no single-ended reading and no peak-to-peak slip. The finer step and tighter reltol move the offset by 0.17 uV, within 1 uV, but the sample's rejection by 2.38 dB against the 1 dB asked. At 108 dB the tone is 0.04 uV at the input, where the simulator's own error is of that size; the row sits 48 dB lower. This stands in `signoff/pending` as `study:chopper_known_input`.
 
 ## Noise
 

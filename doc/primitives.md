@@ -93,7 +93,7 @@ Equal cap_mim_m3_1 units in two groups A and B, placed in a common-centroid assi
 | bot | bottom plates of both groups |
 | vss | dummies and ring |
 
-The standard cell is the chopper's Cin:Cfb array for a gain of 100: 100 units of A and 1 unit of B at the centre, 10 um x 10 um units in 15 rows of 7 (four corner positions are dummies) and one ring of dummies. Its row mim_ratio asks that the ratio of the two groups' capacitances, with wiring, be within 0.5 % of 100. The error is a's wiring per A unit less b's wiring relative to a unit, so a's tracks are widened until the two match; at 4.3 um a carries 17.25 fF of wiring per A unit against b's 17.44 fF. On the mim bench the extracted array reads C_A 22,329.3 fF and C_B 223.489 fF at tt, an error of -0.088 %, and -0.078 % and -0.099 % at ss_cold and ff_hot ("Figures"); the sum over the extracted netlist gives the same ratio at each corner ("Second checks"). The error moves with the corner because the kit widens or narrows every unit (its dw) while the wiring stays. b also couples 1.84 fF to a, which in the chopper is a direct path from input to output. mim_array_10 (10:1) read -0.31 % and mim_array_small (a 2 x 2 cross) +2.2 % from sums over their extracted netlists in the second session, because mim_array_small's two routes are not symmetric; neither has a row. The track width was found by extraction for these sizes and has to be found again when the unit or the assignment changes.
+The standard cell is the chopper's Cin:Cfb array for a gain of 100: 100 units of A and 1 unit of B at the centre, 10 um x 10 um units in 15 rows of 7 (four corner positions are dummies) and one ring of dummies. Its row mim_ratio asks that the ratio of the two groups' capacitances, with wiring, be within 0.5 % of 100. The error is a's wiring per A unit less b's wiring relative to a unit, so a's tracks are widened until the two match; at 4.3 um a carries 17.25 fF of wiring per A unit against b's 17.44 fF. On the mim bench the extracted array reads C_A 22,329.3 fF and C_B 223.489 fF at tt, an error of -0.088 %, and -0.078 % and -0.099 % at ss_cold and ff_hot ("Figures"); the sum over the extracted netlist gives the same ratio at each corner ("Second checks"). These are the whole capacitances of a and b, with their wiring to vss and to each other. The ratio that sets Cin/Cfb in the chopper is that of the two groups' capacitances to bot, and it lies above 100 by more than 0.5 %, because a's tracks over the bot sheet add more capacitance to bot per unit than b's. The error moves with the corner because the kit widens or narrows every unit (its dw) while the wiring stays. b also couples 1.84 fF to a, which in the chopper is a direct path from input to output. mim_array_10 (10:1) read -0.31 % and mim_array_small (a 2 x 2 cross) +2.2 % from sums over their extracted netlists in the second session, because mim_array_small's two routes are not symmetric; neither has a row. The track width was found by extraction for these sizes and has to be found again when the unit or the assignment changes.
 
 ## Guard ring
 
@@ -181,7 +181,7 @@ From `signoff run signoff/primitives.toml` on commit 97a43d6 (`make test`, third
 |---|---|---|---|---|---|---|
 | tg_ron (tgate) | at most 100 kOhm | 0.737 kOhm at 0.576 V | 86.12 kOhm at 0.497 V | 0.216 kOhm at 0.752 V | 86.12 kOhm, ss_cold | 13.9 % |
 | mirror_error (mirror_p) | at most 1 % | -0.019 % | -0.226 % | +0.225 % | 0.226 %, ss_cold | 77 % |
-| mim_ratio (mim_array) | at most 0.5 % | -0.088 % | -0.078 % | -0.099 % | 0.099 %, ff_hot | 80 % |
+| mim_ratio (mim_array, whole plate capacitances) | at most 0.5 % | -0.088 % | -0.078 % | -0.099 % | 0.099 %, ff_hot | 80 % |
 
 | row | limit | least | greatest | mean | sigma | worst | margin |
 |---|---|---|---|---|---|---|---|
@@ -202,7 +202,7 @@ C_A and C_B of mim_array are 22,329.3 fF and 223.49 fF at tt, 25,130.9 and 251.5
 | pair offset, each of 30 samples | v(g1) - v(g2) at equal currents | -(I1 - I2) / gm with both gates on one level, drains held there, gm from +-1 mV (`pair_gm.sp`) | 1.11 to 1.19 %, every sample with the same sign | 5 % |
 | pair sigma over 30 samples | 1.118 mV | Pelgrom: sqrt(2) x 5.456 mV um / sqrt(8 um x 2 um x 2) = 1.364 mV, from the kit's `sw_mm_vth0` of nfet_01v8_lvt, which draws each unit's threshold alone | 0.82 of the estimate | inside 0.744 to 1.256, the 95 % band of a sigma of 30 samples |
 | mirror_error at ss_cold | -0.2264 % | gout x (v(ref) - vdd/2) / Iref = 8.238 nS x (0.2680 - 0.5400 V) / 1 uA = -0.2240 % (`mirror_gout.sp`, gout the least-squares slope over out swept from vdd/2 to v(ref)) | 1.1 % | 10 % |
-| mim_ratio, each corner | -0.0876, -0.0778, -0.0992 % | the sum of every MiM unit (the kit's ca (w + dw)(l + dw) at the run's corner) and every capacitor on a and on b of the run's extracted netlist: the same three figures | under 0.001 % | 0.05 % |
+| mim_ratio, each corner (whole plate capacitances) | -0.0876, -0.0778, -0.0992 % | the sum of every MiM unit (the kit's ca (w + dw)(l + dw) at the run's corner) and every capacitor on a and on b of the run's extracted netlist: the same three figures | under 0.001 % | 0.05 % |
 
 The mirror's prediction also holds at the other corners (-0.0192 % against -0.0192 % at tt, +0.2137 % against +0.2248 % at ff_hot), so its systematic error is the output conductance across the distance of vdd/2 from the reference's drain voltage. The pair's two measurements differ by a steady 1.1 %, because the second holds both halves at one gate level with unequal currents while the bench holds equal currents at two levels. The measured sigma is 18 % under the Pelgrom estimate; the mismatch of the kit's lvt models is in the threshold alone, so the estimate carries no current-factor term, and 0.82 lies inside the band that 30 samples allow. The checks' own code is tested in `tests/primitive_benches.test` (primcheck cases), with each check deck also run on a stand-in cell.
 
