@@ -111,7 +111,7 @@ The first stage's offset leaves a triangular ripple of gm1 Vos / (2 f Cint) peak
 | CHin injection | into the bridge's 1.5 kOhm: 2 f Delta q R | 45 nV, with Delta q of 0.3 fC from tgate_large |
 | OTA offset through finite gain | Vos2 / A1 | 2.4 uV, with Vos2 of 0.6 mV and A1 of 250 |
 
-The first stage's own offset drops out: it becomes the ripple, whose mean over whole periods is zero. The estimates sum to about 3.9 uV in quadrature, against the 2.87 uV sigma of the 30 samples at tt. The estimates of the charge terms take half of each channel's charge to each side, which is pessimistic for 50 ns edges. Each source's simulated share, from test copies with that source's devices made unequal on purpose, is not run yet (`study:chopper_offset_shares`). In development runs on one sample of the previous revision (tgate_small in CHfb), which read -5.6 uV, each group's mismatch was kept alone in turn: the bias switches gave -1.8 uV, the second stage's load and pair -1.7 and -1.2 uV, CHout -0.5 uV and the first stage's pair -0.25 uV, and every other group under 0.04 uV.
+The first stage's own offset drops out: it becomes the ripple, whose mean over whole periods is zero. The estimates sum to about 3.9 uV in quadrature, against the 2.87 uV sigma of the 30 samples at tt in the signoff run of aa09b59's tree. The estimates of the charge terms take half of each channel's charge to each side, which is pessimistic for 50 ns edges. Each source's simulated share, from test copies with that source's devices made unequal on purpose, is not run yet (`study:chopper_offset_shares`). In development runs on one sample of the previous revision (tgate_small in CHfb), which read -5.6 uV, each group's mismatch was kept alone in turn: the bias switches gave -1.8 uV, the second stage's load and pair -1.7 and -1.2 uV, CHout -0.5 uV and the first stage's pair -0.25 uV, and every other group under 0.04 uV.
 
 ## Gain error
 
@@ -153,7 +153,7 @@ Without mismatch and with exactly complementary clocks the circuit is symmetric:
 
 ## Supply rejection
 
-A ripple on vdd reaches the amplifier as common mode: through the bridge, whose equal arms split it evenly, and through every device on the rail. The chopper moves whatever the OTA makes of it to the clock frequency, and only what passes CHin as a differential signal stays at 1 kHz. In a symmetric circuit nothing does, hence the 213 dB without mismatch and with exactly complementary clocks, which is the simulator's floor rather than a property of the circuit. With mismatch the samples read 93 to 123 dB, 33 dB above the row at the least.
+A ripple on vdd reaches the amplifier as common mode: through the bridge, whose equal arms split it evenly, and through every device on the rail. The chopper moves whatever the OTA makes of it to the clock frequency, and only what passes CHin as a differential signal stays at 1 kHz. In a symmetric circuit nothing does, hence the 213 dB without mismatch, which is the simulator's floor rather than a property of the circuit. With mismatch the samples read 93 to 123 dB, 33 dB above the row at the least.
 
 ## Fault
 
